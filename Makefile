@@ -1,0 +1,57 @@
+# conloop: make targets name what they make.
+#   make demo     netlist tlquad for both kits, run its loop bench at the typical corner, print err_pct
+#   make test     the unit tests
+#   make netlist  cells/<kit>/tlquad.spice from designs/tlquad.toml (generated, committed)
+#   make layout   build/gds/tlquad.gds and build/lef/tlquad.lef from layout/sky130/tlquad.tcl
+#   make signoff  signoff run signoff/tlquad_sky130.toml (after make layout)
+#   make lef      lef/tlquad.lef, the committed copy of the built LEF
+
+SHELL := /bin/bash
+PYTHON_BOOT ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KITS := sky130 sg13g2
+NETLISTS := $(foreach k,$(KITS),cells/$(k)/tlquad.spice)
+
+.PHONY: venv demo test netlist layout signoff lef check-netlist r3 r2 clean
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BOOT) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+
+netlist: $(NETLISTS)
+
+cells/%/tlquad.spice: designs/tlquad.toml src/conloop/generate.py src/conloop/kits.py | venv
+	$(PY) -m conloop.generate designs/tlquad.toml $* $@
+
+demo: venv
+	$(PY) -m conloop.cli demo
+
+test: venv
+	$(PY) -m pytest -q
+
+build/layout/tlquad_params.tcl: designs/tlquad.toml src/conloop/layout.py | venv
+	$(PY) -m conloop.layout $< $@
+
+layout: build/gds/tlquad.gds
+
+build/gds/tlquad.gds build/lef/tlquad.lef &: layout/sky130/tlquad.tcl layout/sky130/ccarray.tcl build/layout/tlquad_params.tcl
+	mkdir -p build/gds build/lef build/layout
+	cd build/layout && PARAMS=tlquad_params.tcl GDS_OUT=../gds/tlquad.gds LEF_OUT=../lef/tlquad.lef \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sky130/tlquad.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -30 magic.log; exit 1; }
+	test -s build/gds/tlquad.gds && test -s build/lef/tlquad.lef
+
+lef: build/lef/tlquad.lef
+	cp $< lef/tlquad.lef
+
+signoff: build/gds/tlquad.gds
+	signoff run signoff/tlquad_sky130.toml
+
+clean:
+	rm -rf build

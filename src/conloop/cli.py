@@ -1,0 +1,63 @@
+"""conloop's command line.
+
+    conloop demo                      netlist tlquad for both kits, run its loop bench at tt, print err_pct
+    conloop netlist DESIGN.toml --kit K [-o OUT]
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import ConloopError
+from .bench import bench_job
+from .generate import write_netlist
+from .kits import KITS, get_kit
+from .spice import run_many
+
+FIGURES = ("err_pct", "swing_err_pct", "swing_full_err_pct")
+
+
+def demo(design: Path, bench: Path, build: Path) -> int:
+    """The main job on its embedded default: the quad on both kits at the typical corner."""
+    jobs, kits = [], []
+    for name in KITS:
+        kit = get_kit(name)
+        cell = write_netlist(design, name, build / "demo" / name / "tlquad.spice")
+        jobs.append(bench_job(bench, kit, [cell], kit.corners[0], build / "demo" / name / "run",
+                              FIGURES))
+        kits.append(kit)
+    results = run_many(jobs)
+    for kit, figures in zip(kits, results):
+        # `or 0.0` writes a rounded -0.0 as 0.0000
+        print(f"tlquad {kit.name} tt: "
+              + ", ".join(f"{k} = {round(v, 4) or 0.0:.4f}" for k, v in figures.items()))
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="conloop")
+    sub = parser.add_subparsers(dest="command", required=True)
+    p_demo = sub.add_parser("demo", help="netlist tlquad for both kits and run its loop bench at tt")
+    p_demo.add_argument("--design", default="designs/tlquad.toml")
+    p_demo.add_argument("--bench", default="benches/tlquad_loop.sp")
+    p_net = sub.add_parser("netlist", help="netlist a design for a kit")
+    p_net.add_argument("design")
+    p_net.add_argument("--kit", required=True)
+    p_net.add_argument("-o", "--out")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "demo":
+            return demo(Path(args.design), Path(args.bench), Path.cwd() / "build")
+        out = args.out or f"cells/{args.kit}/{Path(args.design).stem}.spice"
+        write_netlist(args.design, args.kit, out)
+        print(out)
+        return 0
+    except ConloopError as err:
+        print(f"conloop: {err}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,156 @@
+"""Kit map: one record a kit, with what conloop needs to netlist and simulate on it.
+
+Each kit's own primitive is instantiated with its own Hdl21 parameter class, because Hdl21 7.0.0's
+generic devices fall short on these kits (architecture, section 3): a generic `h.Nmos` compiles to
+nfet_20v0 on SKY130, `npar` is dropped, and generic W, L are written with a `u` that the SKY130
+models reject (they set `.option scale=1u` and take plain micrometres).
+
+Mismatch on SKY130 follows `mult`, not `m`: a device written `m = 4` alone keeps one unit's sigma,
+so the SKY130 map writes `mult` equal to `m` (architecture, section 3; design review R3).
+
+The model set is the one `signoff` loads for the kit (read off its run.sp), so that conloop's own
+runs and the sign-off runs simulate the same devices.
+"""
+
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ConloopError
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A process corner as the specification writes it: process, supply and temperature."""
+
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Kit:
+    """What conloop knows of one kit."""
+
+    name: str                 # conloop's name of the kit
+    signoff_kit: str          # the name `signoff` gives it
+    nmos: str                 # core low-voltage devices, as the models name them
+    pmos: str
+    cap: str                  # MIM capacitor
+    vdd: float                # nominal supply, V
+    si_units: bool            # True: W, L written in metres with a suffix ('16u'); False: plain um
+    mult_with_m: bool         # True: write `mult` equal to `m` (SKY130 mismatch follows `mult`)
+    corners: tuple[Corner, ...] = field(default_factory=tuple)
+
+    def format_length(self, um: float) -> str:
+        """A length in the unit this kit's netlists take."""
+        return f"{um:g}u" if self.si_units else f"{um:g}"
+
+    def model_lines(self, process: str = "tt", mismatch: bool = False) -> list[str]:
+        """Deck lines that load this kit's models as signoff does, for one process corner."""
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise ConloopError("PDK_ROOT is not set: the kit models live under it")
+        root = Path(pdk_root)
+        if process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise ConloopError(f"unknown process corner {process!r}")
+        if self.name == "sky130":
+            base = root / "sky130A/libs.tech/combined"
+            if not base.is_dir():
+                raise ConloopError(f"{base}: no SKY130 models under PDK_ROOT")
+            rc = {"tt": "res_typical__cap_typical", "ss": "res_high__cap_high",
+                  "ff": "res_low__cap_low"}.get(process, "res_typical__cap_typical")
+            cont = base / "continuous"
+            fet = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}[process]
+            return [
+                f".param MC_MM_SWITCH={1 if mismatch else 0}",
+                ".param MC_PR_SWITCH=0",
+                ".param corner_factor=1",
+                ".param process_mc_factor=1",
+                ".param mismatch_factor=1",
+                f".include {cont}/parameters_fet_{fet}.spice",
+                f".include {cont}/parameters_res_nom.spice",
+                f".include {cont}/parameters_cap_nom.spice",
+                f".include {cont}/models_global.spice",
+                f".include {cont}/models_fet.spice",
+                f".include {cont}/models_bjt.spice",
+                f".include {cont}/models_diodes.spice",
+                f".include {cont}/models_resistors.spice",
+                f".include {cont}/models_capacitors.spice",
+                f".include {base}/corners/{fet}.spice",
+                f".include {base}/corners/{fet}/specialized_cells.spice",
+                f".include {base}/rescap/{rc}.spice",
+                f".include {base}/rescap/{rc}__lin.spice",
+            ]
+        base = root / "ihp-sg13g2/libs.tech/ngspice/models"
+        if not base.is_dir():
+            raise ConloopError(f"{base}: no SG13G2 models under PDK_ROOT")
+        suffix = "_mismatch" if mismatch else ""
+        rc = {"tt": "typ", "ss": "wcs", "ff": "bcs"}.get(process, "typ")
+        return [
+            f".lib {base}/cornerMOSlv.lib mos_{process}{suffix}",
+            f".lib {base}/cornerMOShv.lib mos_{process}{suffix}",
+            f".lib {base}/cornerRES.lib res_{rc}{suffix}",
+            f".lib {base}/cornerCAP.lib cap_{rc}{suffix}",
+        ]
+
+    def init_lines(self) -> list[str]:
+        """ngspice .spiceinit lines the kit needs, as signoff runs it: SKY130 in HSPICE compatibility
+        mode (`hsa`, which moves the swing figure by about 0.04 points at tt); SG13G2 with its OSDI models."""
+        if self.name == "sky130":
+            return ["set ngbehavior=hsa"]
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise ConloopError("PDK_ROOT is not set: the kit models live under it")
+        osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        return [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+
+
+def _corners(vdd: float) -> tuple[Corner, ...]:
+    """The five corners of the specification: tt, and ss, ff at -40 and 85 C with supply -+10%."""
+    lo, hi = round(vdd * 0.9, 4), round(vdd * 1.1, 4)
+    return (
+        Corner("tt", "tt", vdd, 27),
+        Corner("ss_hot", "ss", lo, 85),
+        Corner("ss_cold", "ss", lo, -40),
+        Corner("ff_hot", "ff", hi, 85),
+        Corner("ff_cold", "ff", hi, -40),
+    )
+
+
+KITS: dict[str, Kit] = {
+    "sky130": Kit(
+        name="sky130",
+        signoff_kit="sky130",
+        nmos="sky130_fd_pr__nfet_01v8",
+        pmos="sky130_fd_pr__pfet_01v8",
+        cap="sky130_fd_pr__cap_mim_m3_1",
+        vdd=1.8,
+        si_units=False,
+        mult_with_m=True,
+        corners=_corners(1.8),
+    ),
+    "sg13g2": Kit(
+        name="sg13g2",
+        signoff_kit="ihp-sg13g2",
+        nmos="sg13_lv_nmos",
+        pmos="sg13_lv_pmos",
+        cap="cap_cmim",
+        vdd=1.2,
+        si_units=True,
+        mult_with_m=False,
+        corners=_corners(1.2),
+    ),
+}
+
+
+def get_kit(name: str) -> Kit:
+    """The kit record by conloop's name; an unknown name is a clear error."""
+    try:
+        return KITS[name]
+    except KeyError:
+        raise ConloopError(
+            f"unknown kit {name!r}: conloop knows {', '.join(sorted(KITS))}") from None

@@ -1,0 +1,133 @@
+"""The ngspice runner: one run folder a run, one thread a run, a fixed seed, `name = value` figures.
+
+Every deck conloop writes prints its figures as `name = value` lines (the signoff convention). A run
+is refused, never half-read: an ngspice error line, a failed measure, a missing figure or one that is
+not a finite number raises SpiceError. Runs are independent folders, so a batch runs them in parallel
+processes, each ngspice on one thread (`set num_threads=1` in the folder's .spiceinit).
+Limits are by count (ngspice's own iteration limits), never by seconds.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ConloopError
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b|\b(Error|ERROR):")  # ngspice writes errors so; titles may say "error"
+FAILED_MEASURE = re.compile(r"^\s*meas(ure)?\b.*\bfailed!?\s*$", re.IGNORECASE)
+
+
+class SpiceError(ConloopError):
+    """An ngspice run that can't be read as a result."""
+
+
+@dataclass(frozen=True)
+class Job:
+    """One deck to run: its text, the figures it must print, its folder and seed."""
+
+    deck: str
+    figures: tuple[str, ...]
+    folder: Path
+    seed: int = 1
+    init: tuple[str, ...] = ()   # extra .spiceinit lines (a kit's OSDI models)
+
+
+def parse_figures(text: str, names: tuple[str, ...] | list[str], where: str = "run") -> dict[str, float]:
+    """The requested `name = value` figures of a run's output; the last print of a name counts."""
+    found: dict[str, str] = {}
+    for line in text.splitlines():
+        m = FIGURE_LINE.match(line)
+        if m and m.group(1) in names:
+            found[m.group(1)] = m.group(2)
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise SpiceError(f"{where}: no line '{name} = number' was printed")
+        raw = found[name]
+        try:
+            value = float(raw)
+        except ValueError:
+            raise SpiceError(f"{where}: {name} = {raw!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{where}: {name} = {raw} is not finite")
+        figures[name] = value
+    return figures
+
+
+def check_output(stdout: str, stderr: str, returncode: int, where: str) -> None:
+    """Raise on any ngspice error line, failed measure or non-zero exit."""
+    for line in (stderr + "\n" + stdout).splitlines():
+        if ERROR_LINE.search(line):
+            raise SpiceError(f"{where}: ngspice: {line.strip()}")
+        if FAILED_MEASURE.search(line):
+            raise SpiceError(f"{where}: failed measure: {line.strip()}")
+    if returncode != 0:
+        raise SpiceError(f"{where}: ngspice exited with {returncode}")
+
+
+def with_seed(deck: str, seed: int) -> str:
+    """The deck with `.option seed=N` after its title line (the first line is always the title)."""
+    if not deck.strip():
+        raise SpiceError("empty deck")
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.option seed={int(seed)}\n{rest}"
+
+
+def run(job: Job, ngspice: str = "ngspice") -> dict[str, float]:
+    """Run one deck in its own fresh folder and return its figures."""
+    exe = shutil.which(ngspice)
+    if exe is None:
+        raise SpiceError(f"{ngspice}: not found on PATH")
+    folder = Path(job.folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(
+        "\n".join(["set num_threads=1", "set numdgt=10", "set ng_nomodcheck", *job.init]) + "\n")
+    (folder / "run.sp").write_text(with_seed(job.deck, job.seed))
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    proc = subprocess.run([exe, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    (folder / "run.out").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    check_output(proc.stdout, proc.stderr, proc.returncode, str(folder))
+    return parse_figures(proc.stdout, job.figures, str(folder))
+
+
+def run_many(jobs: list[Job], workers: int | None = None) -> list[dict[str, float]]:
+    """Run independent decks in parallel, one ngspice process a worker; any failure raises."""
+    if not jobs:
+        return []
+    folders = [Path(j.folder).resolve() for j in jobs]
+    if len(set(folders)) != len(folders):
+        raise SpiceError("two runs share a folder: one run folder a run")
+    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run, jobs))
+
+
+PARAM_LINE = r"^(\.param\s+{name}\s*=\s*)(\S+)"
+
+
+def set_params(deck: str, **values: float | str) -> str:
+    """The deck with each named `.param name = value` line given a new value; an absent name raises."""
+    for name, value in values.items():
+        pattern = re.compile(PARAM_LINE.format(name=re.escape(name)), re.MULTILINE | re.IGNORECASE)
+        deck, n = pattern.subn(lambda m: m.group(1) + str(value), deck, count=1)
+        if n == 0:
+            raise SpiceError(f"the deck has no line '.param {name} = ...'")
+    return deck
+
+
+def insert_at_marker(deck: str, marker: str, lines: list[str]) -> str:
+    """Replace the comment line `* @marker` of a deck template by `lines`; a missing marker raises."""
+    tag = re.compile(rf"^\*\s*@{re.escape(marker)}\s*$", re.MULTILINE)
+    if not tag.search(deck):
+        raise SpiceError(f"the deck has no '* @{marker}' line")
+    return tag.sub(lambda _: "\n".join(lines), deck, count=1)

@@ -1,0 +1,37 @@
+# conloop
+
+conloop sizes weak-inversion MOS translinear loops for accuracy on real 130 nm kits (SKY130 and
+SG13G2) and netlists them from one Hdl21 generator. Theory: *Static and Dynamic Translinear Circuits*
+(the thesis), cited by section. Its first cell is the matched loop quad `tlquad`, drawn in Magic and
+signed off after extraction on SKY130 (`docs/tlquad.md`).
+
+## Two commands
+
+    make demo    # netlist tlquad for both kits, run its loop bench at the typical corner, print err_pct
+    make test    # the unit tests
+
+Both make the project's own virtual environment (`.venv`, pinned hdl21 7.0.0, sky130-hdl21 7.0.0,
+ihp-hdl21 7.0.0) on first use. They need `ngspice` on PATH and the kits under `$PDK_ROOT`.
+
+## Tools the project needs
+
+- ngspice (45), Magic (8.3) and the SKY130 and SG13G2 kits under `$PDK_ROOT`.
+- `signoff`, the sign-off command: `make layout` then `signoff run signoff/tlquad_sky130.toml`.
+  Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the
+  pending list `signoff/pending`, which lists every row, cell and fault not met or not built yet.
+
+## Layout of the project
+
+| where | what |
+|---|---|
+| `designs/` | design records (unit device, unit counts, array shape) |
+| `src/conloop/` | kit map, ngspice runner, generator, layout parameters, review runs |
+| `cells/<kit>/` | generated netlists (`make netlist`), committed |
+| `layout/sky130/` | Magic Tcl generators (`make layout` writes into build/ only) |
+| `lef/` | LEF from Magic, committed, held to the build by signoff's `rebuilt` |
+| `benches/` | ngspice benches that signoff runs |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `docs/` | design notes, the review table, pictures |
+
+CI: `.ci/run` installs what it uses, runs `make test`, `make layout`, `signoff run` and prints the
+pending list.
