@@ -5,6 +5,7 @@
 #   make layout   build/gds/tlquad.gds and build/lef/tlquad.lef from layout/sky130/tlquad.tcl
 #   make signoff  signoff run signoff/tlquad_sky130.toml (after make layout)
 #   make lef      lef/tlquad.lef, the committed copy of the built LEF
+#   make png      docs/img/tlquad.png, the layout picture for docs/tlquad.md
 
 SHELL := /bin/bash
 PYTHON_BOOT ?= python3
@@ -14,7 +15,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KITS := sky130 sg13g2
 NETLISTS := $(foreach k,$(KITS),cells/$(k)/tlquad.spice)
 
-.PHONY: venv demo test netlist layout signoff lef check-netlist r3 r2 clean
+.PHONY: venv demo test netlist layout signoff lef png clean
+# a recipe that fails leaves no half-written target behind
+.DELETE_ON_ERROR:
 
 venv: $(VENV)/.installed
 
@@ -44,11 +47,16 @@ build/gds/tlquad.gds build/lef/tlquad.lef &: layout/sky130/tlquad.tcl layout/sky
 	mkdir -p build/gds build/lef build/layout
 	cd build/layout && PARAMS=tlquad_params.tcl GDS_OUT=../gds/tlquad.gds LEF_OUT=../lef/tlquad.lef \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sky130/tlquad.tcl < /dev/null > magic.log 2>&1 \
-	  || { tail -30 magic.log; exit 1; }
+	  || { tail -30 magic.log; rm -f ../gds/tlquad.gds ../lef/tlquad.lef; exit 1; }
 	test -s build/gds/tlquad.gds && test -s build/lef/tlquad.lef
 
 lef: build/lef/tlquad.lef
 	cp $< lef/tlquad.lef
+
+png: docs/img/tlquad.png
+
+docs/img/tlquad.png: build/gds/tlquad.gds layout/render_png.py
+	klayout -zz -r layout/render_png.py -rd gds=$< -rd png=$@
 
 signoff: build/gds/tlquad.gds
 	signoff run signoff/tlquad_sky130.toml

@@ -10,7 +10,7 @@ from conloop import ConloopError
 from conloop.bench import bench_job, compose
 from conloop.design import load_quad
 from conloop.kits import get_kit
-from conloop.spice import run
+from conloop.spice import Job, run
 
 
 def bench_text(root):
@@ -77,3 +77,28 @@ def test_bench_can_fail_with_equal_devices(root, runs, tmp_path):
         ".param n1 = 6 n2 = 12 n3 = 1 n4 = 2", ".param n1 = 1 n2 = 1 n3 = 1 n4 = 1"), lam=1))
     fig = run(bench_job(bench, kit, [cell], kit.corners[0], runs / "tt", ("err_pct",)))
     assert fig["err_pct"] > 2.0 or fig["err_pct"] < -2.0, fig
+
+
+def worst_block(text):
+    """The bench's own lines that pick the error of largest magnitude from the vector e."""
+    m = re.search(r"^let emax = vecmax\(e\)\n.*?^end$", text, re.M | re.S)
+    assert m, "the bench has no worst-of-e block"
+    return m.group(0)
+
+
+@pytest.mark.parametrize("values,worst", [
+    ("-0.3 0.5", 0.5),     # the positive end is larger
+    ("0.5 -0.3", 0.5),     # same values, other order
+    ("-0.5 0.3", -0.5),    # the negative end is larger, kept with its sign
+    ("0.3 -0.5", -0.5),
+    ("-0.2 -0.7 -0.4", -0.7),
+    ("0.2 0.9 0.4", 0.9),
+])
+def test_bench_picks_the_error_of_largest_magnitude(root, runs, values, worst):
+    block = worst_block(bench_text(root))
+    # each value in parentheses: ngspice would read "0.5 -0.3" as one difference
+    deck = "\n".join(["worst of e, lines taken from benches/tlquad_loop.sp", "V1 a 0 1", "R1 a 0 1",
+                      ".control", "op", "compose e values " + " ".join(f"({v})" for v in values.split()), block,
+                      'echo "worst = $&worst"', ".endc", ".end", ""])
+    fig = run(Job(deck, ("worst",), runs / "w"))
+    assert fig["worst"] == pytest.approx(worst)
