@@ -5,7 +5,11 @@
 #   make layout   build/gds/tlquad.gds and build/lef/tlquad.lef from layout/sky130/tlquad.tcl
 #   make signoff  signoff run signoff/tlquad_sky130.toml (after make layout)
 #   make lef      lef/tlquad.lef, the committed copy of the built LEF
-#   make png      docs/img/tlquad.png, the layout picture for docs/tlquad.md
+#   make png      doc/img/tlquad.png, the layout picture for doc/tlquad.md
+#   make check-pending  the missed stretch rows of each signed-off configuration against signoff/pending
+#                 (after signoff run; reads build/signoff/<config>/report.json)
+#   make kitmap-fixtures  tests/fixtures/kitmap/*, signoff's model lines for every kit, process and
+#                 mismatch state, which tests/test_kitmap.py holds the kit map to
 
 SHELL := /bin/bash
 PYTHON_BOOT ?= python3
@@ -15,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KITS := sky130 sg13g2
 NETLISTS := $(foreach k,$(KITS),cells/$(k)/tlquad.spice)
 
-.PHONY: venv demo test netlist layout signoff lef png clean
+.PHONY: venv demo test netlist layout signoff lef png check-pending clean
 # a recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
 
@@ -53,13 +57,26 @@ build/gds/tlquad.gds build/lef/tlquad.lef &: layout/sky130/tlquad.tcl layout/sky
 lef: build/lef/tlquad.lef
 	cp $< lef/tlquad.lef
 
-png: docs/img/tlquad.png
+png: doc/img/tlquad.png
 
-docs/img/tlquad.png: build/gds/tlquad.gds layout/render_png.py
+doc/img/tlquad.png: build/gds/tlquad.gds layout/render_png.py
 	klayout -zz -r layout/render_png.py -rd gds=$< -rd png=$@
 
 signoff: build/gds/tlquad.gds
 	signoff run signoff/tlquad_sky130.toml
+
+# the configurations that CI signs off; check-pending reads each one's report
+SIGNOFF_CONFIGS := tlquad_sky130
+
+check-pending: venv
+	$(PY) -m conloop.pending $(SIGNOFF_CONFIGS)
+
+# make kitmap-fixtures: tests/fixtures/kitmap/*.lines and *.spiceinit, the model lines and .spiceinit that
+# `signoff sim` writes for each kit, process and mismatch state (runs in build/kitmap/); tests/test_kitmap.py
+# holds the kit map to them. Remake after a kit or signoff update, and commit what changed.
+.PHONY: kitmap-fixtures
+kitmap-fixtures: venv
+	$(PY) -m conloop.kitmap
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 """Render a GDS to a PNG with KLayout's LayoutView, for the design notes (the GDS is never committed).
 
-Run: klayout -zz -r layout/render_png.py -rd gds=build/gds/tlquad.gds -rd png=docs/img/tlquad.png
+Run: klayout -zz -r layout/render_png.py -rd gds=build/gds/tlquad.gds -rd png=doc/img/tlquad.png
 The kit's layer properties colour the layers; the view fits the whole top cell.
 """
 

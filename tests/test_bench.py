@@ -1,6 +1,8 @@
 """The loop bench against the design and the locked limits; the demo's composition of a bench."""
 
 import re
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -10,7 +12,10 @@ from conloop import ConloopError
 from conloop.bench import bench_job, compose
 from conloop.design import load_quad
 from conloop.kits import get_kit
-from conloop.spice import Job, run
+from conloop.spice import Job, SpiceError, run, set_params
+
+FIGURES = ("err_pct", "swing_err_pct", "swing_full_err_pct")
+CHECK_FIGURES = ("i1_na", "i2_na", "force_err_pct", "node_min_v", "node_max_v")
 
 
 def bench_text(root):
@@ -26,7 +31,9 @@ def test_bench_prints_every_figure_of_the_limits(root):
     limits = tomllib.loads((root / "signoff/tlquad_sky130.limits.toml").read_text())
     wanted = {s["figure"].split(".", 1)[1] for s in limits["spec"] if s["figure"].startswith("loop.")}
     printed = set(re.findall(r'echo "(\w+) = ', bench_text(root)))
-    assert wanted == printed == {"err_pct", "swing_err_pct", "swing_full_err_pct"}
+    assert wanted == {"err_pct", "swing_err_pct", "swing_full_err_pct"}
+    # the specification's figures, and the operating-point check's own
+    assert printed == wanted | set(CHECK_FIGURES)
 
 
 def test_bench_reads_vdd_and_holds_drains_alike(root):
@@ -79,11 +86,20 @@ def test_bench_can_fail_with_equal_devices(root, runs, tmp_path):
     assert fig["err_pct"] > 2.0 or fig["err_pct"] < -2.0, fig
 
 
-def worst_block(text):
-    """The bench's own lines that pick the error of largest magnitude from the vector e."""
-    m = re.search(r"^let emax = vecmax\(e\)\n.*?^end$", text, re.M | re.S)
-    assert m, "the bench has no worst-of-e block"
-    return m.group(0)
+def worst_define(text):
+    """The bench's one `define worst(x) ...` line, which picks the error of largest magnitude."""
+    found = re.findall(r"^define worst\(x\) .*$", text, re.M)
+    assert len(found) == 1, "the bench defines worst(x) once"
+    return found[0]
+
+
+def test_both_swing_figures_use_the_one_worst_function(root):
+    """Issue 7, item 5: the two swing figures come from one defined function, so that the test below
+    covers both (the bench once held two copies of the pick, and only the first was tested)."""
+    text = bench_text(root)
+    worst_define(text)
+    assert len(re.findall(r"^let w = worst\(err_sweep\)$", text, re.M)) == 2
+    assert "vecmax(err_sweep)" not in text and "vecmin(err_sweep)" not in text
 
 
 @pytest.mark.parametrize("values,worst", [
@@ -95,10 +111,110 @@ def worst_block(text):
     ("0.2 0.9 0.4", 0.9),
 ])
 def test_bench_picks_the_error_of_largest_magnitude(root, runs, values, worst):
-    block = worst_block(bench_text(root))
+    define = worst_define(bench_text(root))
     # each value in parentheses: ngspice would read "0.5 -0.3" as one difference
-    deck = "\n".join(["worst of e, lines taken from benches/tlquad_loop.sp", "V1 a 0 1", "R1 a 0 1",
-                      ".control", "op", "compose e values " + " ".join(f"({v})" for v in values.split()), block,
-                      'echo "worst = $&worst"', ".endc", ".end", ""])
+    deck = "\n".join(["worst of a vector, the function taken from benches/tlquad_loop.sp", "V1 a 0 1",
+                      "R1 a 0 1", ".control", "op", define,
+                      "compose err_sweep values " + " ".join(f"({v})" for v in values.split()),
+                      "let w = worst(err_sweep)", 'echo "worst = $&w"', ".endc", ".end", ""])
     fig = run(Job(deck, ("worst",), runs / "w"))
     assert fig["worst"] == pytest.approx(worst)
+
+
+def corner(kit, name):
+    return next(c for c in kit.corners if c.name == name)
+
+
+@pytest.mark.parametrize("kit_name,vdd", [("sky130", 1.8), ("sg13g2", 1.2)])
+def test_bench_forces_its_currents_at_tt(root, runs, kit_name, vdd):
+    """Issue 7, item 1: at tt the bench finds the true operating point on both kits: I1 and I2 within
+    0.1 % of 10 and 20 nA, every gate and source inside the supply, all figures printed."""
+    kit = get_kit(kit_name)
+    job = bench_job(root / "benches/tlquad_loop.sp", kit, [root / f"cells/{kit_name}/tlquad.spice"],
+                    kit.corners[0], runs / "tt", FIGURES + CHECK_FIGURES)
+    fig = run(job)
+    assert fig["i1_na"] == pytest.approx(10, rel=1e-3)
+    assert fig["i2_na"] == pytest.approx(20, rel=1e-3)
+    assert 0 <= fig["force_err_pct"] < 0.1
+    assert 0 < fig["node_min_v"] <= fig["node_max_v"] < vdd
+    assert abs(fig["err_pct"]) < 0.01
+
+
+def patched_bench(root, folder, patch):
+    """A copy of the bench with a planted bug applied by `patch -p1` (tests/faults/)."""
+    patcher = shutil.which("patch")
+    assert patcher, "patch: not found on PATH (the planted-bug tests need it)"
+    (folder / "benches").mkdir(parents=True)
+    shutil.copy(root / "benches/tlquad_loop.sp", folder / "benches/tlquad_loop.sp")
+    done = subprocess.run([patcher, "-p1", "--batch", "--forward", "-i", str(root / "tests/faults" / patch)],
+                          cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, f"{patch} does not apply:\n{done.stdout}{done.stderr}"
+    return folder / "benches/tlquad_loop.sp"
+
+
+def test_false_operating_point_prints_no_figure(root, runs, tmp_path):
+    """Issue 7, item 1: the bench planted to settle at the false point of SG13G2 (gates near -6.5 V,
+    drain currents of tens of uA) fails, with an Error line and no figure."""
+    bench = patched_bench(root, tmp_path, "tlquad_bench_false_point.patch")
+    kit = get_kit("sg13g2")
+    job = bench_job(bench, kit, [root / "cells/sg13g2/tlquad.spice"], kit.corners[0], runs / "tt", FIGURES)
+    with pytest.raises(SpiceError, match="false operating point") as caught:
+        run(job)
+    nodes = re.search(r"gate and source nodes from (\S+) to", str(caught.value))
+    assert float(nodes.group(1)) < -6.0, caught.value          # the false point of the issue
+    out = (runs / "tt/run.out").read_text()
+    assert not re.search(r"^\s*(err_pct|swing_err_pct|swing_full_err_pct) = ", out, re.M)
+
+
+def planted(text, old, new):
+    """A deliberate test bug planted in a copy of the bench: one exact line replaced."""
+    assert text.count(old) == 1, f"the bench has no single line {old!r}"
+    return text.replace(old, new)
+
+
+# Each operating-point limit, just past and just within (SKY130, tt; node_min_v = 0.2726 V and
+# node_max_v = 0.7346 V there). Deliberate test bugs, each in a copy of the bench:
+# - the servo's mirror gain off by 0.11 % (past the 0.1 % limit) or 0.09 % (within);
+# - the input pair's source lowered so that s34 ends about 1.5 mV below or above vss;
+# - the supply node Vdd, against which the nodes are held, set just under or over the highest gate.
+LIMIT_CASES = [
+    ("F1 g1 vss V1 1\n", "F1 g1 vss V1 1.0011\n", True),
+    ("F1 g1 vss V1 1\n", "F1 g1 vss V1 1.0009\n", False),
+    (".param vs12 = 0.3 ", ".param vs12 = 0.026 ", True),
+    (".param vs12 = 0.3 ", ".param vs12 = 0.029 ", False),
+    ("Vdd vdd 0 {vdd}\n", "Vdd vdd 0 0.734\n", True),
+    ("Vdd vdd 0 {vdd}\n", "Vdd vdd 0 0.735\n", False),
+]
+
+
+@pytest.mark.parametrize("old,new,fails", LIMIT_CASES,
+                         ids=["force_0p11", "force_0p09", "node_below_vss", "node_above_vss",
+                              "node_above_vdd", "node_below_vdd"])
+def test_operating_point_limits(root, runs, old, new, fails):
+    bench = runs / "bench.sp"
+    bench.write_text(planted(bench_text(root), old, new))
+    kit = get_kit("sky130")
+    job = bench_job(bench, kit, [root / "cells/sky130/tlquad.spice"], kit.corners[0], runs / "tt",
+                    FIGURES + CHECK_FIGURES)
+    if fails:
+        with pytest.raises(SpiceError, match="false operating point"):
+            run(job)
+    else:
+        fig = run(job)
+        assert fig["force_err_pct"] <= 0.1 and 0 <= fig["node_min_v"] and fig["node_max_v"] <= 0.735
+
+
+@pytest.mark.parametrize("kit_name,corner_name", [("sky130", "ss_hot"), ("sg13g2", "tt")])
+def test_swing_figures_hold_against_a_finer_sweep(root, runs, kit_name, corner_name):
+    """Issue 7, item 5: each swing figure at the bench's 40 steps agrees with a sweep ten times finer
+    within 0.01 points. At SKY130's ss_hot the full swing's largest error lies inside the sweep, so a
+    coarse sweep misses it (4 steps: by about 0.15 points)."""
+    kit = get_kit(kit_name)
+    cell = root / f"cells/{kit_name}/tlquad.spice"
+    fine = runs / "fine.sp"
+    fine.write_text(set_params(bench_text(root), sweep_points=400))
+    figures = ("swing_err_pct", "swing_full_err_pct")
+    coarse_fig, fine_fig = (run(bench_job(b, kit, [cell], corner(kit, corner_name), runs / name, figures))
+                            for b, name in ((root / "benches/tlquad_loop.sp", "coarse"), (fine, "fine")))
+    for name in figures:
+        assert coarse_fig[name] == pytest.approx(fine_fig[name], abs=0.01), name

@@ -9,8 +9,12 @@ def test_demo_prints_both_kits(root, capsys, monkeypatch):
     monkeypatch.chdir(root)
     assert cli.main(["demo"]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert [line.split(":")[0] for line in out] == ["tlquad sky130 tt", "tlquad sg13g2 tt"]
-    assert all("err_pct = " in line for line in out)
+    figures = [line for line in out if not line.startswith("  ")]
+    assert [line.split(":")[0] for line in figures] == ["tlquad sky130 tt", "tlquad sg13g2 tt"]
+    assert all("err_pct = " in line for line in figures)
+    # each kit's figures come with its operating point, which the bench printed only because it held
+    points = [line for line in out if line.startswith("  operating point:")]
+    assert len(points) == 2 and all("I1 = 10.0000 nA, I2 = 20.0000 nA" in line for line in points)
 
 
 def test_netlist_nokit_is_refused(root, tmp_path, capsys, monkeypatch):

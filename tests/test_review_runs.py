@@ -1,4 +1,4 @@
-"""Runs for design-review findings R2 and R3 (docs/review.md), and the checks they make."""
+"""Runs for design-review findings R2 and R3 (doc/review.md), and the checks they make."""
 
 import pytest
 

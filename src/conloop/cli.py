@@ -17,6 +17,8 @@ from .kits import KITS, get_kit
 from .spice import run_many
 
 FIGURES = ("err_pct", "swing_err_pct", "swing_full_err_pct")
+# the bench's operating-point check: it prints these only when I1, I2 and every node hold
+OP_FIGURES = ("i1_na", "i2_na", "node_min_v", "node_max_v")
 
 
 def demo(design: Path, bench: Path, build: Path) -> int:
@@ -26,13 +28,15 @@ def demo(design: Path, bench: Path, build: Path) -> int:
         kit = get_kit(name)
         cell = write_netlist(design, name, build / "demo" / name / "tlquad.spice")
         jobs.append(bench_job(bench, kit, [cell], kit.corners[0], build / "demo" / name / "run",
-                              FIGURES))
+                              FIGURES + OP_FIGURES))
         kits.append(kit)
     results = run_many(jobs)
     for kit, figures in zip(kits, results):
         # `or 0.0` writes a rounded -0.0 as 0.0000
         print(f"tlquad {kit.name} tt: "
-              + ", ".join(f"{k} = {round(v, 4) or 0.0:.4f}" for k, v in figures.items()))
+              + ", ".join(f"{k} = {round(figures[k], 4) or 0.0:.4f}" for k in FIGURES))
+        print(f"  operating point: I1 = {figures['i1_na']:.4f} nA, I2 = {figures['i2_na']:.4f} nA, "
+              f"gates and sources {figures['node_min_v']:.3f} to {figures['node_max_v']:.3f} V")
     return 0
 
 

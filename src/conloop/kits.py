@@ -8,8 +8,9 @@ models reject (they set `.option scale=1u` and take plain micrometres).
 Mismatch on SKY130 follows `mult`, not `m`: a device written `m = 4` alone keeps one unit's sigma,
 so the SKY130 map writes `mult` equal to `m` (architecture, section 3; design review R3).
 
-The model set is the one `signoff` loads for the kit (read off its run.sp), so that conloop's own
-runs and the sign-off runs simulate the same devices.
+The model set is the one `signoff` loads for the kit, line for line, at every process of the
+specification with and without mismatch, so that conloop's own runs and the sign-off runs simulate the
+same devices; tests/test_kitmap.py holds it to signoff's decks (fixtures: `make kitmap-fixtures`).
 """
 
 from __future__ import annotations
@@ -44,69 +45,80 @@ class Kit:
     si_units: bool            # True: W, L written in metres with a suffix ('16u'); False: plain um
     mult_with_m: bool         # True: write `mult` equal to `m` (SKY130 mismatch follows `mult`)
     corners: tuple[Corner, ...] = field(default_factory=tuple)
+    # (process, passive corner) pairs: the resistors and capacitors (and SG13G2's HBTs) that go with
+    # each process, as the locked specification pairs them (signoff/loglpf_<kit>.limits.toml)
+    passives: tuple[tuple[str, str], ...] = ()
 
     def format_length(self, um: float) -> str:
         """A length in the unit this kit's netlists take."""
         return f"{um:g}u" if self.si_units else f"{um:g}"
 
     def model_lines(self, process: str = "tt", mismatch: bool = False) -> list[str]:
-        """Deck lines that load this kit's models as signoff does, for one process corner."""
+        """Deck lines that load this kit's models as signoff does, for one process corner: the lines
+        that signoff's run.sp holds between its title and `.option seed=` (tests/test_kitmap.py holds
+        them to its decks). The passive corner goes with the process, as the specification pairs them."""
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise ConloopError("PDK_ROOT is not set: the kit models live under it")
-        root = Path(pdk_root)
-        if process not in ("tt", "ss", "ff", "sf", "fs"):
-            raise ConloopError(f"unknown process corner {process!r}")
+        passives = dict(self.passives)
+        if process not in passives:
+            raise ConloopError(f"unknown process corner {process!r}: the kit map knows "
+                               f"{', '.join(passives)}, the processes of the specification")
+        passive = passives[process]
         if self.name == "sky130":
-            base = root / "sky130A/libs.tech/combined"
+            # The section tt, ss, ff (or tt_mm ...) of combined/sky130.lib.spice written out, with the
+            # kit's typical passives swapped for the corner's, as signoff does.
+            base = Path(pdk_root) / "sky130A/libs.tech/combined"
             if not base.is_dir():
                 raise ConloopError(f"{base}: no SKY130 models under PDK_ROOT")
-            rc = {"tt": "res_typical__cap_typical", "ss": "res_high__cap_high",
-                  "ff": "res_low__cap_low"}.get(process, "res_typical__cap_typical")
             cont = base / "continuous"
-            fet = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}[process]
+            rc = "nom" if passive == "typ" else passive
+            rescap = "res_typical__cap_typical" if passive == "typ" else f"res_{passive}__cap_{passive}"
             return [
                 f".param MC_MM_SWITCH={1 if mismatch else 0}",
                 ".param MC_PR_SWITCH=0",
                 ".param corner_factor=1",
                 ".param process_mc_factor=1",
                 ".param mismatch_factor=1",
-                f".include {cont}/parameters_fet_{fet}.spice",
-                f".include {cont}/parameters_res_nom.spice",
-                f".include {cont}/parameters_cap_nom.spice",
+                f".include {cont}/parameters_fet_{process}.spice",
+                f".include {cont}/parameters_res_{rc}.spice",
+                f".include {cont}/parameters_cap_{rc}.spice",
                 f".include {cont}/models_global.spice",
                 f".include {cont}/models_fet.spice",
                 f".include {cont}/models_bjt.spice",
                 f".include {cont}/models_diodes.spice",
                 f".include {cont}/models_resistors.spice",
                 f".include {cont}/models_capacitors.spice",
-                f".include {base}/corners/{fet}.spice",
-                f".include {base}/corners/{fet}/specialized_cells.spice",
-                f".include {base}/rescap/{rc}.spice",
-                f".include {base}/rescap/{rc}__lin.spice",
+                f".include {base}/corners/{process}.spice",
+                f".include {base}/corners/{process}/specialized_cells.spice",
+                f".include {base}/rescap/{rescap}.spice",
+                f".include {base}/rescap/{rescap}__lin.spice",
             ]
-        base = root / "ihp-sg13g2/libs.tech/ngspice/models"
-        if not base.is_dir():
+        base = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"  # spelt as signoff spells it
+        if not Path(base).is_dir():
             raise ConloopError(f"{base}: no SG13G2 models under PDK_ROOT")
-        suffix = "_mismatch" if mismatch else ""
-        rc = {"tt": "typ", "ss": "wcs", "ff": "bcs"}.get(process, "typ")
-        return [
-            f".lib {base}/cornerMOSlv.lib mos_{process}{suffix}",
-            f".lib {base}/cornerMOShv.lib mos_{process}{suffix}",
-            f".lib {base}/cornerRES.lib res_{rc}{suffix}",
-            f".lib {base}/cornerCAP.lib cap_{rc}{suffix}",
-        ]
+        end = "_mismatch" if mismatch else ""
+        # Every device family the kit has, as signoff loads them; the diodes have no mismatch section.
+        sections = [("MOSlv", f"mos_{process}{end}"), ("MOShv", f"mos_{process}{end}"),
+                    ("RES", f"res_{passive}{end}"), ("CAP", f"cap_{passive}{end}"),
+                    ("HBT", f"hbt_{passive}{end}"), ("DIO", f"dio_{process}")]
+        return ([f".lib {base}/corner{family}.lib {section}" for family, section in sections]
+                + [f".include {base}/sg13g2_bondpad.lib"])
 
     def init_lines(self) -> list[str]:
         """ngspice .spiceinit lines the kit needs, as signoff runs it: SKY130 in HSPICE compatibility
-        mode (`hsa`, which moves the swing figure by about 0.04 points at tt); SG13G2 with its OSDI models."""
+        mode (`hsa`; with ngspice's default tolerances the loop bench's swing figure moved by about 0.04
+        points without it, and not at all with the bench's own tolerances); SG13G2 with every OSDI
+        model of the kit's osdi folder, in name order."""
         if self.name == "sky130":
             return ["set ngbehavior=hsa"]
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise ConloopError("PDK_ROOT is not set: the kit models live under it")
-        osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        return [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+        osdi = sorted(Path(pdk_root, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+        if not osdi:
+            raise ConloopError(f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi: no OSDI models under PDK_ROOT")
+        return [f"osdi {path}" for path in osdi]
 
 
 def _corners(vdd: float) -> tuple[Corner, ...]:
@@ -132,6 +144,7 @@ KITS: dict[str, Kit] = {
         si_units=False,
         mult_with_m=True,
         corners=_corners(1.8),
+        passives=(("tt", "typ"), ("ss", "high"), ("ff", "low")),
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -143,6 +156,7 @@ KITS: dict[str, Kit] = {
         si_units=True,
         mult_with_m=False,
         corners=_corners(1.2),
+        passives=(("tt", "typ"), ("ss", "wcs"), ("ff", "bcs")),
     ),
 }
 

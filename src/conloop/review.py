@@ -1,4 +1,4 @@
-"""Runs that answer findings of the design review (architecture, section 3; docs/review.md).
+"""Runs that answer findings of the design review (architecture, section 3; doc/review.md).
 
 R2, drain-induced shift: a weak-inversion mirror copies high when its output drain sits above its
 diode, because the threshold falls with drain voltage; every copy on the dc path therefore matches

@@ -25,6 +25,11 @@ ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b|\b(Error|ERROR):")  # ngspice writ
 FAILED_MEASURE = re.compile(r"^\s*meas(ure)?\b.*\bfailed!?\s*$", re.IGNORECASE)
 
 
+# The start-up lines of every run, as signoff writes them before a kit's own (init_lines); signoff's
+# `setcs sourcepath` line, which names its project's folder, is left out: conloop's decks name whole paths.
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
+
+
 class SpiceError(ConloopError):
     """An ngspice run that can't be read as a result."""
 
@@ -81,6 +86,11 @@ def with_seed(deck: str, seed: int) -> str:
     return f"{title}\n.option seed={int(seed)}\n{rest}"
 
 
+def spiceinit_lines(init: tuple[str, ...] | list[str] = ()) -> list[str]:
+    """A run folder's .spiceinit: one thread, the runner's lines, then the kit's (`init`)."""
+    return [*SPICEINIT, *init]
+
+
 def run(job: Job, ngspice: str = "ngspice") -> dict[str, float]:
     """Run one deck in its own fresh folder and return its figures."""
     exe = shutil.which(ngspice)
@@ -90,8 +100,7 @@ def run(job: Job, ngspice: str = "ngspice") -> dict[str, float]:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(
-        "\n".join(["set num_threads=1", "set numdgt=10", "set ng_nomodcheck", *job.init]) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(spiceinit_lines(job.init)) + "\n")
     (folder / "run.sp").write_text(with_seed(job.deck, job.seed))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     proc = subprocess.run([exe, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=env)

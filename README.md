@@ -3,7 +3,7 @@
 conloop sizes weak-inversion MOS translinear loops for accuracy on real 130 nm kits (SKY130 and
 SG13G2) and netlists them from one Hdl21 generator. Theory: *Static and Dynamic Translinear Circuits*
 (the thesis), cited by section. Its first cell is the matched loop quad `tlquad`, drawn in Magic and
-signed off after extraction on SKY130 (`docs/tlquad.md`).
+signed off after extraction on SKY130 (`doc/tlquad.md`).
 
 ## Two commands
 
@@ -31,7 +31,8 @@ ihp-hdl21 7.0.0) on first use. They need `ngspice` on PATH and the kits under `$
 | `lef/` | LEF from Magic, committed, held to the build by signoff's `rebuilt` |
 | `benches/` | ngspice benches that signoff runs |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `docs/` | design notes, the review table, pictures |
+| `doc/` | design notes (`tlquad.md`, `loglpf.md`), the review table (`review.md`), the design review's cases (`design_review.rst`), pictures (`img/`) |
 
-CI: `.ci/run` installs what it uses, runs `make test`, `make layout`, `signoff run` and prints the
-pending list.
+CI: `.ci/run` installs what it uses, runs `make test`, `make layout`, `signoff run`, then `make
+check-pending` (every missed stretch row of the run stands on `signoff/pending` as
+`conloop:stretch:<config>:<row>`, and no met one does), and prints the pending list.
