@@ -8,6 +8,8 @@
 #   make png      doc/img/tlquad.png, the layout picture for doc/tlquad.md
 #   make check-pending  the missed stretch rows of each signed-off configuration against signoff/pending
 #                 (after signoff run; reads build/signoff/<config>/report.json)
+#   make extract  kits/<kit>/<device>.toml for the four devices (full extraction; commit the code first)
+#   make check-extract  a reduced extraction of sky130 nfet_01v8, held against kits/sky130/nfet_01v8.toml
 #   make kitmap-fixtures  tests/fixtures/kitmap/*, signoff's model lines for every kit, process and
 #                 mismatch state, which tests/test_kitmap.py holds the kit map to
 
@@ -19,7 +21,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KITS := sky130 sg13g2
 NETLISTS := $(foreach k,$(KITS),cells/$(k)/tlquad.spice)
 
-.PHONY: venv demo test netlist layout signoff lef png check-pending clean
+.PHONY: venv demo test netlist layout signoff lef png check-pending extract check-extract clean
 # a recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
 
@@ -70,6 +72,16 @@ SIGNOFF_CONFIGS := tlquad_sky130
 
 check-pending: venv
 	$(PY) -m conloop.pending $(SIGNOFF_CONFIGS)
+
+# the weak-inversion parameters of each kit's two devices, from ngspice on signoff's model set; the files
+# name their run (src/conloop/extract.py). WORKERS=2 runs two ngspice at a time (default: all cores).
+WORKERS ?=
+extract: venv
+	$(PY) -m conloop.cli extract --kit sky130 $(if $(WORKERS),--workers $(WORKERS))
+	$(PY) -m conloop.cli extract --kit sg13g2 $(if $(WORKERS),--workers $(WORKERS))
+
+check-extract: venv
+	$(PY) -m conloop.extract sky130 nfet_01v8
 
 # make kitmap-fixtures: tests/fixtures/kitmap/*.lines and *.spiceinit, the model lines and .spiceinit that
 # `signoff sim` writes for each kit, process and mismatch state (runs in build/kitmap/); tests/test_kitmap.py

@@ -1,11 +1,13 @@
 """Runs for design-review findings R2 and R3 (doc/review.md), and the checks they make."""
 
+import dataclasses
+
 import pytest
 
 from conloop import ConloopError
 from conloop.kits import get_kit
-from conloop.review import (R3_RATIO_BOUNDS, MultResult, deck, mirror_drain, mult_mismatch,
-                            ratio_within, relative_sigma_pct)
+from conloop.review import (R3_RATIO_BOUNDS, MScalingResult, MultResult, deck, m_scaling, mirror_drain,
+                            mult_mismatch, ratio_within, relative_sigma_pct)
 from conloop.spice import Job, insert_at_marker, run, set_params
 
 
@@ -68,6 +70,34 @@ def test_r3_m_alone_keeps_one_units_sigma(r3: MultResult):
     # the check can fail: m = 4 alone is about twice as wide (architecture, section 3: 1.35 % vs 0.64 %)
     assert not ratio_within(r3.sigma_m_only_pct, r3.sigma_units_pct), r3
     assert 1.6 <= r3.ratio_m_only <= 2.6
+
+
+# --- R3 on SG13G2: 40 seeds of one m = 4 instance, as the kit map writes it, against four units ---
+
+@pytest.fixture(scope="module")
+def r3_sg13g2(tmp_path_factory):
+    return m_scaling(get_kit("sg13g2"), tmp_path_factory.mktemp("r3_sg13g2"), seeds=40)
+
+
+def test_r3_sg13g2_m_scatters_like_four_units(r3_sg13g2: MScalingResult):
+    assert ratio_within(r3_sg13g2.sigma_m4_pct, r3_sg13g2.sigma_units_pct), r3_sg13g2
+    # and m multiplies the current: one m = 4 instance carries four units' current
+    assert r3_sg13g2.mean_m4_na == pytest.approx(r3_sg13g2.mean_units_na, rel=0.02)
+    assert r3_sg13g2.mean_m4_na == pytest.approx(4 * r3_sg13g2.mean_one_unit_na, rel=0.02)
+
+
+def test_r3_sg13g2_check_can_fail(r3_sg13g2: MScalingResult):
+    # one unit scatters as an m = 4 instance would if SG13G2 did not scale its draw with m:
+    # about twice as wide as four units, outside the bound
+    assert not ratio_within(r3_sg13g2.sigma_one_unit_pct, r3_sg13g2.sigma_units_pct), r3_sg13g2
+    assert 1.6 <= r3_sg13g2.ratio_one_unit <= 2.6
+
+
+def test_m_scaling_refusals(tmp_path):
+    with pytest.raises(ConloopError, match="no m_scaling bias for nokit"):
+        m_scaling(dataclasses.replace(get_kit("sg13g2"), name="nokit"), tmp_path)
+    with pytest.raises(ConloopError, match="two seeds"):
+        m_scaling(get_kit("sg13g2"), tmp_path, seeds=1)
 
 
 # --- R2: drain-induced shift in a weak-inversion mirror ---

@@ -2,6 +2,7 @@
 
     conloop demo                      netlist tlquad for both kits, run its loop bench at tt, print err_pct
     conloop netlist DESIGN.toml --kit K [-o OUT]
+    conloop extract --kit K [--device NAME] [--reduced] [--out DIR] [--workers N]
 """
 
 from __future__ import annotations
@@ -46,6 +47,13 @@ def main(argv: list[str] | None = None) -> int:
     p_demo = sub.add_parser("demo", help="netlist tlquad for both kits and run its loop bench at tt")
     p_demo.add_argument("--design", default="designs/tlquad.toml")
     p_demo.add_argument("--bench", default="benches/tlquad_loop.sp")
+    p_ext = sub.add_parser("extract", help="extract each device's weak-inversion parameters")
+    p_ext.add_argument("--kit", required=True)
+    p_ext.add_argument("--device", help="one device by its short name (default: every device of the kit)")
+    p_ext.add_argument("--reduced", action="store_true", help="the small extraction that CI runs")
+    p_ext.add_argument("--out", default="kits", help="folder of the parameter files (default: kits)")
+    p_ext.add_argument("--work", default="build/extract", help="folder of the runs")
+    p_ext.add_argument("--workers", type=int, help="parallel ngspice runs (default: all cores)")
     p_net = sub.add_parser("netlist", help="netlist a design for a kit")
     p_net.add_argument("design")
     p_net.add_argument("--kit", required=True)
@@ -54,6 +62,15 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.command == "demo":
             return demo(Path(args.design), Path(args.bench), Path.cwd() / "build")
+        if args.command == "extract":
+            from .extract import extract
+
+            words = ["conloop extract", "--kit", args.kit] + (["--device", args.device] if args.device else []) \
+                + (["--reduced"] if args.reduced else [])
+            for path in extract(args.kit, args.device, Path(args.out), Path(args.work), not args.reduced,
+                                args.workers, " ".join(words), Path.cwd()):
+                print(path)
+            return 0
         out = args.out or f"cells/{args.kit}/{Path(args.design).stem}.spice"
         write_netlist(args.design, args.kit, out)
         print(out)

@@ -33,6 +33,16 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Device:
+    """One transistor that conloop extracts and sizes: its short name (the parameter file's and the
+    pending list's, e.g. nfet_01v8), the model's name, and its polarity (+1 nmos, -1 pmos)."""
+
+    short: str
+    model: str
+    polarity: int
+
+
+@dataclass(frozen=True)
 class Kit:
     """What conloop knows of one kit."""
 
@@ -52,6 +62,39 @@ class Kit:
     def format_length(self, um: float) -> str:
         """A length in the unit this kit's netlists take."""
         return f"{um:g}u" if self.si_units else f"{um:g}"
+
+    @property
+    def devices(self) -> dict[str, Device]:
+        """The core low-voltage transistors by short name: the nmos, then the pmos."""
+        return {dev.short: dev for dev in (
+            Device(self.nmos.removeprefix("sky130_fd_pr__"), self.nmos, +1),
+            Device(self.pmos.removeprefix("sky130_fd_pr__"), self.pmos, -1))}
+
+    def device(self, short: str) -> Device:
+        """A transistor by its short name; an unknown name is a clear error."""
+        try:
+            return self.devices[short]
+        except KeyError:
+            raise ConloopError(f"unknown device {short!r} on {self.name}: it has "
+                               f"{', '.join(self.devices)}") from None
+
+    def instance(self, name: str, model: str, d: str, g: str, s: str, b: str, w_um: float | str,
+                 l_um: float | str, m: int | str = 1, **extra: float | str) -> str:
+        """One transistor line of a deck, as this kit's models take it: SKY130's subcircuits in plain
+        micrometres with `mult` equal to `m` (mismatch follows `mult`, architecture section 3), SG13G2's
+        in metres with a `u` suffix and `ng = 1`. W, L and m may be numbers or `{expressions}` of a
+        deck's .params (in um); extra keyword parameters are written as they are (ad, as, pd, ps)."""
+        def length(value):
+            if isinstance(value, str):
+                return f"{{({value.strip('{}')})*1e-6}}" if self.si_units else value
+            return self.format_length(value)
+        words = [f"X{name}", d, g, s, b, model, f"w={length(w_um)}", f"l={length(l_um)}"]
+        if self.mult_with_m:
+            words += [f"m={m}", f"mult={m}"]
+        else:
+            words += ["ng=1", f"m={m}"]
+        words += [f"{key}={value}" for key, value in extra.items()]
+        return " ".join(words)
 
     def model_lines(self, process: str = "tt", mismatch: bool = False) -> list[str]:
         """Deck lines that load this kit's models as signoff does, for one process corner: the lines

@@ -7,6 +7,10 @@ R3, `m` and `mult`: on SKY130 each instance draws one mismatch sample, scaled by
 only multiplies the current. Four units written `m = 4 mult = 4` must scatter like four separate
 units (relative sigma halved against one unit, Pelgrom: sigma ~ 1/sqrt(W L mult)), while `m = 4`
 alone keeps one unit's sigma.
+R3 on SG13G2: the kit's mismatch section draws delvto and factuo with sigma ~ 1/sqrt(m W L)
+(sg13g2_moslv_mod_mismatch.lib), so one instance written m = 4 (the kit map writes `ng = 1 m = 4`)
+must scatter like four separate units; one unit's sigma, twice as large, is what an m = 4 instance
+would keep if the model did not scale its draw with m, and shows that the check can fail.
 """
 
 from __future__ import annotations
@@ -83,6 +87,55 @@ def mult_mismatch(kit: Kit, folder: Path, seeds: int = 40, workers: int | None =
     results = run_many(jobs, workers)
     sig = [relative_sigma_pct([r[n] for r in results]) for n in names]
     return MultResult(seeds, *sig)
+
+
+@dataclass(frozen=True)
+class MScalingResult:
+    """Relative sigma (%) over the seeds of one m = 4 instance, four separate units and one unit."""
+
+    kit: str
+    seeds: int
+    sigma_m4_pct: float        # one instance written m = 4 by the kit map
+    sigma_units_pct: float     # four separate one-unit instances
+    sigma_one_unit_pct: float  # one unit: an m = 4 instance whose draw did not scale with m
+    mean_m4_na: float          # mean currents: m = 4 must carry four units' current
+    mean_units_na: float
+    mean_one_unit_na: float
+
+    @property
+    def ratio_m4(self) -> float:
+        return self.sigma_m4_pct / self.sigma_units_pct
+
+    @property
+    def ratio_one_unit(self) -> float:
+        return self.sigma_one_unit_pct / self.sigma_units_pct
+
+
+# weak-inversion gate and drain voltages of the m_scaling deck's 16 x 20 um nmos unit, per kit
+M_SCALING_BIAS = {"sky130": (0.35, 0.9), "sg13g2": (0.06, 0.6)}
+
+
+def m_scaling(kit: Kit, folder: Path, seeds: int = 40, workers: int | None = None) -> MScalingResult:
+    """R3 on any kit: seeds 1..N of the m_scaling deck at tt with mismatch on, its device lines written
+    by the kit map (Kit.instance), so that `m` is written as the generator writes it."""
+    if kit.name not in M_SCALING_BIAS:
+        raise ConloopError(f"no m_scaling bias for {kit.name}")
+    if seeds < 2:
+        raise ConloopError("R3 needs at least two seeds")
+    vgs, vds = M_SCALING_BIAS[kit.name]
+    w, l = "{unit_w}", "{unit_l}"
+    lines = [kit.instance("a", kit.nmos, "da", "g", "0", "0", w, l, m=4)]
+    lines += [kit.instance(f"b{k}", kit.nmos, "db", "g", "0", "0", w, l) for k in range(1, 5)]
+    lines += [kit.instance("c", kit.nmos, "dc", "g", "0", "0", w, l)]
+    text = insert_at_marker(deck("m_scaling"), "models", kit.model_lines("tt", mismatch=True) + [".temp 27"])
+    text = set_params(insert_at_marker(text, "devices", lines), vgs=vgs, vds=vds)
+    names = ("ia_na", "ib_na", "ic_na")
+    jobs = [Job(text, names, Path(folder) / f"seed{s}", seed=s, init=tuple(kit.init_lines()))
+            for s in range(1, seeds + 1)]
+    results = run_many(jobs, workers)
+    sig = [relative_sigma_pct([r[n] for r in results]) for n in names]
+    mean = [sum(r[n] for r in results) / len(results) for n in names]
+    return MScalingResult(kit.name, seeds, *sig, *mean)
 
 
 def mirror_drain(kit: Kit, folder: Path, vout: float | None = None) -> dict[str, float]:

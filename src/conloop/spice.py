@@ -140,3 +140,34 @@ def insert_at_marker(deck: str, marker: str, lines: list[str]) -> str:
     if not tag.search(deck):
         raise SpiceError(f"the deck has no '* @{marker}' line")
     return tag.sub(lambda _: "\n".join(lines), deck, count=1)
+
+
+def read_table(path: Path, columns: tuple[str, ...]) -> dict[str, list[float]]:
+    """The columns of a file that ngspice's `wrdata FILE v1 v2 ...` wrote, by the names given in the
+    order of the command. wrdata writes, for each vector, its scale and its value, so a row holds
+    2 x len(columns) numbers; the scale of every pair must agree. A missing, empty or garbled file,
+    a short row or a value that is not finite raises SpiceError."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: ngspice wrote no such table")
+    table: dict[str, list[float]] = {"scale": [], **{name: [] for name in columns}}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: not a row of numbers: {line.strip()[:80]!r}") from None
+        if len(values) != 2 * len(columns):
+            raise SpiceError(f"{path}:{number}: {len(values)} numbers where {2 * len(columns)} were written")
+        if not all(math.isfinite(v) for v in values):
+            raise SpiceError(f"{path}:{number}: a value that is not finite")
+        scales = values[0::2]
+        if any(abs(s - scales[0]) > 1e-12 * max(1.0, abs(scales[0])) for s in scales):
+            raise SpiceError(f"{path}:{number}: the columns' scales differ")
+        table["scale"].append(scales[0])
+        for name, value in zip(columns, values[1::2]):
+            table[name].append(value)
+    if not table["scale"]:
+        raise SpiceError(f"{path}: an empty table")
+    return table

@@ -8,7 +8,7 @@ will. "Run" names a `signoff run` or a pytest test; the figures quoted come from
 |---|---|---|---|
 | R1 | mismatch rows sized at the limit | tlquad sized to 3 sigma_pred <= (3% - \|mean\|)/1.35 by the hand calculation in `doc/tlquad.md` ("Sizes and why"); judged by the row `loop_error` of `signoff run signoff/tlquad_sky130.toml` on the extracted netlist (mean 0.12 %, s 0.63 % over 40 seeds, worst 2.00 % against 3 %; bench as mended by issue 7). A_VT from the project's own extraction: issue 3 (`conloop:extract:*` on `signoff/pending`); the filter's rows: later (`loglpf_*:*`). | tlquad: met; extraction and filter: pending |
 | R2 | drain-induced shift on the dc path | the loop bench holds all four drains at one voltage through 0 V sources (`benches/tlquad_loop.sp`; `tests/test_bench.py::test_bench_reads_vdd_and_holds_drains_alike`). The mirror figure reproduced once: `tests/test_review_runs.py::test_r2_mirror_copies_high` (W = L, 10 nA, output at 0.9 V: +5.61% at L = 10 um and +5.63% at L = 20 um, diode at 0.398 V; the architecture measured +6.3% and +5.7% with the diode at about 0.3 V), held against a second simulation (`test_r2_against_a_second_simulation`, a lone device stepped from 0.398 to 0.9 V) and against equal drains (`test_r2_equal_drains_copy_true`, under 0.1%). The filter's copies: later, with the sizer's DIBL mean (`conloop:size`). | bench and mirror: done; filter: pending |
-| R3 | `m` does not scale SKY130 mismatch | `tests/test_review_runs.py::test_r3_mult_scatters_like_four_units`: 40 seeds, sigma of one `m = 4 mult = 4` nfet over that of four separate units = 1.28 (bound 0.7 to 1.4); `test_r3_m_alone_keeps_one_units_sigma`: `m = 4` alone gives 2.17 times, outside the bound, so the check can fail. With 200 seeds (one run by hand of `conloop.review.mult_mismatch`, not a test) the ratios were 1.05 and 1.92. The kit map writes `mult` equal to `m` (`tests/test_generate.py::test_sky130_models_units_and_mult`). `signoff extract` writes the quad's 27 unit fingers as 27 separate devices with no `m` (each its own mismatch draw); LVS of that netlist against the schematic's `m = 6 mult = 6` passes ("5 devices and 13 ports match") in `signoff run signoff/tlquad_sky130.toml`. SG13G2's `m`: with the extraction, issue 3. | SKY130: done; SG13G2: pending |
+| R3 | `m` does not scale SKY130 mismatch | `tests/test_review_runs.py::test_r3_mult_scatters_like_four_units`: 40 seeds, sigma of one `m = 4 mult = 4` nfet over that of four separate units = 1.28 (bound 0.7 to 1.4); `test_r3_m_alone_keeps_one_units_sigma`: `m = 4` alone gives 2.17 times, outside the bound, so the check can fail. With 200 seeds (one run by hand of `conloop.review.mult_mismatch`, not a test) the ratios were 1.05 and 1.92. The kit map writes `mult` equal to `m` (`tests/test_generate.py::test_sky130_models_units_and_mult`). `signoff extract` writes the quad's 27 unit fingers as 27 separate devices with no `m` (each its own mismatch draw); LVS of that netlist against the schematic's `m = 6 mult = 6` passes ("5 devices and 13 ports match") in `signoff run signoff/tlquad_sky130.toml`. SG13G2's `m` (issue 3): the model draws delvto and factuo with sigma over sqrt(m W L), so one instance written `m = 4` scatters like four units: `tests/test_review_runs.py::test_r3_sg13g2_m_scatters_like_four_units`, 40 seeds of 16 x 20 um units, sigma ratio 0.91 (bound 0.7 to 1.4), and one unit against four gives 2.05, outside the bound (`test_r3_sg13g2_check_can_fail`: what an `m = 4` instance would keep if its draw did not scale with `m`); with 200 seeds, one run by hand and not a test, 0.95 and 2.01. SG13G2 draws W and L with absolute sigmas (4 and 2 nm) besides, not scaled by area or `m` (`conloop.pelgrom`, doc/extraction.md). | done |
 | R4 | gate load on the capacitor nodes | `conloop synth` with node totals: later (`conloop:synthesis`) | pending |
 | R5 | half-area capacitor fault | the filter's fault: later (`conloop:fault:half_area_capacitor`) | pending |
 | R6 | half-width fault on the wrong device | the filter's fault: later (`conloop:fault:half_width_loop_device`) | pending |
