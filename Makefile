@@ -9,6 +9,7 @@
 #   make check-pending  the missed stretch rows of each signed-off configuration against signoff/pending
 #                 (after signoff run; reads build/signoff/<config>/report.json)
 #   make extract  kits/<kit>/<device>.toml for the four devices (full extraction; commit the code first)
+#   make plots    doc/img/extraction_*.png, the pictures of doc/extraction.md (after make extract)
 #   make check-extract  a reduced extraction of sky130 nfet_01v8, held against kits/sky130/nfet_01v8.toml
 #   make kitmap-fixtures  tests/fixtures/kitmap/*, signoff's model lines for every kit, process and
 #                 mismatch state, which tests/test_kitmap.py holds the kit map to
@@ -21,7 +22,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KITS := sky130 sg13g2
 NETLISTS := $(foreach k,$(KITS),cells/$(k)/tlquad.spice)
 
-.PHONY: venv demo test netlist layout signoff lef png check-pending extract check-extract clean
+.PHONY: venv demo test netlist layout signoff lef png check-pending extract check-extract plots clean
 # a recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
 
@@ -82,6 +83,11 @@ extract: venv
 
 check-extract: venv
 	$(PY) -m conloop.extract sky130 nfet_01v8
+
+# matplotlib, the optional `plot` dependency, only for these pictures
+plots: venv
+	$(PY) -m pip install -q -e '.[plot]'
+	$(PY) -m conloop.plots
 
 # make kitmap-fixtures: tests/fixtures/kitmap/*.lines and *.spiceinit, the model lines and .spiceinit that
 # `signoff sim` writes for each kit, process and mismatch state (runs in build/kitmap/); tests/test_kitmap.py

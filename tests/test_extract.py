@@ -148,3 +148,78 @@ def test_read_table_refuses_garbled_files(tmp_path, text, words):
         read_table(path, ("vg", "id"))
     with pytest.raises(SpiceError, match="wrote no such table"):
         read_table(tmp_path / "none.txt", ("vg",))
+
+
+# --- compare: the committed file against a fresh reduced extraction (make check-extract) ---
+
+import copy  # noqa: E402
+
+COMMITTED = tomllib.loads((ex.Path(__file__).resolve().parents[1] / "kits/sky130/nfet_01v8.toml").read_text())
+
+
+def fresh_copy():
+    """A stand-in for a fresh reduced run: the committed figures, two bins and two L of the shift."""
+    fresh = copy.deepcopy(COMMITTED)
+    fresh["run"]["mode"] = "reduced"
+    fresh["weak"]["slope"] = fresh["weak"]["slope"][:2]
+    return fresh
+
+
+def test_compare_agrees_with_itself():
+    assert ex.compare(COMMITTED, fresh_copy(), COMMITTED["run"]["sources_commit"]) == []
+
+
+@pytest.mark.parametrize("path,factor,fails", [
+    (("weak", "reference", "ispec_sq_na"), 1 + 0.9e-4, False),
+    (("weak", "reference", "ispec_sq_na"), 1 + 1.1e-4, True),
+    (("weak", "reference", "n_wi"), 1 - 1.1e-4, True),
+    (("weak", "diode", "vgs_wl1_v"), 1 + 1.1e-4, True),
+    (("pelgrom", "a_vt_mv_um"), 1.19, False),
+    (("pelgrom", "a_vt_mv_um"), 1.21, True),
+    (("pelgrom", "a_vt_mv_um"), 0.79, True),
+    (("pelgrom", "a_i_pct_um"), 1.21, True),
+])
+def test_compare_tolerances(path, factor, fails):
+    fresh = fresh_copy()
+    *head, last = path
+    table = fresh
+    for key in head:
+        table = table[key]
+    table[last] *= factor
+    faults = ex.compare(COMMITTED, fresh)
+    assert bool(faults) == fails, faults
+
+
+def test_compare_each_bin_and_each_length():
+    fresh = fresh_copy()
+    fresh["weak"]["slope"][1]["n_wi"] *= 1.001
+    fresh["weak"]["dibl"]["shift_mv_per_v"][-1] *= 1.001
+    faults = ex.compare(COMMITTED, fresh)
+    assert len(faults) == 2 and "weak.slope" in faults[0] and "weak.dibl at L = " in faults[1]
+    fresh = fresh_copy()
+    fresh["weak"]["slope"][0]["geometry"] = "nshort_model.999"
+    fresh["weak"]["dibl"]["l_um"][0] = 3.5
+    faults = ex.compare(COMMITTED, fresh)
+    assert any("no geometry nshort_model.999" in f for f in faults) and any("no L = 3.5" in f for f in faults)
+
+
+def test_compare_the_committed_run():
+    stale = copy.deepcopy(COMMITTED)
+    stale["run"]["sources_dirty"] = True
+    stale["run"]["mode"] = "reduced"
+    faults = ex.compare(stale, fresh_copy(), "0" * 40)
+    assert any("uncommitted changes" in f for f in faults)
+    assert any("'reduced' run" in f for f in faults)
+    assert any("changed since" in f for f in faults)
+
+
+def test_compare_missing_figures():
+    fresh = fresh_copy()
+    del fresh["pelgrom"]["a_vt_mv_um"]
+    assert ex.compare(COMMITTED, fresh) == ["no pelgrom.a_vt_mv_um in one of the files"]
+    fresh = fresh_copy()
+    del fresh["weak"]["slope"]
+    assert ex.compare(COMMITTED, fresh) == ["no weak.slope in one of the files"]
+    fresh = fresh_copy()
+    fresh["weak"]["dibl"]["l_um"] = []
+    assert "measured no bin or no L" in ex.compare(COMMITTED, fresh)[0]

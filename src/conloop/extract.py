@@ -94,7 +94,8 @@ def extract(kit_name: str, device: str | None = None, out: Path = Path("kits"),
             "run": {"command": command, "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                     "seed": SEED, "mode": "full" if full else "reduced", "ngspice": version,
                     "conloop": __version__, "sources_commit": commit, "sources_dirty": dirty,
-                    "sources": list(SOURCES), "cores": os.cpu_count() or 1, "workers": workers or (os.cpu_count() or 1),
+                    "sources": list(SOURCES), "cores": len(os.sched_getaffinity(0)),
+                    "workers": workers or (os.cpu_count() or 1),
                     "wall_s": round(time.monotonic() - start, 1)},
             "device": {"kit": kit.name, "short": dev.short, "model": dev.model,
                        "polarity": "nmos" if dev.polarity > 0 else "pmos"},
@@ -154,18 +155,19 @@ def _at(data: dict, path: tuple[str, ...]):
     return data
 
 
-def _close(a, b, tol: float) -> bool:
-    if isinstance(a, list) or isinstance(b, list):
-        return (isinstance(a, list) and isinstance(b, list) and len(a) == len(b)
-                and all(_close(x, y, tol) for x, y in zip(a, b)))
-    return abs(a - b) <= tol * max(abs(a), abs(b), 1e-30)
+def _close(kept, fresh, tol: float) -> bool:
+    """Whether a fresh figure lies within tol of the committed one, relative to the committed one."""
+    if isinstance(kept, list) or isinstance(fresh, list):
+        return (isinstance(kept, list) and isinstance(fresh, list) and len(kept) == len(fresh)
+                and all(_close(x, y, tol) for x, y in zip(kept, fresh)))
+    return abs(fresh - kept) <= tol * max(abs(kept), 1e-30)
 
 
 def compare(committed: dict, fresh: dict, commit: str | None = None) -> list[str]:
     """What differs between a committed parameter file and a fresh reduced extraction of the same
     device: every dc figure both hold (the reference, the L range, the diode, leakage, the body table,
     each bin and each L of the drain-induced shift that the reduced run measured) within DC_TOL, the
-    Pelgrom coefficients within MC_TOL; and the committed run: full, from a clean tree, and (when
+    Pelgrom coefficients within MC_TOL (each relative to the committed figure); and the committed run: full, from a clean tree, and (when
     `commit` is given) from the commit that last changed the decks and the extraction code."""
     faults = []
     run = committed.get("run", {})
@@ -183,14 +185,14 @@ def compare(committed: dict, fresh: dict, commit: str | None = None) -> list[str
         fresh_dibl = dict(zip(_at(fresh, ("weak", "dibl", "l_um")), _at(fresh, ("weak", "dibl", "shift_mv_per_v"))))
         kept_dibl = dict(zip(_at(committed, ("weak", "dibl", "l_um")), _at(committed, ("weak", "dibl", "shift_mv_per_v"))))
     except (KeyError, TypeError) as err:
-        return faults + [f"no {err} in one of the files"]
+        return faults + [f"no {err.args[0]} in one of the files"]
     if not fresh_bins or not fresh_dibl:
         faults.append("the fresh run measured no bin or no L of the drain-induced shift")
     for path, tol in checks:
         try:
             a, b = _at(committed, path), _at(fresh, path)
         except KeyError as err:
-            faults.append(f"no {err} in one of the files")
+            faults.append(f"no {err.args[0]} in one of the files")
             continue
         if not _close(a, b, tol):
             faults.append(f"{'.'.join(path)}: committed {a}, fresh {b} (tolerance {tol:g})")
