@@ -5,12 +5,13 @@ SG13G2) and netlists them from one Hdl21 generator. Theory: *Static and Dynamic 
 (the thesis), cited by section. Its first cell is the matched loop quad `tlquad`, drawn in Magic and
 signed off after extraction on SKY130 (`doc/tlquad.md`).
 
-## Two commands
+## Commands
 
     make demo    # netlist tlquad for both kits, run its loop bench at the typical corner, print err_pct
     make test    # the unit tests
+    make extract # kits/<kit>/<device>.toml for the four devices (about a minute on 2 cores)
 
-Both make the project's own virtual environment (`.venv`, pinned hdl21 7.0.0, sky130-hdl21 7.0.0,
+Each makes the project's own virtual environment (`.venv`, pinned hdl21 7.0.0, sky130-hdl21 7.0.0,
 ihp-hdl21 7.0.0) on first use. They need `ngspice` on PATH and the kits under `$PDK_ROOT`.
 
 ## Tools the project needs
@@ -24,8 +25,9 @@ ihp-hdl21 7.0.0) on first use. They need `ngspice` on PATH and the kits under `$
 
 | where | what |
 |---|---|
+| `kits/<kit>/` | weak-inversion parameters of each device (`make extract`, generated, committed; `doc/extraction.md`) |
 | `designs/` | design records (unit device, unit counts, array shape) |
-| `src/conloop/` | kit map, ngspice runner, generator, layout parameters, review runs |
+| `src/conloop/` | kit map, ngspice runner, extraction, generator, layout parameters, review runs, own checks |
 | `cells/<kit>/` | generated netlists (`make netlist`), committed |
 | `layout/sky130/` | Magic Tcl generators (`make layout` writes into build/ only) |
 | `lef/` | LEF from Magic, committed, held to the build by signoff's `rebuilt` |
