@@ -512,3 +512,16 @@ def test_measure_refuses_a_kit_it_does_not_know(tmp_path):
                 mult_with_m=False)
     with pytest.raises(ConloopError, match="no sweep range for nokit"):
         weak.measure(nokit, sky.device("nfet_01v8"), tmp_path, full=False)
+
+
+def test_temperature_table(sky_nfet):
+    """I_spec and n of the reference geometry at the corners' temperatures (design review R9): the 27 C
+    entry is the reference's own, and I_spec stays within a factor of 1.5 of it (BSIM4's mobility
+    exponent ute lies between -1.1 and 0 on this card: I_spec ~ T^(2 + ute) moves under 30 % over the range)."""
+    m, _ = sky_nfet
+    t = m["temperature"]
+    assert t["temp_c"] == [-40.0, 27.0, 85.0]
+    assert t["ispec_sq_na"][1] == m["reference"]["ispec_sq_na"] and t["n_wi"][1] == m["reference"]["n_wi"]
+    for value in t["ispec_sq_na"]:
+        assert value / t["ispec_sq_na"][1] == pytest.approx(1, abs=0.5)
+    assert t["ispec_sq_na"][0] < t["ispec_sq_na"][1] < t["ispec_sq_na"][2]     # worst IC at the cold corner

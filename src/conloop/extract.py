@@ -143,7 +143,8 @@ MC_TOL = 0.20          # relative: 8 seeds against 40 (each sigma from over 100 
 DC_FIGURES = (("weak", "reference", "ispec_sq_na"), ("weak", "reference", "n_wi"),
               ("weak", "reference", "vgs_ic_0p1_v"), ("weak", "lrange", "lmin_um"),
               ("weak", "lrange", "lmax_um"), ("weak", "diode", "vgs_wl1_v"),
-              ("weak", "leakage", "tt", "ioff_default_pa"), ("weak", "body", "vgs_v"))
+              ("weak", "leakage", "tt", "ioff_default_pa"), ("weak", "body", "vgs_v"),
+              ("weak", "temperature", "ispec_sq_na"))
 MC_FIGURES = (("pelgrom", "a_vt_mv_um"), ("pelgrom", "a_i_pct_um"))
 
 

@@ -58,6 +58,7 @@ class Kit:
     # (process, passive corner) pairs: the resistors and capacitors (and SG13G2's HBTs) that go with
     # each process, as the locked specification pairs them (signoff/loglpf_<kit>.limits.toml)
     passives: tuple[tuple[str, str], ...] = ()
+    grid_um: float = 0.005    # the manufacturing grid: drawn W and L are multiples of it
 
     def format_length(self, um: float) -> str:
         """A length in the unit this kit's netlists take."""

@@ -19,6 +19,8 @@ conloop.extract calls `measure(kit, device, folder)` for each transistor; it ret
   0.1, with its spread there (max - min); a table gives n against IC from 0.001 to 0.3, both as the slope (n_slope) and with the EKV
   factor taken out (n_ekv = n_slope 2 / (1 + sqrt(1 + 4 IC))), so that I_spec and n_ekv give gm/I_D
   back at every IC of the table. IC of a current I in a device W/L is I / (ispec_sq_na W/L).
+- temperature: the reference geometry's I_spec a square and n at -40, 27 and 85 C (tt), the corners'
+  temperatures, for the sizer's IC_max at the corners (design review R9).
 - reference and body: W = L = 10 um at V_SB = 0, 0.2, 0.4, 0.6 V: the V_GS at 10 nA and n there.
   Eq. 4.76 makes the threshold rise by n - 1 per volt of V_SB at a constant current, with n the
   capacitive divider of eq. 5.8, and n itself falls as the gate-bulk voltage grows (eq. 5.9). Both
@@ -61,6 +63,7 @@ EPS0 = 8.8541878128e-12       # F/m
 
 TEMP_C = 27.0                 # every figure's temperature unless it says otherwise
 HOT_C = 85.0                  # leakage
+TEMPS_C = (-40.0, 85.0)       # the corners' temperatures: I_spec and n there, for the sizer's IC_max at the corners
 VDS_SWEEP_V = 0.5             # saturated up to IC about 10, below the supply of either kit
 VGS_STEP_V = 0.002
 FIT_IC = (0.01, 10.0)         # EKV fit window
@@ -655,6 +658,12 @@ def _batch_jobs(kit: Kit, device: Device, info: ModelInfo, plan: Plan, folder: P
     for k, row in enumerate(rows.values(), 1):
         add_sweep(f"slope_{k}", [Bias(w, l) for _, _, w, l in row], row)
     add_sweep("body", [Bias(REF_UM, REF_UM, VDS_SWEEP_V, v) for v in VSB_V], list(VSB_V))
+    for temp_c in TEMPS_C:                          # the reference geometry at the corners' temperatures
+        name = f"temp_{temp_c:+g}"
+        check_geometry(info, REF_UM, REF_UM, f"{device.short} {name}")
+        jobs[name] = Job(sweep_deck(kit, device, [Bias(REF_UM, REF_UM)], vgs_range, temp_c=temp_c), ("points",),
+                         folder / name, init=init)
+        layout[name] = [temp_c]
     dibl_l = [l for l in plan.dibl_l_um if _inside(info, l, l)]
     add_sweep("dibl", [Bias(l, l, v) for l in dibl_l for v in (vds_lo, vds_hi)],
               [(l, v) for l in dibl_l for v in (vds_lo, vds_hi)])
@@ -827,6 +836,15 @@ def measure(kit: Kit, device: Device, folder: Path, *, full: bool = True, worker
                  **slope_record(body_sw[0], REF_UM, REF_UM, f"{device.short} reference W = L = {REF_UM:g} um")}
     body = body_record(body_sw, reference["ispec_na"] * 1e-9, f"{device.short} body")
 
+    # I_spec and n of the reference geometry at the corners' temperatures, beside 27 C: the sizer holds
+    # IC_max at the largest current and the coldest or hottest corner (design review R9)
+    temps = [(t, slope_record(read_sweeps(folder / f"temp_{t:+g}", 1, pol, results[f"temp_{t:+g}"]["points"], t)[0],
+                              REF_UM, REF_UM, f"{device.short} reference at {t:g} C")) for t in TEMPS_C]
+    temps = sorted([*temps, (TEMP_C, reference)])
+    temperature = {"w_um": REF_UM, "l_um": REF_UM, "vds_v": VDS_SWEEP_V, "process": "tt",
+                   "temp_c": [t for t, _ in temps], "ispec_sq_na": [r["ispec_sq_na"] for _, r in temps],
+                   "n_wi": [r["n_wi"] for _, r in temps], "n_fit": [r["n_fit"] for _, r in temps]}
+
     dibl_sw = sweeps_of("dibl")
     pairs = [(layout["dibl"][2 * j][0], dibl_sw[2 * j], dibl_sw[2 * j + 1]) for j in range(len(dibl_sw) // 2)]
     dibl = dibl_record(pairs, vds_lo, vds_hi, f"{device.short} dibl")
@@ -845,7 +863,8 @@ def measure(kit: Kit, device: Device, folder: Path, *, full: bool = True, worker
                      "mode": "full" if full else "reduced",
                      "gm": "ngspice deriv of the swept drain current", "fit_ic": list(FIT_IC), "wi_ic": list(WI_IC),
                      "table_ic": list(TABLE_IC), "n_bounds": list(N_BOUNDS), "runs": len(jobs) + 2 + search_runs,
-                     "lrange": lrange, "reference": reference, "body": body, "dibl": dibl, "leakage": leakage,
+                     "lrange": lrange, "reference": reference, "temperature": temperature, "body": body, "dibl": dibl,
+                     "leakage": leakage,
                      "diode": diode, "slope": slope}}
 
 
