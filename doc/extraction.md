@@ -16,7 +16,8 @@ Two families of measurement fill each file (their modules' docstrings give the p
   giving the slope factor n = I_D / (gm U_T) (the thesis, sections 4.5.2 and 5.3) and the specific
   current from a fit of the EKV interpolation gm n U_T / I_D = 2 / (1 + sqrt(1 + 4 IC)) over IC 0.01 to
   10; a table of n against IC from 0.001 to 0.3; the body coefficient at V_SB = 0 to 0.6 V; the
-  drain-induced shift against L; leakage at 85 C; the diode figures of design review R8.
+  drain-induced shift against L; leakage at 85 C; the diode figures of design review R8; I_spec and n of
+  the reference geometry at -40 and 85 C, the corners' temperatures, for the sizer's IC_max (R9).
 - `[pelgrom]`, `src/conloop/pelgrom.py` (deck `pelgrom_mc`): 40 fixed seeds (1 to 40), four W = L areas
   (2, 5, 10, 20 um; never `m`), 16 devices an area a seed, each its own draw: 640 samples an area. Each
   sample's current error at a weak- and a strong-inversion bias is split into dV_T and dbeta/beta by
@@ -26,8 +27,8 @@ Two families of measurement fill each file (their modules' docstrings give the p
 
 ## The figures
 
-From `make extract WORKERS=2` under `taskset -c 0,1` (2 cores), 2026-12-20, sources commit
-`dd7a77e`, ngspice-45; every figure at 27 C and tt unless its row says otherwise.
+From `make extract WORKERS=2` under `taskset -c 0,1` (2 cores), 2026-12-20, ngspice-45, at the
+sources commit each file's `[run]` names; every figure at 27 C and tt unless its row says otherwise.
 
 | figure | sky130 nfet_01v8 | sky130 pfet_01v8 | sg13_lv_nmos | sg13_lv_pmos |
 |---|---|---|---|---|
@@ -35,6 +36,7 @@ From `make extract WORKERS=2` under `taskset -c 0,1` (2 cores), 2026-12-20, sour
 | shortest, longest L with a model (um) | 0.15, 20.18 | 0.15, 20.18 | 0.13, 10 (stated) | 0.13, 10 (stated) |
 | I_spec a square, W = L = 10 um (nA) | 1097 | 549 | 808 | 185 |
 | I_spec a square over the bins or L (nA) | 769 to 1150 | 445 to 611 | 621 to 809 | 185 to 435 |
+| I_spec a square at -40 / 27 / 85 C, W = L = 10 um (nA) | 1053 / 1097 / 1168 | 460 / 549 / 568 | 757 / 808 / 807 | 138 / 185 / 228 |
 | n in weak inversion (IC 0.01 to 0.1), W = L = 10 um | 1.61 (spread 0.13) | 2.22 (0.03) | 1.25 (0.09) | 1.24 (0.09) |
 | n at IC 0.001 / 0.01 / 0.1 / 0.3 | 1.47 / 1.55 / 1.68 / 1.84 | 1.79 / 2.20 / 2.22 / 2.37 | 1.21 / 1.21 / 1.31 / 1.49 | 1.22 / 1.21 / 1.30 / 1.48 |
 | EKV fit rms (%) | 4.2 | 5.6 | 0.33 | 0.32 |
@@ -49,7 +51,8 @@ From `make extract WORKERS=2` under `taskset -c 0,1` (2 cores), 2026-12-20, sour
 | A_I = A_VT / (n U_T) in weak inversion (% um) | 8.52 | 10.27 | 12.06 | 6.84 |
 
 Wall time of the whole extraction (all four devices, full): 52.5 s and 68.5 s in two runs on 2 cores
-(`taskset -c 0,1`, `WORKERS=2`), 29.1 s on the 8 cores of this machine. A benchmark, not a timed test;
+(`taskset -c 0,1`, `WORKERS=2`), 29.1 s on the 8 cores of this machine; 71.7 s on 2 cores once the
+temperature sweeps were added (other work shared the machine during that run). A benchmark, not a timed test;
 the goal was under 10 minutes on 2 cores.
 
 ![I_D and n against V_GS](img/extraction_id_n.png)
@@ -124,6 +127,6 @@ commit that last changed the decks and the extraction code (`src/conloop/extract
 
 ## Not done here
 
-- Figures at tt and 27 C only, but for leakage (tt and ff at 85 C); no corner tables of n or I_spec.
-  How the sizer (issue 8) carries IC_max to the corners' temperatures is its own step.
+- Figures at tt and 27 C, but for leakage (tt and ff at 85 C) and the reference geometry's I_spec and n
+  at -40 and 85 C (tt); no tables at the ss and ff processes.
 - The SKY130 pfet's weak-inversion plateau is reported, not explained.
