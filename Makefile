@@ -1,6 +1,8 @@
 # conloop: make targets name what they make.
 #   make demo     netlist tlquad for both kits, run its loop bench at the typical corner, print err_pct
 #   make test     the unit tests
+#   make design   designs/tlquad.toml, the quad sized for both kits by conloop size from loops/tlquad.toml
+#   make size-time  the sizer's time for the quad (a benchmark, not a test)
 #   make netlist  cells/<kit>/tlquad.spice from designs/tlquad.toml (generated, committed)
 #   make layout   build/gds/tlquad.gds and build/lef/tlquad.lef from layout/sky130/tlquad.tcl
 #   make signoff  signoff run signoff/tlquad_sky130.toml (after make layout)
@@ -11,6 +13,7 @@
 #   make extract  kits/<kit>/<device>.toml for the four devices (full extraction; commit the code first)
 #   make plots    doc/img/extraction_*.png, the pictures of doc/extraction.md (after make extract)
 #   make check-extract  a reduced extraction of sky130 nfet_01v8, held against kits/sky130/nfet_01v8.toml
+#   make check-size  the sized quad's predicted sigma against 300 Monte Carlo samples, both kits (after signoff)
 #   make kitmap-fixtures  tests/fixtures/kitmap/*, signoff's model lines for every kit, process and
 #                 mismatch state, which tests/test_kitmap.py holds the kit map to
 
@@ -22,7 +25,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KITS := sky130 sg13g2
 NETLISTS := $(foreach k,$(KITS),cells/$(k)/tlquad.spice)
 
-.PHONY: venv demo test netlist layout signoff lef png check-pending extract check-extract plots clean
+.PHONY: venv demo test design size-time netlist layout signoff lef png check-pending extract check-extract plots check-size clean
 # a recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
 
@@ -33,6 +36,17 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install -q --upgrade pip
 	$(PY) -m pip install -q -e .
 	touch $@
+
+design: designs/tlquad.toml
+
+# each kit's section in turn; the file names the commands that made it
+designs/tlquad.toml: loops/tlquad.toml src/conloop/size.py src/conloop/loop.py kits/sky130/nfet_01v8.toml kits/sg13g2/sg13_lv_nmos.toml | venv
+	rm -f $@
+	$(PY) -m conloop.cli size loops/tlquad.toml --kit sky130 -o $@
+	$(PY) -m conloop.cli size loops/tlquad.toml --kit sg13g2 -o $@
+
+size-time: venv
+	time $(PY) -m conloop.cli size loops/tlquad.toml --kit sky130 --no-write
 
 netlist: $(NETLISTS)
 
@@ -83,6 +97,12 @@ extract: venv
 
 check-extract: venv
 	$(PY) -m conloop.extract sky130 nfet_01v8
+
+# SKY130 on the extracted netlist through signoff (its spec/values.csv), SG13G2 on the schematic by
+# conloop's runner; src/conloop/checksize.py judges both
+check-size: venv
+	signoff sim signoff/tlquad_sky130.toml loop --samples 300 --corner tt > build/check-size-sky130.txt
+	$(PY) -m conloop.checksize designs/tlquad.toml
 
 # matplotlib, the optional `plot` dependency, only for these pictures
 plots: venv

@@ -33,17 +33,19 @@ tlquad loop bench: the matched quad as a folded translinear loop at the quiescen
 *  - a run whose I1 or I2 is off its target by more than force_tol_pct at any point, or whose gate or
 *    source node leaves the supply [0, vdd] at any point, prints an Error line, no figure, and exits 1.
 * Tolerances: with ngspice's defaults (reltol 1e-3, abstol 1 pA) the nA currents carry errors of
-* order 0.1 %, and the swing figures moved with the start point (SKY130 tt: -0.6535 against -0.6444 %;
-* SG13G2 tt: -0.172 against -0.057 %). With reltol = 1e-6 and abstol = 1e-14 they agree with
-* reltol = 1e-7, abstol = 1e-18 within 5e-5 points at tt on both kits; abstol is not set lower because the
-* gate-line branch currents carry a rounding floor of about 5e-14 A, under which SG13G2's sweeps
-* stopped converging.
+* order 0.1 %, and the swing figures moved with the start point (with the hand-sized quad's
+* 16 x 20 um units: SKY130 tt -0.6535 against -0.6444 %, SG13G2 tt -0.172 against -0.057 %). With
+* reltol = 1e-6 and abstol = 1e-14 they agreed with reltol = 1e-7, abstol = 1e-18 within 5e-5 points
+* at tt on both kits, and with abstol = 1e-13 the sized quad's agree with reltol = 1e-7 within 3e-4
+* points at every corner. abstol is not set lower because the gate-line branch currents carry a
+* rounding floor of about 5e-14 A, under which SG13G2's sweeps stop converging and fall to false
+* points: abstol = 5e-14 did so at ss_cold with the SG13G2 quad's 126 units.
 *
 * Sweep steps: both ends of each sweep are points of it. At tt and the cold corners the largest error
 * is at the low end (m = -0.5 or -0.9, where the input pair runs at its lowest density); at the hot
 * corners on SKY130 and on SG13G2 the full swing's largest error lies inside the sweep, and 40 steps
-* find it within 0.004 points of a sweep ten times finer (SKY130 ss_hot: -1.7538 against -1.7577 %),
-* where 4 steps miss it by 0.15 points (tests/test_bench.py::test_swing_figures_hold_against_a_finer_sweep).
+* find it within 0.002 points of a sweep ten times finer (SKY130 ss_hot: -1.6033 against -1.6050 %),
+* where 4 steps miss it by 0.16 points (tests/test_bench.py::test_swing_figures_hold_against_a_finer_sweep).
 
 .param i1q = 10n          $ input current I1 at the quiescent point
 .param i2q = 20n          $ input current I2
@@ -64,7 +66,7 @@ tlquad loop bench: the matched quad as a folded translinear loop at the quiescen
 .csparam lam = {lam}
 .csparam force_tol_pct = {force_tol_pct}
 
-.option reltol=1e-6 abstol=1e-14   $ see 'Tolerances' above
+.option reltol=1e-6 abstol=1e-13   $ see 'Tolerances' above
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vd nd vss {vd}

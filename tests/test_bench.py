@@ -24,7 +24,7 @@ def bench_text(root):
 
 def test_bench_counts_are_the_designs(root):
     m = re.search(r"^\.param n1 = (\d+) n2 = (\d+) n3 = (\d+) n4 = (\d+)", bench_text(root), re.M)
-    assert tuple(int(x) for x in m.groups()) == load_quad(root / "designs/tlquad.toml").counts
+    assert tuple(int(x) for x in m.groups()) == load_quad(root / "designs/tlquad.toml", "sky130").counts
 
 
 def test_bench_prints_every_figure_of_the_limits(root):
@@ -73,8 +73,10 @@ def test_bench_can_fail_with_equal_devices(root, runs, tmp_path):
     from conloop.spice import set_params
 
     design = (root / "designs/tlquad.toml").read_text()
+    sky = design[design.index("[sky130.counts]"):]
     for name, count in (("M1", 6), ("M2", 12), ("M4", 2)):
-        design = design.replace(f"{name} = {count}", f"{name} = 1")
+        sky = sky.replace(f"{name} = {count}\n", f"{name} = 1\n", 1)
+    design = design[:design.index("[sky130.counts]")] + sky
     design = design.replace("rows = 3", "rows = 1")
     (tmp_path / "equal.toml").write_text(design)
     cell = write_netlist(tmp_path / "equal.toml", "sky130", tmp_path / "equal.spice")
@@ -172,27 +174,39 @@ def planted(text, old, new):
     return text.replace(old, new)
 
 
-# Each operating-point limit, just past and just within (SKY130, tt; node_min_v = 0.2726 V and
-# node_max_v = 0.7346 V there). Deliberate test bugs, each in a copy of the bench:
+# Each operating-point limit, just past and just within, on SKY130 at tt. The node limits are placed
+# about the unplanted run's own extremes (node_min_v, node_max_v), so they follow the design's sizes.
+# Deliberate test bugs, each in a copy of the bench:
 # - the servo's mirror gain off by 0.11 % (past the 0.1 % limit) or 0.09 % (within);
-# - the input pair's source lowered so that s34 ends about 1.5 mV below or above vss;
-# - the supply node Vdd, against which the nodes are held, set just under or over the highest gate.
+# - the input pair's source lowered so that the lowest node ends about 2 mV below or above vss;
+# - the supply node Vdd, against which the nodes are held, set 1 mV under or over the highest node.
+@pytest.fixture(scope="module")
+def clean_nodes(tmp_path_factory):
+    kit = get_kit("sky130")
+    root = Path(__file__).resolve().parents[1]
+    job = bench_job(root / "benches/tlquad_loop.sp", kit, [root / "cells/sky130/tlquad.spice"], kit.corners[0],
+                    tmp_path_factory.mktemp("clean"), FIGURES + CHECK_FIGURES)
+    fig = run(job)
+    return fig["node_min_v"], fig["node_max_v"]
+
+
 LIMIT_CASES = [
-    ("F1 g1 vss V1 1\n", "F1 g1 vss V1 1.0011\n", True),
-    ("F1 g1 vss V1 1\n", "F1 g1 vss V1 1.0009\n", False),
-    (".param vs12 = 0.3 ", ".param vs12 = 0.026 ", True),
-    (".param vs12 = 0.3 ", ".param vs12 = 0.029 ", False),
-    ("Vdd vdd 0 {vdd}\n", "Vdd vdd 0 0.734\n", True),
-    ("Vdd vdd 0 {vdd}\n", "Vdd vdd 0 0.735\n", False),
+    ("F1 g1 vss V1 1\n", lambda lo, hi: "F1 g1 vss V1 1.0011\n", True),
+    ("F1 g1 vss V1 1\n", lambda lo, hi: "F1 g1 vss V1 1.0009\n", False),
+    (".param vs12 = 0.3 ", lambda lo, hi: f".param vs12 = {0.3 - lo - 0.002:.4f} ", True),
+    (".param vs12 = 0.3 ", lambda lo, hi: f".param vs12 = {0.3 - lo + 0.002:.4f} ", False),
+    ("Vdd vdd 0 {vdd}\n", lambda lo, hi: f"Vdd vdd 0 {hi - 0.001:.4f}\n", True),
+    ("Vdd vdd 0 {vdd}\n", lambda lo, hi: f"Vdd vdd 0 {hi + 0.001:.4f}\n", False),
 ]
 
 
 @pytest.mark.parametrize("old,new,fails", LIMIT_CASES,
                          ids=["force_0p11", "force_0p09", "node_below_vss", "node_above_vss",
                               "node_above_vdd", "node_below_vdd"])
-def test_operating_point_limits(root, runs, old, new, fails):
+def test_operating_point_limits(root, runs, clean_nodes, old, new, fails):
+    lo, hi = clean_nodes
     bench = runs / "bench.sp"
-    bench.write_text(planted(bench_text(root), old, new))
+    bench.write_text(planted(bench_text(root), old, new(lo, hi)))
     kit = get_kit("sky130")
     job = bench_job(bench, kit, [root / "cells/sky130/tlquad.spice"], kit.corners[0], runs / "tt",
                     FIGURES + CHECK_FIGURES)
@@ -201,7 +215,7 @@ def test_operating_point_limits(root, runs, old, new, fails):
             run(job)
     else:
         fig = run(job)
-        assert fig["force_err_pct"] <= 0.1 and 0 <= fig["node_min_v"] and fig["node_max_v"] <= 0.735
+        assert fig["force_err_pct"] <= 0.1 and 0 <= fig["node_min_v"] and fig["node_max_v"] <= hi + 0.001
 
 
 @pytest.mark.parametrize("kit_name,corner_name", [("sky130", "ss_hot"), ("sg13g2", "tt")])

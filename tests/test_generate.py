@@ -12,7 +12,7 @@ from conloop.kits import get_kit
 
 @pytest.fixture
 def design(root):
-    return load_quad(root / "designs/tlquad.toml")
+    return load_quad(root / "designs/tlquad.toml", "sky130")
 
 
 def instances(text):
@@ -35,20 +35,22 @@ def test_sky130_models_units_and_mult(design):
     assert set(inst) == {"xM1", "xM2", "xM3", "xM4", "xMD"}
     for name, (nodes, model, p) in inst.items():
         assert model == "sky130_fd_pr__nfet_01v8"          # pitfall (a): not nfet_20v0
-        assert p["w"] == "16" and p["l"] == "20"             # pitfall (c): plain um, no 'u'
+        assert (p["w"], p["l"]) == (f"{design.w_um:g}", f"{design.l_um:g}")   # pitfall (c): plain um, no 'u'
         assert p["m"] == p["mult"]                            # R3: mult follows m
     assert [inst[f"xM{i}"][2]["m"] for i in range(1, 5)] == ["6", "12", "1", "2"]
     assert inst["xMD"][2]["m"] == "6" and inst["xMD"][0] == ["vsub"] * 4
     assert "nfet_20v0" not in text and "npar" not in text   # pitfall (b): no reliance on npar
 
 
-def test_sg13g2_models_and_units(design):
+def test_sg13g2_models_and_units(root):
+    design = load_quad(root / "designs/tlquad.toml", "sg13g2")
     inst = instances(netlist_text(design, get_kit("sg13g2"), "designs/tlquad.toml"))
     for nodes, model, p in inst.values():
         assert model == "sg13_lv_nmos"
-        assert p["w"] == "16u" and p["l"] == "20u"           # SI lengths with a suffix
+        assert (p["w"], p["l"]) == (f"{design.w_um:g}u", f"{design.l_um:g}u")   # SI lengths with a suffix
         assert "mult" not in p
-    assert [inst[f"xM{i}"][2]["m"] for i in range(1, 5)] == ["6", "12", "1", "2"]
+    assert [inst[f"xM{i}"][2]["m"] for i in range(1, 5)] == [str(c) for c in design.counts]
+    assert design.counts == (36, 72, 6, 12)                  # the least counts x 6 (the card caps W and L)
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
@@ -75,8 +77,9 @@ def test_fresh_module_per_kit(design):
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_committed_netlists_are_the_generators(root, design, kit):
+def test_committed_netlists_are_the_generators(root, kit):
     committed = (root / f"cells/{kit}/tlquad.spice").read_text()
+    design = load_quad(root / "designs/tlquad.toml", kit)
     assert committed == netlist_text(design, get_kit(kit), "designs/tlquad.toml")
 
 
@@ -89,7 +92,7 @@ def test_bad_kit_writes_nothing(root, tmp_path):
 
 def test_bad_design_writes_nothing(tmp_path):
     bad = tmp_path / "bad.toml"
-    bad.write_text("[unit]\nw_um = 16\n")
+    bad.write_text("[sky130]\nw_um = 16\n")
     out = tmp_path / "q.spice"
     with pytest.raises(ConloopError, match="missing entry"):
         write_netlist(bad, "sky130", out)

@@ -3,6 +3,7 @@
     conloop demo                      netlist tlquad for both kits, run its loop bench at tt, print err_pct
     conloop netlist DESIGN.toml --kit K [-o OUT]
     conloop extract --kit K [--device NAME] [--reduced] [--out DIR] [--workers N]
+    conloop size LOOP.toml --kit K [-o DESIGN.toml] [--no-write]
 """
 
 from __future__ import annotations
@@ -42,8 +43,14 @@ def demo(design: Path, bench: Path, build: Path) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv[:1] == ["size"]:                       # the sizer parses its own arguments
+        from .size import main as size_main
+
+        return size_main(argv[1:])
     parser = argparse.ArgumentParser(prog="conloop")
     sub = parser.add_subparsers(dest="command", required=True)
+    sub.add_parser("size", help="size a loop from its equation: conloop size LOOP.toml --kit K")
     p_demo = sub.add_parser("demo", help="netlist tlquad for both kits and run its loop bench at tt")
     p_demo.add_argument("--design", default="designs/tlquad.toml")
     p_demo.add_argument("--bench", default="benches/tlquad_loop.sp")

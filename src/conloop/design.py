@@ -55,8 +55,9 @@ def _positive(value, what: str, path: Path, kind=float):
     return kind(value)
 
 
-def load_quad(path: str | Path) -> QuadDesign:
-    """Read a quad design file; any missing or garbled entry raises ConloopError."""
+def load_quad(path: str | Path, kit: str) -> QuadDesign:
+    """Read one kit's quad from a design file (the sizer's: [layout], and [<kit>] with its unit device and
+    [<kit>.counts]); any missing or garbled entry raises ConloopError."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -64,19 +65,25 @@ def load_quad(path: str | Path) -> QuadDesign:
         raise ConloopError(f"{path}: no such design file") from None
     except tomllib.TOMLDecodeError as err:
         raise ConloopError(f"{path}: not TOML: {err}") from None
+    if kit not in data:
+        raise ConloopError(f"{path}: no [{kit}] section: size the loop for {kit} "
+                           f"(conloop size LOOP --kit {kit})")
     try:
-        unit, counts, layout = data["unit"], data["counts"], data["layout"]
-        w = _positive(unit["w_um"], "unit.w_um", path)
-        l = _positive(unit["l_um"], "unit.l_um", path)
-        n = tuple(_positive(counts[name], f"counts.{name}", path, int) for name in DEVICE_NAMES)
+        unit, layout = data[kit], data["layout"]
+        counts = unit["counts"]
+        w = _positive(unit["w_um"], f"{kit}.w_um", path)
+        l = _positive(unit["l_um"], f"{kit}.l_um", path)
+        n = tuple(_positive(counts[name], f"{kit}.counts.{name}", path, int) for name in DEVICE_NAMES)
         rows = _positive(layout["rows"], "layout.rows", path, int)
         dummies = layout["dummies_per_row_end"]
         device = unit.get("device", "nmos")
     except KeyError as err:
         raise ConloopError(f"{path}: missing entry {err}") from None
+    except TypeError as err:
+        raise ConloopError(f"{path}: garbled entry: {err}") from None
     if extra := set(counts) - set(DEVICE_NAMES):
-        raise ConloopError(f"{path}: unknown devices in [counts]: {sorted(extra)}")
+        raise ConloopError(f"{path}: unknown devices in [{kit}.counts]: {sorted(extra)}")
     dummies = int(_positive(dummies + 1, "layout.dummies_per_row_end + 1", path, int)) - 1
     if device not in ("nmos", "pmos"):
-        raise ConloopError(f"{path}: unit.device must be nmos or pmos, got {device!r}")
+        raise ConloopError(f"{path}: {kit}.device must be nmos or pmos, got {device!r}")
     return QuadDesign(w, l, n, rows, dummies, device)

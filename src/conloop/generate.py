@@ -89,7 +89,7 @@ def netlist_text(design: QuadDesign, kit: Kit, source: str) -> str:
 def write_netlist(design_path: str | Path, kit_name: str, out: str | Path) -> Path:
     """Netlist the quad for a kit into `out`; on any error nothing is written."""
     kit = get_kit(kit_name)
-    design = load_quad(design_path)
+    design = load_quad(design_path, kit.name)
     text = netlist_text(design, kit, str(design_path))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

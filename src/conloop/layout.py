@@ -77,7 +77,7 @@ def main(argv: list[str] | None = None) -> int:
         print("usage: python -m conloop.layout DESIGN.toml OUT.tcl", file=sys.stderr)
         return 2
     try:
-        text = tcl_params(load_quad(args[0]), args[0])
+        text = tcl_params(load_quad(args[0], "sky130"), args[0])   # Magic draws the SKY130 cell
     except ConloopError as err:
         print(f"conloop: {err}", file=sys.stderr)
         return 1

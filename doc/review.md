@@ -6,13 +6,13 @@ will. "Run" names a `signoff run` or a pytest test; the figures quoted come from
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| R1 | mismatch rows sized at the limit | tlquad sized to 3 sigma_pred <= (3% - \|mean\|)/1.35 by the hand calculation in `doc/tlquad.md` ("Sizes and why"); judged by the row `loop_error` of `signoff run signoff/tlquad_sky130.toml` on the extracted netlist (mean 0.12 %, s 0.63 % over 40 seeds, worst 2.00 % against 3 %; bench as mended by issue 7). A_VT and A_beta from the project's own extraction on signoff's model set (`make extract`, `kits/*/*.toml`, doc/extraction.md): nfet_01v8 A_VT = 3.45 mV um against the architecture's 3.6 (640 samples an area at four areas; held to a Monte Carlo pair by hand in `tests/test_pelgrom.py::test_a_vt_against_a_pair_by_hand` and to the card in `test_nfet_a_vt_against_the_model_card`); the margin itself goes into the sizer: later (`conloop:size`); the filter's rows: later (`loglpf_*:*`). | tlquad: met; extraction: done; sizer and filter: pending |
+| R1 | mismatch rows sized at the limit | tlquad sized to 3 sigma_pred <= (3% - \|mean\|)/1.35 by the hand calculation in `doc/tlquad.md` ("Sizes and why"); judged by the row `loop_error` of `signoff run signoff/tlquad_sky130.toml` on the extracted netlist (mean 0.12 %, s 0.63 % over 40 seeds, worst 2.00 % against 3 %; bench as mended by issue 7). A_VT and A_beta from the project's own extraction on signoff's model set (`make extract`, `kits/*/*.toml`, doc/extraction.md): nfet_01v8 A_VT = 3.45 mV um against the architecture's 3.6 (640 samples an area at four areas; held to a Monte Carlo pair by hand in `tests/test_pelgrom.py::test_a_vt_against_a_pair_by_hand` and to the card in `test_nfet_a_vt_against_the_model_card`); the sizer (issue 8) sizes to 3 sigma_pred <= (target - \|mean_pred\|)/1.35 from those parameters: the quad's unit is now the sizer's (`designs/tlquad.toml`, `make design`; doc/sizing.md), held by `tests/test_size.py::test_target_binds_the_quad` and `test_the_quad_by_hand`, signed off (loop_error -2.06 to 2.28 % over 40 seeds) and held against 300 samples by `make check-size` in CI (SKY130 extracted: ratio 0.947; SG13G2 schematic: 0.933); the filter's rows: later (`loglpf_*:*`). | tlquad: met; extraction and sizer: done; filter: pending |
 | R2 | drain-induced shift on the dc path | the loop bench holds all four drains at one voltage through 0 V sources (`benches/tlquad_loop.sp`; `tests/test_bench.py::test_bench_reads_vdd_and_holds_drains_alike`). The mirror figure reproduced once: `tests/test_review_runs.py::test_r2_mirror_copies_high` (W = L, 10 nA, output at 0.9 V: +5.61% at L = 10 um and +5.63% at L = 20 um, diode at 0.398 V; the architecture measured +6.3% and +5.7% with the diode at about 0.3 V), held against a second simulation (`test_r2_against_a_second_simulation`, a lone device stepped from 0.398 to 0.9 V) and against equal drains (`test_r2_equal_drains_copy_true`, under 0.1%). The filter's copies: later, with the sizer's DIBL mean (`conloop:size`). | bench and mirror: done; filter: pending |
 | R3 | `m` does not scale SKY130 mismatch | `tests/test_review_runs.py::test_r3_mult_scatters_like_four_units`: 40 seeds, sigma of one `m = 4 mult = 4` nfet over that of four separate units = 1.28 (bound 0.7 to 1.4); `test_r3_m_alone_keeps_one_units_sigma`: `m = 4` alone gives 2.17 times, outside the bound, so the check can fail. With 200 seeds (one run by hand of `conloop.review.mult_mismatch`, not a test) the ratios were 1.05 and 1.92. The kit map writes `mult` equal to `m` (`tests/test_generate.py::test_sky130_models_units_and_mult`). `signoff extract` writes the quad's 27 unit fingers as 27 separate devices with no `m` (each its own mismatch draw); LVS of that netlist against the schematic's `m = 6 mult = 6` passes ("5 devices and 13 ports match") in `signoff run signoff/tlquad_sky130.toml`. SG13G2's `m` (issue 3): the model draws delvto and factuo with sigma over sqrt(m W L), so one instance written `m = 4` scatters like four units: `tests/test_review_runs.py::test_r3_sg13g2_m_scatters_like_four_units`, 40 seeds of 16 x 20 um units, sigma ratio 0.91 (bound 0.7 to 1.4), and one unit against four gives 2.05, outside the bound (`test_r3_sg13g2_check_can_fail`: what an `m = 4` instance would keep if its draw did not scale with `m`); with 200 seeds, one run by hand and not a test, 0.95 and 2.01. SG13G2 draws W and L with absolute sigmas (4 and 2 nm) besides, not scaled by area or `m` (`conloop.pelgrom`, doc/extraction.md). | done |
 | R4 | gate load on the capacitor nodes | `conloop synth` with node totals: later (`conloop:synthesis`) | pending |
 | R5 | half-area capacitor fault | the filter's fault: later (`conloop:fault:half_area_capacitor`) | pending |
 | R6 | half-width fault on the wrong device | the filter's fault: later (`conloop:fault:half_width_loop_device`) | pending |
 | R7 | prediction tests before the run they read | `make check-predict` after the filter's `signoff run`: later (`conloop:predict:*`) | pending |
-| R8 | SG13G2 diodes in triode at nA | the W/L for VDS = VGS >= 4 U_T at 10 nA, extracted (`kits/sg13g2/sg13_lv_nmos.toml` [weak.diode], `make extract`): a 10 nA diode of W = L = 10 um sits at 57 mV (2.2 U_T), and W/L <= 0.381 at L = 10 um keeps it at 4 U_T or more (the review expected about 0.25); the pmos stays above 4 U_T up to W/L = 1, the card's widest W. The search is tested in both orders and past its range (`tests/test_weak.py::test_search_in_both_orders_and_its_sense`, `test_search_beyond_and_below_its_range`). The sizer's VDS >= 4 U_T constraint: later (`conloop:size`) | extraction: done; sizer: pending |
-| R9 | moderate inversion at the top of the range | the sizer's IC_max at the largest current, and the prediction at three bias points: later (`conloop:size`, `conloop:predict:cutoff`). The specific current a square is extracted (`make extract`, doc/extraction.md): 1097 nA for nfet_01v8 at W = L = 10 um (769 to 1150 over its 48 bins), with the table of n against IC from 0.001 to 0.3 that shows the drift the sizer must bound. The quad's units (16 x 20 um, W/L = 0.8) run at 1.67 nA, IC = 1.67 / (0.8 x 1097) = 0.0019, and 2.5 nA at the top of the +-0.5 swing, IC = 0.0028. | extraction: done; sizer and prediction: pending |
+| R8 | SG13G2 diodes in triode at nA | the W/L for VDS = VGS >= 4 U_T at 10 nA, extracted (`kits/sg13g2/sg13_lv_nmos.toml` [weak.diode], `make extract`): a 10 nA diode of W = L = 10 um sits at 57 mV (2.2 U_T), and W/L <= 0.381 at L = 10 um keeps it at 4 U_T or more (the review expected about 0.25); the pmos stays above 4 U_T up to W/L = 1, the card's widest W. The search is tested in both orders and past its range (`tests/test_weak.py::test_search_in_both_orders_and_its_sense`, `test_search_beyond_and_below_its_range`). The sizer holds every diode's W/L under that bound scaled by its current (`src/conloop/size.py`): `tests/test_size.py::test_sg13g2_diode_binds` (a 10 nA mirror on SG13G2: W/L = 0.3806 against 0.381, the diode binding) and `test_sg13g2_diode_at_3pct_cannot_be_met_and_says_by_how_much` (at 3 % the capped diode can't meet the target: the sizer refuses, 285 % over; doc/sizing.md) | extraction and sizer: done; the filter's diodes: pending |
+| R9 | moderate inversion at the top of the range | the sizer's IC_max at the largest current, and the prediction at three bias points: later (`conloop:size`, `conloop:predict:cutoff`). The specific current a square is extracted (`make extract`, doc/extraction.md): 1097 nA for nfet_01v8 at W = L = 10 um (769 to 1150 over its 48 bins), with the table of n against IC from 0.001 to 0.3 that shows the drift the sizer must bound. The quad's units (16 x 20 um, W/L = 0.8) run at 1.67 nA, IC = 1.67 / (0.8 x 1097) = 0.0019, and 2.5 nA at the top of the +-0.5 swing, IC = 0.0028. The sizer holds IC <= IC_max at each device's largest current over the signal range and at the coldest and hottest corner, with I_spec scaled by the extracted temperature table (`kits/*/*.toml` [weak.temperature]): `tests/test_size.py::test_ic_max_binds_at_100_times_the_currents` (the quad at 100 times the currents: W/L = 2.36 bound, IC = 0.1000 at M1, m = +0.5, -40 C), `test_ic_max_just_under_a_devices_worst_fails`, `test_ic_worst_picks_the_temperature_in_both_orders`. The prediction at three bias points: later (`conloop:predict:cutoff`). | extraction and sizer: done; prediction: pending |
 | R10 | a loop's quiescent error from unequal current densities | the quad's rows are judged at loop B's currents (10, 20 and 5 nA) with the drawn ratio lambda = 1/4, units in counts 6:12:1:2: `loop_error_corners` within 5e-6 % at all five corners on the extracted netlist (`signoff run signoff/tlquad_sky130.toml`, 2026-12-20). The drift that makes unequal densities err is extracted: nfet_01v8's n from 1.47 at IC 0.001 to 1.68 at IC 0.1 (`kits/sky130/nfet_01v8.toml` [weak.reference], doc/extraction.md). The bench can fail: `tests/test_bench.py::test_bench_can_fail_with_equal_devices` (four equal devices, lambda = 1: +4.49%, past the 1% row). The +-0.9 swing is a stretch row (-1.77 to -4.89 % over corners, on `signoff/pending` as `conloop:stretch:tlquad_sky130:loop_swing_full`), the binding +-0.5 swing is met (-0.49 to -0.81 %). | done |

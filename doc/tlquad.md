@@ -8,72 +8,65 @@ I1 = 10 nA, I2 = 20 nA, I3 + I4 = 5 nA, every drain at vdd/2.
 
 ![tlquad layout](img/tlquad.png)
 
-*The layout, rendered from build/gds/tlquad.gds by `layout/render_png.py` (KLayout LayoutView, the
-kit's layer colours): three rows of seven units with a dummy at each end, a metal2 channel and a tap
-bar under each row, metal3 straps over the dummy columns out to the ports on the top edge.*
+*The layout, rendered from build/gds/tlquad.gds by `layout/render_png.py` (`make png`; KLayout
+LayoutView, the kit's layer colours): three rows of seven 15.725 x 15.73 um units with a dummy at each
+end, a metal2 channel and a tap bar under each row, metal3 straps over the dummy columns out to the
+ports on the top edge; the cell is 149.86 x 61.355 um.*
 
 ## Sizes and why
 
-Every device is made of one unit, W = 16 um, L = 20 um, in counts proportional to its quiescent
-current, 6 : 12 : 1 : 2 for 10 : 20 : 1.67 : 3.33 nA (`designs/tlquad.toml`). Every unit then runs at
-1.67 nA, at one current density, so all four share one slope factor and one specific current, and
-the loop's quiescent error is that of its mismatch alone (architecture, sections 3 and 5; design
-review R10). The drawn area ratio is lambda = (6 x 1)/(12 x 2) = 1/4, and I3 = 1.67 nA, I4 = 3.33 nA.
+The quad is sized by the tool since issue 8: `conloop size loops/tlquad.toml --kit sky130` (`make design`)
+writes the `[sky130]` section of `designs/tlquad.toml` from the loop's equation and the extracted
+parameters of `kits/sky130/nfet_01v8.toml`; doc/sizing.md has the method, the design study and the hand
+calculation. In short:
 
-L = 20 um is the longest nfet_01v8 length with a model (architecture, section 3), which keeps the
-drain-induced shift least; W = 16 um then sets the area. W/L = 0.8 keeps every unit deep in weak
-inversion at these currents.
+- Every device is made of one unit, in counts proportional to its quiescent current, 6 : 12 : 1 : 2 for
+  10 : 20 : 1.67 : 3.33 nA, so every unit runs at 1.67 nA, at one current density: all four share one
+  slope factor and one specific current, and the loop's quiescent error is that of its mismatch alone
+  (architecture, sections 3 and 5; design review R10). The drawn area ratio is lambda = (6 x 1)/(12 x 2)
+  = 1/4, the loop file's.
+- The unit is W = 15.725 um, L = 15.73 um (247.4 um2): the least area whose predicted sigma meets the
+  row `loop_error` (3 %) with the margin of section 5, 3 sigma_pred <= 3 % / 1.35, so sigma_pred <=
+  0.7407 %. The target binds the area; no bound holds W/L away from 1 (IC is 0.0024 at most, at m = +-0.5
+  and -40 C, against IC_max = 0.1), so the unit is square within the 5 nm grid.
+- sigma_loop^2 = (A_I^2 + A_beta^2) / a x (1/6 + 1/12 + 1/1 + 1/2), A_I = A_VT / (n U_T), with A_VT =
+  3.240 mV um at the unit's area, A_beta = 0.114 % um, n = 1.423 at IC = 0.0015 and the bench's 0.3 V of
+  source-bulk voltage: sigma_pred = 0.7407 %. The output pair dominates (M3 alone is 57 % of the
+  variance); the counts fix that share, so only the unit area buys accuracy. 21 units are 5,194 um2 of
+  loop gate.
 
-Hand calculation of the mismatch (architecture, section 5). In weak inversion a device's relative
-current error is sigma_i = A_I / sqrt(W L N_i), with A_I = A_VT / (n U_T) = 3.6 mV um / 37.6 mV
-= 0.0957 um (A_VT measured with signoff's model set, architecture section 3; the project's own
-extraction is issue 3). The loop error is the sum of the four log-errors, so
-
-    sigma_loop^2 = (A_I^2 / a) (1/6 + 1/12 + 1/1 + 1/2) = 1.75 A_I^2 / a,   a = W L of one unit.
-
-The row `loop_error` is judged as |mean| + 3 s over 40 samples and is sized with the margin of
-section 5: 3 sigma_pred <= (3% - |mean_pred|)/1.35 = 2.22% with mean_pred = 0, so sigma_pred <= 0.741%
-and a >= 1.75 x 0.0957^2 / 0.00741^2 = 292 um2. With a = 16 x 20 = 320 um2:
-
-    sigma_pred = sqrt(1.75 x 0.00916 / 320) = 0.708 %,   3 sigma_pred = 2.12 %,   x 1.35 = 2.87 % <= 3 %.
-
-The output pair dominates (M3 alone is 1/1.75 = 57% of the variance): the counts fix that share, so
-only the unit area buys accuracy. 21 units of 320 um2 are 6,720 um2 of loop gate.
+The hand-sized quad before it (W = 16 um, L = 20 um, 6,720 um2 of gate, from A_VT = 3.6 mV um and a hand
+figure of n U_T = 37.6 mV) predicted 0.708 %; its 300-sample sigma on the extracted netlist was 0.628 %
+(the sizer, from the extracted parameters, predicts 0.619 % for that unit).
 
 ## Sign-off figures
 
 From `signoff run signoff/tlquad_sky130.toml` (signoff 1.6c), on the extracted netlist, run on
-2026-12-20 with the bench as mended by issue 7 (below): SIGNOFF PASS, 7 checks passed (lock, drc, lvs,
-pex, lef, rebuilt, spec), 7.9 s on the 8 cores of this machine.
+2026-12-20 with the sized unit and the bench as mended by issue 7: SIGNOFF PASS, 7 checks passed (lock,
+drc, lvs, pex, lef, rebuilt, spec).
 
 | row | limit | figure | where |
 |---|---|---|---|
-| loop_error | -3 to 3 % | -1.76 to 2.00 % (mean 0.12 %, s 0.63 %) | tt, 40 seeds, mean +-3 s |
-| loop_error_corners | -1 to 1 % | 1.5e-6 to 4.9e-6 % | five corners |
-| loop_swing | -1 to 1 % | -0.49 to -0.81 % (worst at ss_cold) | five corners |
-| loop_swing_full (stretch) | -1 to 1 % | -1.77 to -4.89 %, missed | five corners |
-| area (stretch) | at most 10,000 um2 | 11,747 um2, missed | bounding box |
+| loop_error | -3 to 3 % | -2.06 to 2.28 % (mean 0.11 %, s 0.72 %) | tt, 40 seeds, mean +-3 s |
+| loop_error_corners | -1 to 1 % | -6.9e-6 to 1.9e-6 % | five corners |
+| loop_swing | -1 to 1 % | -0.45 to -0.74 % (worst at ss_cold) | five corners |
+| loop_swing_full (stretch) | -1 to 1 % | -1.57 to -4.49 %, missed | five corners |
+| area (stretch) | at most 10,000 um2 | 9,229 um2, met | bounding box |
 
-The sampled s of 0.63 % against 0.708 % predicted: the prediction is 13 % high, on the safe side,
-within the 35 % that the project allows its offset prediction (architecture, section 6). A 300-sample run
-(`signoff sim signoff/tlquad_sky130.toml loop --samples 300 --corner tt`, extracted netlist,
-2026-12-20) gives s = 0.628 % (mean 0.005 %), 11 % under the prediction; with the bench before
-issue 7 the same run gave 0.602 %. The schematic gives s = 0.71 % over the
-same seeds (`signoff sim signoff/tlquad_sky130.toml loop --schematic --corner tt`, 2026-12-20): the
-extracted netlist has 21 separate unit devices, each its own mismatch draw, where the schematic has
-four devices written `m = mult = N`; both scatter as N separate units (design review R3).
+The prediction against Monte Carlo (`make check-size`, 2026-12-20): 300 samples on the extracted netlist
+(`signoff sim signoff/tlquad_sky130.toml loop --samples 300 --corner tt`) give s = 0.782 %, against
+0.7407 % predicted: ratio 0.947, within the 0.85 to 1.15 that CI holds. The 40-sample s of the sign-off
+is 0.72 %.
 
-The two stretch rows missed stand on `signoff/pending` as `conloop:stretch:tlquad_sky130:area` and
-`conloop:stretch:tlquad_sky130:loop_swing_full`, each with its figure, limit and run; `make
-check-pending`, which CI runs after the sign-off, fails when a missed stretch row is not listed or a
-listed one is met (`src/conloop/pending.py`, `tests/test_pending.py`). Why they are missed:
-- `loop_swing_full`: at m = -0.9 the input pair runs at 0.17 and 1.67 nA a unit and the output pair
-  at other densities; the model's slope factor drifts with current density even deep in weak
-  inversion (architecture, section 3), and the loop error grows to -4.89 % at ss_cold. At the hot
-  corners drain-junction leakage (the schematic's default drain areas, and Magic's 4.24 um2 per
-  finger after extraction) offsets part of it. The binding swing, +-0.5, is the filter's THD swing.
-- `area`: 188.3 x 62.2 um. The metal2 channels under each row cost about 2,000 um2; running the tracks
-  over the units would come near 10,000 um2 but lays metal over the matched gates.
+The missed stretch row stands on `signoff/pending` as `conloop:stretch:tlquad_sky130:loop_swing_full`
+with its figure, limit and run; `make check-pending`, which CI runs after the sign-off, fails when a
+missed stretch row is not listed or a listed one is met (`src/conloop/pending.py`, `tests/test_pending.py`;
+the area row, missed at 11,747 um2 by the hand-sized quad, is met by the sized one and was dropped). Why
+the full swing is missed: at m = -0.9 the input pair runs at 0.17 and 1.67 nA a unit and the output pair
+at other densities; the model's slope factor drifts with current density even deep in weak inversion
+(doc/extraction.md: n from 1.47 at IC 0.001 to 1.68 at 0.1), and the loop error grows to -4.49 % at
+ss_cold. At the hot corners drain-junction leakage offsets part of it. The binding swing, +-0.5, is the
+filter's THD swing.
 
 ## The bench and its operating point (issue 7)
 
@@ -97,13 +90,15 @@ vdd/2. Its comment block gives the whole reasoning; in short:
   within (`test_operating_point_limits`: a servo off by 0.11 % and 0.09 %, s34 1.5 mV below and above
   vss, the supply node just under and over the highest gate).
 - **Tolerances.** ngspice's defaults (reltol 1e-3, abstol 1 pA) leave the nA currents with errors of
-  order 0.1 %: the swing figures moved with the start point (SKY130 tt -0.6535 against -0.6444 %)
-  and SG13G2's read -0.172 % where the converged figure is -0.057 %. The bench sets reltol = 1e-6,
-  abstol = 1e-14, with which its figures agree with reltol = 1e-7, abstol = 1e-18 within 5e-5 points
-  at tt on both kits (runs by hand, not tests).
+  order 0.1 %: the swing figures moved with the start point (SKY130 tt, 16 x 20 um units: -0.6535 against -0.6444 %)
+  and SG13G2's read -0.172 % where the converged figure is -0.057 % (both with the 16 x 20 um units).
+  The bench sets reltol = 1e-6, abstol = 1e-13: the sized quad's figures agree with reltol = 1e-7 within
+  3e-4 points at every corner of both kits (runs by hand, not tests). Lower abstol meets the rounding
+  floor of the gate-line branch currents (about 5e-14 A): at 5e-14 the SG13G2 quad's sweeps fell to a
+  false point at ss_cold, which the operating-point check caught.
 - **Swing steps.** On SKY130 at the hot corners the full swing's largest error lies inside the
-  sweep; the 40 steps find it within 0.004 points of 400 (ss_hot: -1.7538 against -1.7577 %), where
-  4 steps miss it by 0.15 points. `test_swing_figures_hold_against_a_finer_sweep` holds both swing
+  sweep; the 40 steps find it within 0.002 points of 400 (ss_hot: -1.6033 against -1.6050 %), where
+  4 steps miss it by 0.16 points. `test_swing_figures_hold_against_a_finer_sweep` holds both swing
   figures at 40 steps against 400 within 0.01 points at SKY130 ss_hot and SG13G2 tt. The binding
   swing's worst is at its end m = -0.5, a point of any sweep. Both swing figures come from one
   `define`d ngspice function, `worst(x)`, tested with unequal values in both orders
@@ -111,24 +106,31 @@ vdd/2. Its comment block gives the whole reasoning; in short:
 
 ### SG13G2, on the schematic (no layout yet)
 
-`make demo` at tt (2026-12-20): err_pct = 0.0000, swing_err_pct = -0.0565, swing_full_err_pct =
--0.2006, with I1 = 10.0000 nA, I2 = 20.0000 nA and gates and sources from 0.245 to 0.335 V. The
-quiescent error is zero because every unit runs at one current density (as on SKY130), and at the true
-operating point the swing errors are small but not zero. At the other corners, in one run by hand of
-the same bench through `conloop.bench.bench_job` (not a committed command):
+The SG13G2 quad is sized by the same command (`conloop size loops/tlquad.toml --kit sg13g2`): its card
+states W and L up to 10 um, which caps the unit below the area the target asks, so the sizer repeats the
+least counts six times: 36 : 72 : 6 : 12 units of W = 9.12 um, L = 9.125 um (10,486 um2 of gate),
+sigma_pred = 0.7406 % (A_VT = 3.84 mV um, n = 1.19). `make check-size` holds it against 300 seeds of the
+schematic through conloop's runner: s = 0.794 %, ratio 0.933.
+
+`make demo` at tt (2026-12-20): err_pct = 0.0000, swing_err_pct = 0.0234, swing_full_err_pct = 0.5400,
+with I1 = 10.0000 nA, I2 = 20.0000 nA and gates and sources from 0.209 to 0.313 V. (The 0.0000 that the
+demo printed before issue 7 came from a false operating point; see above.) At the other corners, in one
+run by hand of the same bench through `conloop.bench.bench_job` (not a committed command):
 
 | corner | swing_err_pct | swing_full_err_pct |
 |---|---|---|
-| tt | -0.057 | -0.201 |
-| ss_hot | -0.051 | -0.142 |
-| ss_cold | -0.072 | -0.375 |
-| ff_hot | +0.132 | +3.566 |
-| ff_cold | -0.052 | -0.148 |
+| tt | +0.023 | +0.540 |
+| ss_hot | +0.047 | +0.828 |
+| ss_cold | -0.006 | -0.013 |
+| ff_hot | +0.696 | +16.14 |
+| ff_cold | +0.045 | +0.977 |
 
-At ff_hot about 0.11 nA flows out of each gate line of the quad (M1 and M4 on g1: 8 units,
-2,560 um2 of gate) at m = -0.9, 11 % of I1 there (printed from the same deck), and the full-swing
-error turns positive. A log-domain filter on SG13G2 holds its capacitors
-on such gates at 1 nA (the 300 Hz bias): the synthesis and the sizing must count this current.
+At 85 C current leaves the gate lines: with the hand-sized 16 x 20 um units (8 on g1, 2,560 um2 of gate)
+about 0.11 nA flowed out of each at ff_hot and m = -0.9, 11 % of I1 there (printed from the same deck),
+and the full-swing error was +3.6 %; the sized quad, with more than three times the gate and drain
+width, errs by +16 %. On SG13G2 the area that buys matching costs leakage at the hot corners: a
+log-domain filter there holds its capacitors on such gates at 1 nA (the 300 Hz bias), and its synthesis
+and sizing must count this current (issue 9).
 
 ## Layout
 
