@@ -4,6 +4,7 @@
     conloop netlist DESIGN.toml --kit K [-o OUT]
     conloop extract --kit K [--device NAME] [--reduced] [--out DIR] [--workers N]
     conloop size LOOP.toml --kit K [-o DESIGN.toml] [--no-write]
+    conloop theory                    the thesis's tanh-stage figures (3.3.1, 3.3.2) beside the project's
 """
 
 from __future__ import annotations
@@ -65,8 +66,14 @@ def main(argv: list[str] | None = None) -> int:
     p_net.add_argument("design")
     p_net.add_argument("--kit", required=True)
     p_net.add_argument("-o", "--out")
+    # issue 9: the tanh-stage figures; non-zero exit when a judged figure misses its tolerance
+    sub.add_parser("theory", help="print the thesis's tanh-stage figures beside the project's")
     args = parser.parse_args(argv)
     try:
+        if args.command == "theory":
+            from .theory import main as theory_main
+
+            return theory_main()
         if args.command == "demo":
             return demo(Path(args.design), Path(args.bench), Path.cwd() / "build")
         if args.command == "extract":

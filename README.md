@@ -11,6 +11,7 @@ signed off after extraction on SKY130 (`doc/tlquad.md`).
     make test    # the unit tests
     make extract # kits/<kit>/<device>.toml for the four devices (about a minute on 2 cores)
     make design  # designs/tlquad.toml: conloop size loops/tlquad.toml --kit sky130, then --kit sg13g2
+    .venv/bin/conloop theory   # the thesis's tanh-stage figures beside the project's (doc/theory.md)
 
 Each makes the project's own virtual environment (`.venv`, pinned hdl21 7.0.0, sky130-hdl21 7.0.0,
 ihp-hdl21 7.0.0) on first use. They need `ngspice` on PATH and the kits under `$PDK_ROOT`.

@@ -100,7 +100,9 @@ CI runs `make check-extract`: a reduced extraction of sky130 nfet_01v8 (8 seeds,
 reference and two bins; 3.3 s on 8 cores) held against the committed file, dc figures within 1e-4,
 Pelgrom coefficients within 20 %, and the committed file's run full, from a clean tree, and from the
 commit that last changed the decks and the extraction code (`src/conloop/extract.py::compare`, tested in
-`tests/test_extract.py`).
+`tests/test_extract.py`). Those sources are `src/conloop/decks/`, `extract.py`, `weak.py`, `pelgrom.py`,
+`kits.py` and `spice.py` (`extract.SOURCES`): a commit that changes any of them needs `make extract` and
+the remade files in the next commit, or CI fails.
 
 ## What the figures say for the design
 
