@@ -58,6 +58,7 @@ from .extract import load_params
 from .kits import Device, Kit, get_kit
 from .loop import Loop, load_loop
 from .tomlout import dumps
+from .weak import thermal_voltage_v    # kT/q, the one definition the extraction uses too
 
 MARGIN = 1.35                  # 40-sample spread (1 + 2 x 0.113) and a 10 % model allowance, architecture section 5
 TEMP_C = 27.0
@@ -65,10 +66,6 @@ MAX_UNITS = 96                 # the most units of the least counts: a ratio bey
 MAX_MULTIPLE = 16              # the most times the least counts are repeated where the model's range caps the unit
 RATIO_TOL = 1e-6               # relative: currents in the ratio of the counts
 DIODE_UT = 4.0                 # V_DS = V_GS of a diode at least this many U_T (design review R8)
-
-
-def thermal_voltage_v(temp_c: float) -> float:
-    return 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
 
 
 # --- the device's parameters, as the sizer reads them ---------------------------------------------------
