@@ -4,6 +4,8 @@
     conloop netlist DESIGN.toml --kit K [-o OUT]
     conloop extract --kit K [--device NAME] [--reduced] [--out DIR] [--workers N]
     conloop size LOOP.toml --kit K [-o DESIGN.toml] [--no-write]
+    conloop synth FILTER.toml --kit K [--no-write]
+                                      the filter's loops, sizes, bias and predictions (src/conloop/synth.py)
     conloop theory                    the thesis's tanh-stage figures (3.3.1, 3.3.2) beside the project's
 """
 
@@ -49,9 +51,14 @@ def main(argv: list[str] | None = None) -> int:
         from .size import main as size_main
 
         return size_main(argv[1:])
+    if argv[:1] == ["synth"]:                      # so does the synthesis
+        from .synth import main as synth_main
+
+        return synth_main(argv[1:])
     parser = argparse.ArgumentParser(prog="conloop")
     sub = parser.add_subparsers(dest="command", required=True)
     sub.add_parser("size", help="size a loop from its equation: conloop size LOOP.toml --kit K")
+    sub.add_parser("synth", help="synthesise the filter for a kit: conloop synth FILTER.toml --kit K")
     p_demo = sub.add_parser("demo", help="netlist tlquad for both kits and run its loop bench at tt")
     p_demo.add_argument("--design", default="designs/tlquad.toml")
     p_demo.add_argument("--bench", default="benches/tlquad_loop.sp")

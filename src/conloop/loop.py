@@ -58,7 +58,9 @@ from . import ConloopError
 DEVICE_TYPES = ("nmos", "pmos")
 SOLVE = "solve"
 # functions an expression may call; anything else is an unknown symbol or function
-FUNCTIONS = {"sqrt": sp.sqrt, "exp": sp.exp, "log": sp.log, "Abs": sp.Abs, "pi": sp.pi}
+# (cos and sin carry a sinusoidal signal's phase: the filter's loops, conloop.synth)
+FUNCTIONS = {"sqrt": sp.sqrt, "exp": sp.exp, "log": sp.log, "Abs": sp.Abs, "cos": sp.cos, "sin": sp.sin,
+             "pi": sp.pi}
 # what parse_expr's generated code calls: a device or signal may not take these names
 _PARSER_NAMES = {"Integer": sp.Integer, "Float": sp.Float, "Rational": sp.Rational,
                  "Symbol": sp.Symbol, "Function": sp.Function}

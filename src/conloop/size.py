@@ -34,6 +34,9 @@ Constraints, all at once:
   the coldest and hottest corner (design review R9): a least W/L;
 - a diode-connected device keeps V_DS = V_GS >= 4 U_T at its smallest current (design review R8): from the
   extracted largest W/L of a 10 nA diode, which scales with the diode's current (V_GS depends on I / (W/L)
+  in weak inversion, V_GS = V_0 + n U_T ln(I / (W/L))); where the extraction's search ended above 4 U_T
+  (bound "beyond": V_GS at the search's top W/L still exceeds 4 U_T), the bound is carried past the top by
+  the same law, exp((V_GS,top - 4 U_T) / (n U_T)) times the top W/L, with n of the table's weakest point
   in weak inversion): a greatest W/L;
 - W and L inside the model's range (SKY130: inside one bin), on the kit's grid.
 The least total gate area that meets them: the area per unit is the least a = W L whose sigma meets the
@@ -93,12 +96,22 @@ class DeviceParams:
     diode_id_na: float                     # the extracted diode bound: at this current,
     diode_wl_max: float                    # every W/L up to this keeps the diode at 4 U_T or more
     diode_bound: str                       # found, beyond (the search's top: a safe bound), below
+    diode_vgs_v: float = 0.0               # V_GS of the diode at diode_wl_max, and the 4 U_T it is held to
+    diode_target_v: float = 0.0
     body_vsb_v: tuple[float, ...] = (0.0,)
     body_n: tuple[float, ...] = (1.0,)     # n of the reference geometry at 10 nA against V_SB
 
     def body_factor(self, vsb_v: float) -> float:
         """n at a source-bulk voltage over n at none (the body table, linear in V_SB, held at its ends)."""
         return float(np.interp(vsb_v, self.body_vsb_v, self.body_n)) / self.body_n[0]
+
+    def diode_headroom(self) -> float:
+        """How far past the extracted W/L a diode stays at 4 U_T: 1 where the bound was found; where the
+        search's top still sat above 4 U_T ("beyond"), exp((V_GS,top - 4 U_T) / (n U_T)), the weak-inversion
+        law V_GS = V_0 + n U_T ln(I / (W/L)) carried past the top, with n of the table's weakest point."""
+        if self.diode_bound != "beyond" or self.diode_vgs_v <= self.diode_target_v:
+            return 1.0
+        return math.exp((self.diode_vgs_v - self.diode_target_v) / (self.table_n[0] * thermal_voltage_v(TEMP_C)))
 
     def coefficient(self, values: tuple[float, ...], area_um2: float) -> float:
         """A Pelgrom coefficient at an area, interpolated in ln(area), held at the ends."""
@@ -152,6 +165,7 @@ def device_params(kit: Kit, device: Device, root: Path = Path("kits")) -> Device
             l_range_um=(lr["lmin_um"], lr["l_inside_max_um"] if lr["binned"] else lr["lmax_um"]),
             w_range_um=(lr["wmin_um"], lr["wmax_um"]), w_inclusive=not lr["binned"],
             diode_id_na=diode["id_na"], diode_wl_max=diode.get("wl_max", 0.0), diode_bound=diode["bound"],
+            diode_vgs_v=diode.get("vgs_at_wl_max_v", 0.0), diode_target_v=diode.get("target_v", 0.0),
             body_vsb_v=tuple(weak["body"]["vsb_v"]), body_n=tuple(weak["body"]["n_slope"]))
     except (KeyError, TypeError, ValueError) as err:
         raise ConloopError(f"{path}: garbled parameter file: no usable {err}") from None
@@ -286,7 +300,8 @@ class Sizer:
             i_min = self.smallest[d][0] / self.counts[d]
             if self.params.diode_bound == "below":
                 raise ConloopError(f"{self.params.short}: no W/L of the extraction's search keeps a 10 nA diode at 4 U_T")
-            greatest = min(greatest, self.params.diode_wl_max * i_min / (self.params.diode_id_na * 1e-9))
+            greatest = min(greatest, self.params.diode_wl_max * i_min / (self.params.diode_id_na * 1e-9)
+                           * self.params.diode_headroom())
         return least, greatest
 
 

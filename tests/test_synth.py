@@ -1,0 +1,289 @@
+"""The synthesis of the log-domain Butterworth low-pass (src/conloop/synth.py; issue 9, items 2, 4, 5).
+
+Hand calculations held here: the class-A peak (a closed-form maximum), the cutoff of a second-order
+low-pass at Q = 1 and with the node totals, the dc sensitivities of the block read off its equations,
+sigma(offset) from the committed sizes (doc/synthesis.md works the same numbers), and I_o for 1 kHz
+on SKY130 from its formula.
+"""
+
+from __future__ import annotations
+
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+import sympy as sp
+
+from conloop import ConloopError, synth
+from conloop.loop import load_loop
+from conloop.size import device_params, size_loop
+from conloop.kits import get_kit
+from conloop.weak import thermal_voltage_v
+
+ROOT = Path(__file__).resolve().parents[1]
+FILTER = ROOT / "filters" / "loglpf.toml"
+
+
+@pytest.fixture(scope="module")
+def results():
+    """Both kits' synthesis from the committed filter file, parameters and specification (no writing)."""
+    flt = synth.load_filter(FILTER, as_path="filters/loglpf.toml")
+    return {kit: synth.synthesize(flt, kit, ROOT / "kits", ROOT / "signoff", ROOT / "loops")
+            for kit in ("sky130", "sg13g2")}
+
+
+def _copy_project(tmp_path: Path) -> Path:
+    """A scratch root with what `synth.run` reads: the filter, the kit files, the specification."""
+    for folder in ("filters", "kits", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    return tmp_path
+
+
+# --- the filter file: bad prototypes are clear errors, and nothing is written ---
+
+BAD_FILTERS = [
+    ("order = 2", "order = 3", "order must be 2"),
+    ("order = 2", "order = 1", "order must be 2"),
+    ('family = "butterworth"', 'family = "chebyshev"', "butterworth lowpass"),
+    ('response = "lowpass"', 'response = "highpass"', "butterworth lowpass"),
+    ("fc_hz = 1000.0", "fc_hz = 0.0", "fc_hz must be above zero"),
+    ("fc_hz = 1000.0", "fc_hz = -1000.0", "fc_hz must be above zero"),
+    ("tuning_hz = [300.0, 3000.0]", "tuning_hz = [1100.0, 3000.0]", "must hold fc_hz"),
+    ("tuning_hz = [300.0, 3000.0]", "tuning_hz = [300.0, 999.0]", "must hold fc_hz"),
+    ("tuning_hz = [300.0, 3000.0]", "tuning_hz = [0.0, 3000.0]", "tuning_hz must be above zero"),
+    ("iq_over_io = 3", "iq_over_io = 2.5", "whole number"),
+    ('capacitor = "gates"', 'capacitor = "plates"', "gates or sources"),
+]
+
+
+@pytest.mark.parametrize("old,new,message", BAD_FILTERS)
+def test_bad_filter_is_refused_and_nothing_written(tmp_path, old, new, message):
+    root = _copy_project(tmp_path)
+    text = FILTER.read_text()
+    assert old in text
+    (root / "filters" / "loglpf.toml").write_text(text.replace(old, new, 1))
+    with pytest.raises(ConloopError, match=message):
+        synth.run(Path("filters/loglpf.toml"), "sky130", root=root)
+    assert not (root / "loops").exists() and not (root / "designs").exists() and not (root / "predict").exists()
+
+
+def test_missing_and_garbled_filter_files(tmp_path):
+    with pytest.raises(ConloopError, match="no such filter file"):
+        synth.load_filter(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("name = [\n")
+    with pytest.raises(ConloopError, match="cannot read"):
+        synth.load_filter(tmp_path / "bad.toml")
+    (tmp_path / "short.toml").write_text(FILTER.read_text().replace("[signal]", "[signalx]"))
+    with pytest.raises(ConloopError, match="unknown entries"):
+        synth.load_filter(tmp_path / "short.toml")
+
+
+def test_tuning_range_past_ic_max_is_refused_and_nothing_written(tmp_path):
+    """A tuning range up to 300 kHz asks loop B's units for W/L of about 68 at IC_max; the input diode's
+    4 U_T allows about 32: no unit meets both, and synth writes nothing."""
+    root = _copy_project(tmp_path)
+    text = FILTER.read_text().replace("tuning_hz = [300.0, 3000.0]", "tuning_hz = [300.0, 300000.0]")
+    (root / "filters" / "loglpf.toml").write_text(text)
+    with pytest.raises(ConloopError, match="IC_max asks W/L"):
+        synth.run(Path("filters/loglpf.toml"), "sky130", root=root)
+    assert not (root / "loops").exists() and not (root / "designs").exists() and not (root / "predict").exists()
+
+
+def test_the_mim_share_just_past_its_limit(tmp_path):
+    """SKY130 at iq_na = 36 puts C2's MIM at 66.9 % of its node (the filter file's choice, just over two
+    thirds); at 35 the gates take more than a third and synth names the least Iq that would do."""
+    root = _copy_project(tmp_path)
+    text = FILTER.read_text()
+    assert "iq_na = 36.0" in text
+    (root / "filters" / "loglpf.toml").write_text(text.replace("iq_na = 36.0", "iq_na = 35.0", 1))
+    with pytest.raises(ConloopError, match=r"node X .* under 66.7 %; raise \[sky130\] iq_na to at least"):
+        synth.run(Path("filters/loglpf.toml"), "sky130", root=root)
+    assert not (root / "predict").exists()
+
+
+def test_the_specification_is_read_and_a_garbled_one_refused(tmp_path):
+    assert synth.spec_limits("sky130", ROOT / "signoff") == (1.5, 5.0)
+    with pytest.raises(ConloopError, match="no such specification"):
+        synth.spec_limits("nokit", ROOT / "signoff")
+    (tmp_path / "loglpf_sky130.limits.toml").write_text('[[spec]]\nname = "gain"\nmin = -1.5\nmax = 1.5\n')
+    with pytest.raises(ConloopError, match="garbled specification"):
+        synth.spec_limits("sky130", tmp_path)
+
+
+# --- the state equations and H(s) ---
+
+def test_loops_give_the_butterworth_prototype_and_h0_is_plus_one():
+    """The loops' small-signal solution (sympy) is the prototype 1 / (2 s^2 tau^2 + 2 s tau + 1) with
+    tau = C n U_T / I_o, and H(0) = +1: the sign rule of the review (doc/design_review.rst, case 1)."""
+    c, io, phi = sp.symbols("C I_o phi", positive=True)
+    h = synth.transfer(2 * c, c, io, io, phi)
+    assert sp.simplify(h - synth.butterworth(c * phi / io)) == 0
+    assert h.subs(synth.s, 0) == 1
+
+
+def test_cutoff_and_q_by_hand():
+    """f_c = I_o / (2 pi sqrt(2) C n U_T) and Q = 1/sqrt(2) with C1 = 2 C2; the swapped pair C1 = C,
+    C2 = 2 C gives Q = sqrt(C1/C2)/2 = 1/(2 sqrt 2) = 0.354 and a -3 dB point of
+    w0 sqrt(1 - 1/(2Q^2) + sqrt((1 - 1/(2Q^2))^2 + 1)) = 0.6436 w0 (w0 = I_o / (n U_T sqrt(C1 C2)))."""
+    c, io, phi = 10e-12, 3.33e-9, 1.5 * 0.025852
+    fc = io / (2 * math.pi * math.sqrt(2) * c * phi)
+    h = synth.transfer(2 * c, c, io, io, phi)
+    assert synth.cutoff_of(h) == pytest.approx(fc, rel=1e-9)
+    assert synth.q_of(h) == pytest.approx(1 / math.sqrt(2), rel=1e-12)
+    swapped = synth.transfer(c, 2 * c, io, io, phi)
+    q = 1 / (2 * math.sqrt(2))
+    assert synth.q_of(swapped) == pytest.approx(q, rel=1e-12)
+    a = 1 - 1 / (2 * q * q)
+    w0 = io / (phi * math.sqrt(2) * c)
+    assert synth.cutoff_of(swapped) == pytest.approx(w0 * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi), rel=1e-9)
+    with pytest.raises(ConloopError, match="second-order low-pass"):
+        synth.cutoff_of(synth.s / (synth.s ** 2 + synth.s + 1))
+
+
+def test_class_a_peak_by_hand():
+    """|I_x / I_in|^2 = 4 (1 + y) / (1 + 4 y^2), y = (w tau)^2, is largest where 1 - 8 y - 4 y^2 = 0:
+    y = (sqrt(80) - 8) / 8, u = f / f_c = sqrt(2 y); the input may reach 2 / peak of Iq."""
+    y = (math.sqrt(80) - 8) / 8
+    peak = 2 * math.sqrt((1 + y) / (1 + 4 * y * y))
+    bound = synth.class_a_bound()
+    assert bound["ix_peak_over_input"] == pytest.approx(peak, rel=1e-6)
+    assert bound["ix_peak_f_over_fc"] == pytest.approx(math.sqrt(2 * y), abs=synth.U_MAX / (synth.CLASS_A_POINTS - 1))
+    assert bound["amplitude_max_over_iq"] == pytest.approx(2 / peak, rel=1e-6)
+    assert 2.05 < peak < 2.07 and 0.96 < 2 / peak < 0.98          # architecture, section 4: 2.06, 0.97 Iq
+
+
+def test_largest_ix_in_both_orders():
+    samples = [(1.98, {"u": 0.2}), (2.0582, {"u": 0.486}), (2.0, {"u": 0.0}), (1.2, {"u": 1.5})]
+    assert synth.largest_ix(samples) == (2.0582, {"u": 0.486})
+    assert synth.largest_ix(list(reversed(samples))) == (2.0582, {"u": 0.486})
+    # a tie keeps the first in the sweep's order
+    tie = [(2.0, {"u": 0.4}), (2.0, {"u": 0.6})]
+    assert synth.largest_ix(tie)[1] == {"u": 0.4} and synth.largest_ix(tie[::-1])[1] == {"u": 0.6}
+    with pytest.raises(ConloopError):
+        synth.largest_ix([])
+    with pytest.raises(ConloopError):
+        synth.largest_ix([(float("nan"), {"u": 0.1})])
+
+
+# --- the dc solution: sensitivities, faults ---
+
+def test_dc_sensitivities_read_off_the_equations():
+    """Gain: the output's copy chain (Mout, Poc/Pod), the input diode (-1), loop B's and C's pairs (their
+    ratio sets y / g), the b1 mirror and the bias copies into loops B and C. Loop A, its mirror, the sink
+    and the bias diodes drop out. Offset: the same, and the Iq injection against its replica."""
+    dc = synth.dc_solution(3)
+    gain = {k: v for k, v in dc["gain"].items() if v}
+    assert gain == {"Min": -1, "Mout": 1, "Mb1": 1, "MoB": -1, "Mb2": -1, "MoC": 1, "PoB": 1, "PoC": -1,
+                    "Pb1d": -1, "Pb1c": 1, "Pod": -1, "Poc": 1}
+    offset = {k: v for k, v in dc["offset"].items() if v}
+    assert offset == {**gain, "Pq": 1, "Pd": -1, "Np": 1, "Nq": -1}
+    assert dc["h0"] == 1.0
+    assert dc["gain"]["MA"] == 0 and dc["gain"]["MoA"] == 0 and dc["gain"]["N2o"] == 0
+
+
+def test_unbalanced_counts_are_refused(monkeypatch):
+    """A device table whose copies do not balance (the replica at 5 units against Iq's 6) is an error."""
+    original = synth.parts
+
+    def parts(k):
+        return [synth.Part(p.name, p.polarity, 5 if p.name == "Nq" else p.units, p.role, p.gate) for p in original(k)]
+    monkeypatch.setattr(synth, "parts", parts)
+    with pytest.raises(ConloopError, match="do not balance"):
+        synth.dc_solution(3)
+
+
+def test_sigma_of_by_hand():
+    table = [synth.Part("A", "n", 4, ""), synth.Part("B", "p", 1, ""), synth.Part("C", "n", 2, "")]
+    sens = {"A": 1.0, "B": -1.0, "C": 0.0}
+    assert synth.sigma_of(sens, table, {"n": 2.0, "p": 0.5}) == pytest.approx(math.sqrt(4 / 4 + 0.25 / 1))
+
+
+def test_fault_predictions(results):
+    """Half width on loop B's input diode: +6.02 dB (its gain sensitivity is -1: a narrower diode raises
+    the input's gate voltage); on Mb1, loop B's output: -6.02 dB; on loop A: 0 dB. Half of C2's MIM:
+    without gate loads Q goes to 1 and f_3dB to sqrt(2) x 1.2720 = 1.799 times; with the gates kept the
+    hand formula below, from the node totals."""
+    for r in results.values():
+        f = r.faults
+        assert f["half_width_Min_gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+        assert f["half_width_Mb1_gain_db"] == pytest.approx(-20 * math.log10(2), abs=1e-9)
+        assert f["half_width_MA_gain_db"] == pytest.approx(0.0, abs=1e-12)
+        c1, c2 = r.totals_f["1k"]
+        c2_half = c2 - r.mim_f["C2"] / 2
+
+        def f3db_over_w0(q):
+            a = 1 - 1 / (2 * q * q)
+            return math.sqrt(a + math.sqrt(a * a + 1))
+        def ratio(c1_, c2_):
+            q = 0.5 * math.sqrt(c1_ / c2_)
+            return f3db_over_w0(q) / math.sqrt(c1_ * c2_)
+        assert f["half_area_c2_fc_ratio"] == pytest.approx(ratio(c1, c2_half) / ratio(c1, c2), rel=1e-9)
+        assert f["half_area_c2_ideal_fc_ratio"] == pytest.approx(ratio(c1, c2 / 2) / ratio(c1, c2), rel=1e-9)
+        assert 1.79 < f["half_area_c2_ideal_fc_ratio"] < 1.81
+        assert 1.3 < f["half_area_c2_fc_ratio"] < f["half_area_c2_ideal_fc_ratio"]
+
+
+# --- the synthesis on both kits ---
+
+def test_predicted_bias_meets_the_cutoffs_and_the_rows(results):
+    for kit, r in results.items():
+        assert r.fc_pred_hz == pytest.approx(1000.0, rel=1e-6)
+        assert r.q_pred == pytest.approx(1 / math.sqrt(2), rel=0.01)           # MIM in whole units
+        assert r.sens["h0"] == 1.0
+        assert 3 * synth.MARGIN * r.sigma_offset_pct <= r.offset_limit_pct
+        assert 3 * synth.MARGIN * r.sigma_gain_db <= r.gain_limit_db
+        assert 3 * synth.MARGIN * r.sigma_offset_pct > 0.98 * r.offset_limit_pct   # the offset row binds
+        for key, f_hz in (("300", 300.0), ("3k", 3000.0)):
+            c1, c2 = r.totals_f[key]
+            h = synth.transfer(c1, c2, r.io_a[key], r.io_a[key], r.n[key] * thermal_voltage_v(27.0))
+            assert synth.cutoff_of(h) == pytest.approx(f_hz, rel=1e-6), (kit, key)
+        for node, cap in (("X", "C2"), ("Y", "C1")):
+            assert r.mim_f[cap] >= 0.6667 * (r.mim_f[cap] + r.loads_f[node]) * (1 - 1e-9)
+
+
+def test_io_for_1khz_on_sky130_by_hand(results):
+    """doc/synthesis.md: I_o = 2 pi sqrt(2) f_c C2_total n U_T, with SKY130's C2_total and n printed."""
+    r = results["sky130"]
+    c1, c2 = r.totals_f["1k"]
+    io = 2 * math.pi * math.sqrt(2) * 1000.0 * c2 * r.n["1k"] * thermal_voltage_v(27.0)
+    # C1 is 2 C2 to the MIM's whole units, so the formula holds to the Q it leaves (0.01 %)
+    assert r.io_a["1k"] == pytest.approx(io, rel=2e-3)
+    assert 11e-9 < r.io_a["1k"] < 13e-9
+
+
+def test_sigma_offset_from_the_sizes_by_hand(results):
+    """doc/synthesis.md works this: 8 nmos and 8 pmos devices carry the offset's +-1 sensitivities;
+    sigma^2 = sigma_n^2 sum(1/N) + sigma_p^2 sum(1/N) over them."""
+    for r in results.values():
+        n_units = [p.units for p in r.table if p.polarity == "n" and r.sens["offset"][p.name]]
+        p_units = [p.units for p in r.table if p.polarity == "p" and r.sens["offset"][p.name]]
+        assert len(n_units) == 8 and len(p_units) == 8
+        hand = math.sqrt(r.sigma_unit_pct["n"] ** 2 * sum(1 / u for u in n_units)
+                         + r.sigma_unit_pct["p"] ** 2 * sum(1 / u for u in p_units))
+        assert r.sigma_offset_pct == pytest.approx(hand, rel=1e-12)
+
+
+def test_each_loop_file_sizes_as_recorded_by_conloop_size(results):
+    """The committed loop files, sized by conloop size itself, give the units the design records."""
+    design = tomllib.loads((ROOT / "designs" / "loglpf.toml").read_text())
+    for kit in ("sky130", "sg13g2"):
+        k = get_kit(kit)
+        for name, rec in design[kit]["loops"].items():
+            loop = load_loop(ROOT / rec["file"])
+            dev = next(d for d in k.devices.values() if (d.polarity > 0) == (loop.device == "nmos"))
+            sizing = size_loop(loop, k, device_params(k, dev, ROOT / "kits"))
+            assert (sizing.w_um, sizing.l_um) == (rec["w_um"], rec["l_um"]), (kit, name)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_outputs_are_current(results, tmp_path, kit):
+    """predict/, designs/ and loops/ hold what synth makes now from the committed inputs."""
+    r = results[kit]
+    synth.write(r, tmp_path)
+    for rel in (f"predict/loglpf_{kit}.toml", *(f"loops/loglpf_{n}_{kit}.toml" for n in ("a", "b", "c", "pmirror"))):
+        assert (tmp_path / rel).read_text() == (ROOT / rel).read_text(), rel
+    made = tomllib.loads((tmp_path / "designs" / "loglpf.toml").read_text())[kit]
+    kept = tomllib.loads((ROOT / "designs" / "loglpf.toml").read_text())[kit]
+    assert made == kept
