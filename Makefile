@@ -14,6 +14,9 @@
 #   make plots    doc/img/extraction_*.png, the pictures of doc/extraction.md (after make extract)
 #   make check-extract  a reduced extraction of sky130 nfet_01v8, held against kits/sky130/nfet_01v8.toml
 #   make check-size  the sized quad's predicted sigma against 300 Monte Carlo samples, both kits (after signoff)
+#   make caps     kits/<kit>/caps.toml, the gate and MIM capacitances the synthesis takes (commit the code first)
+#   make synth    designs/loglpf.toml, predict/loglpf_<kit>.toml and loops/loglpf_*_<kit>.toml, the filter
+#                 synthesised by conloop synth from filters/loglpf.toml for both kits
 #   make kitmap-fixtures  tests/fixtures/kitmap/*, signoff's model lines for every kit, process and
 #                 mismatch state, which tests/test_kitmap.py holds the kit map to
 
@@ -25,7 +28,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KITS := sky130 sg13g2
 NETLISTS := $(foreach k,$(KITS),cells/$(k)/tlquad.spice)
 
-.PHONY: venv demo test design size-time netlist layout signoff lef png check-pending extract check-extract plots check-size clean
+.PHONY: venv demo test design size-time caps synth netlist layout signoff lef png check-pending extract check-extract plots check-size clean
 # a recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
 
@@ -44,6 +47,20 @@ designs/tlquad.toml: loops/tlquad.toml src/conloop/size.py src/conloop/loop.py k
 	rm -f $@
 	$(PY) -m conloop.cli size loops/tlquad.toml --kit sky130 -o $@
 	$(PY) -m conloop.cli size loops/tlquad.toml --kit sg13g2 -o $@
+
+caps: venv
+	$(PY) -m conloop.caps --kit sky130
+	$(PY) -m conloop.caps --kit sg13g2
+
+synth: designs/loglpf.toml
+
+# each kit in turn writes its section of the design, its prediction and its loop files
+designs/loglpf.toml: filters/loglpf.toml src/conloop/synth.py src/conloop/size.py src/conloop/loop.py \
+    $(foreach k,$(KITS),kits/$(k)/caps.toml signoff/loglpf_$(k).limits.toml) \
+    kits/sky130/nfet_01v8.toml kits/sky130/pfet_01v8.toml kits/sg13g2/sg13_lv_nmos.toml kits/sg13g2/sg13_lv_pmos.toml | venv
+	rm -f $@
+	$(PY) -m conloop.cli synth filters/loglpf.toml --kit sky130
+	$(PY) -m conloop.cli synth filters/loglpf.toml --kit sg13g2
 
 size-time: venv
 	time $(PY) -m conloop.cli size loops/tlquad.toml --kit sky130 --no-write

@@ -340,3 +340,18 @@ def test_mirror_ratio_sense(runs):
     text = (ROOT / "loops" / "diode_sg13g2.toml").read_text().replace("lambda = 1 ", 'lambda = "2"')
     assert 'lambda = "2"' in text
     assert lp.load_loop(write(runs, text)).quiescent()["M2"] == pytest.approx(20 * NA, rel=1e-12)
+
+
+def test_cos_and_sin_carry_a_phase_and_tan_is_refused(tmp_path):
+    """The filter's loop files write a sinusoid's phase with cos and sin (conloop.synth); other
+    functions stay unknown."""
+    text = (ROOT / "loops/tlquad.toml").read_text()
+    ok = text.replace('M1 = "10e-9*(1 + m)"', 'M1 = "10e-9*(1 + 0.5*cos(m) + 0.1*sin(m))"')
+    (tmp_path / "ok.toml").write_text(ok)
+    loop = lp.load_loop(tmp_path / "ok.toml")
+    assert loop.currents({"m": 0.0})["M1"] == pytest.approx(15e-9)
+    assert loop.currents({"m": 0.5})["M1"] == pytest.approx(10e-9 * (1 + 0.5 * math.cos(0.5) + 0.1 * math.sin(0.5)))
+    bad = text.replace('M1 = "10e-9*(1 + m)"', 'M1 = "10e-9*(1 + 0.5*tan(m))"')
+    (tmp_path / "bad.toml").write_text(bad)
+    with pytest.raises(ConloopError, match=r"unknown function\(s\) \['tan'\]"):
+        lp.load_loop(tmp_path / "bad.toml")

@@ -227,3 +227,25 @@ def test_predicted_reads_the_design(tmp_path):
     (tmp_path / "d.toml").write_text("[sky130]\nw_um = 1\n")
     with pytest.raises(ConloopError, match=r"no \[sky130.sizing\]"):
         checksize.predicted(tmp_path / "d.toml", "sky130")
+
+
+def test_diode_bound_beyond_the_search_is_carried_by_the_weak_inversion_law():
+    """SKY130's nfet diode sat at 0.2485 V at the search's top (W/L = 50, 10 nA), far above 4 U_T
+    (0.1035 V): the bound is carried past the top by exp((V_GS,top - 4 U_T) / (n U_T)); where the bound
+    was found (SG13G2's nmos, 0.381) it is not moved. A diode just past the carried bound fails."""
+    import math
+    from conloop.weak import thermal_voltage_v
+    sky = device_params(get_kit("sky130"), get_kit("sky130").device("nfet_01v8"), ROOT / "kits")
+    hand = math.exp((0.248507 - 0.10346) / (1.4654 * thermal_voltage_v(27.0)))
+    assert sky.diode_bound == "beyond"
+    assert sky.diode_headroom() == pytest.approx(hand, rel=1e-4)
+    sg = device_params(get_kit("sg13g2"), get_kit("sg13g2").device("sg13_lv_nmos"), ROOT / "kits")
+    assert sg.diode_bound == "found" and sg.diode_headroom() == 1.0
+    loop, kit, params, s = sized("diode_sg13g2", "sg13g2")
+    least, greatest = s.wl_bounds
+    sz = Sizer(loop, kit, params)
+
+    def diode_faults(w_um):
+        return [f for f in check(evaluate(sz, w_um, s.l_um), loop) if "diode" in f]
+    assert diode_faults(greatest * s.l_um * 0.999) == []
+    assert diode_faults(greatest * s.l_um * 1.002) != []

@@ -30,8 +30,11 @@ FILTER = ROOT / "filters" / "loglpf.toml"
 def results():
     """Both kits' synthesis from the committed filter file, parameters and specification (no writing)."""
     flt = synth.load_filter(FILTER, as_path="filters/loglpf.toml")
-    return {kit: synth.synthesize(flt, kit, ROOT / "kits", ROOT / "signoff", ROOT / "loops")
-            for kit in ("sky130", "sg13g2")}
+    out = {kit: synth.synthesize(flt, kit, ROOT / "kits", ROOT / "signoff", ROOT / "loops")
+           for kit in ("sky130", "sg13g2")}
+    for r in out.values():
+        r.sim = synth.second_simulation(r)
+    return out
 
 
 def _copy_project(tmp_path: Path) -> Path:
@@ -287,3 +290,67 @@ def test_committed_outputs_are_current(results, tmp_path, kit):
     made = tomllib.loads((tmp_path / "designs" / "loglpf.toml").read_text())[kit]
     kept = tomllib.loads((ROOT / "designs" / "loglpf.toml").read_text())[kit]
     assert made == kept
+
+
+def test_capacitor_study_by_hand(results):
+    """The design study's figures from their formulas, with SKY130's body table read here: the source's
+    thermal voltage U_T n / (1 + dV_T/dV_SB), the MIM all of 3 C2 on sources, and a stacked loop's error
+    R^(dn/n) - 1 one diode V_GS apart (doc/synthesis.md, "Capacitors on gates or on sources")."""
+    r = results["sky130"]
+    st = synth.capacitor_study(r, ROOT / "kits")
+    kit_file = tomllib.loads((ROOT / "kits/sky130/nfet_01v8.toml").read_text())["weak"]
+    body, diode = kit_file["body"], kit_file["diode"]
+    dvt = body["dvt_dvsb"][1]                                   # at V_SB = 0.3 V, the filter's lift
+    assert body["vsb_mid_v"][1] == 0.3
+    ut = thermal_voltage_v(27.0)
+    ut_source = ut * r.n["1k"] / (1 + dvt)
+    assert st["ut_source_over_ut"] == pytest.approx(ut_source / ut, rel=1e-9)
+    mim_sources = 3 * r.io_a["1k"] / (2 * math.pi * math.sqrt(2) * 1000.0 * ut_source)
+    assert st["sources_mim_pf_same_iq"] == pytest.approx(mim_sources * 1e12, rel=1e-9)
+    # n at one V_GS up the stack, linear between the body table's points
+    v = diode["vgs_wl1_v"]
+    i = max(k for k, x in enumerate(body["vsb_v"]) if x <= v)
+    n_v = body["n_slope"][i] + (body["n_slope"][i + 1] - body["n_slope"][i]) * (v - body["vsb_v"][i]) / (
+        body["vsb_v"][i + 1] - body["vsb_v"][i])
+    dn = (body["n_slope"][0] - n_v) / body["n_slope"][0]
+    ratio = (2 + 2.0582 * 0.9) / (2 - 2.0582 * 0.9)
+    assert st["stacked_loop_err_pct"] == pytest.approx(100 * (ratio ** dn - 1), rel=1e-6)
+    assert st["stacked_loop_err_pct"] > 3.0            # past the loops' 3 % budget: the study's decider
+    assert st["sources_mim_over_gates"] > 1.0
+
+
+# --- the second simulation (conloop.synthsim) with both kits' numbers (issue 9, item 3) ---
+
+def test_second_simulation_agrees_on_both_kits(results):
+    """The large-signal loops integrated by scipy, at the predicted bias and node totals: the cutoff
+    within 1 %, the 20 Hz gain within 0.01 dB, no peaking, THD under 0.01 % (the log-domain filter is
+    linear from input to output), I_x's peak at 2 + 2.0582 a within 1 %, and the faults' figures."""
+    for kit, r in results.items():
+        figs = r.sim["figures"]
+        assert abs(figs["fc_hz"] / r.fc_pred_hz - 1) <= 0.01, kit
+        assert abs(figs["gain_20hz_db"]) <= 0.01 and figs["peak_db"] <= 0.01 and figs["thd_pct"] < 0.01, kit
+        assert figs["ix_peak_over_iq"] == pytest.approx(2 + 2.0582 * 0.9, rel=0.01), kit
+        assert all(r.sim["checks"].values()), (kit, r.sim["checks"])
+
+
+def test_second_simulation_catches_a_wrong_prediction(results):
+    """A cutoff predicted 2 % off, and a fault figure of the wrong sign, are caught."""
+    import copy
+    r = copy.copy(results["sky130"])
+    r.fc_pred_hz = results["sky130"].fc_pred_hz * 1.02
+    r.faults = {**r.faults, "half_width_Min_gain_db": -r.faults["half_width_Min_gain_db"]}
+    checks = synth.second_simulation(r)["checks"]
+    assert checks["fc"] is False and checks["faults"] is False
+    assert checks["thd_pct"] is True
+
+
+def test_swapped_capacitors_give_the_wrong_q_in_the_simulation(results):
+    """C1 and C2's totals swapped (C1 = C, C2 = 2 C): Q = sqrt(C1/C2) / 2 = 0.354, not 0.707."""
+    from conloop import synthsim
+    r = results["sky130"]
+    c1, c2 = r.totals_f["1k"]
+    nums = synthsim.FilterNumbers(io_a=r.io_a["1k"], iq_a=3 * r.io_a["1k"], c1_f=c2, c2_f=c1, n=r.n["1k"],
+                                  ut_v=thermal_voltage_v(27.0))
+    q = synthsim.q_factor(nums)
+    assert q == pytest.approx(0.5 * math.sqrt(c2 / c1), rel=0.01)
+    assert abs(q / (1 / math.sqrt(2)) - 1) > 0.05

@@ -490,6 +490,7 @@ class Result:
     faults: dict
     supply_a: dict[str, float]
     area_um2: dict[str, float]             # gate area of each polarity, and the MIM's
+    sim: dict | None = None                # the second simulation (second_simulation), when run
     notes: list[str] = field(default_factory=list)
 
 
@@ -718,6 +719,90 @@ def fault_predictions(dc: dict, c1_total: float, c2_total: float, mim_c2: float,
     return out
 
 
+SIM_TOL = {"fc": 0.01, "gain_db": 0.01, "peak_db": 0.01, "thd_pct": 0.01, "ix": 0.01}   # issue 9, item 3
+
+
+def second_simulation(r: Result) -> dict:
+    """The synthesis held against a second simulation (conloop.synthsim: the large-signal loops with ideal
+    exponential devices, integrated by scipy, sharing no algebra with this module), at the 1 kHz bias with
+    the node totals: the cutoff within 1 %, the 20 Hz gain within 0.01 dB of 0 dB, no peaking, THD under
+    0.01 % at 100 Hz for an output of Iq / 2, I_x's peak against 2 + 2.0582 a at the sized amplitude a;
+    and the faults: the gain with Min, then Mb1, at half area, and the cutoff with C2's MIM halved."""
+    from . import synthsim
+
+    c1, c2 = r.totals_f["1k"]
+    io = r.io_a["1k"]
+    nums = synthsim.FilterNumbers(io_a=io, iq_a=r.flt.k * io, c1_f=c1, c2_f=c2, n=r.n["1k"],
+                                  ut_v=thermal_voltage_v(TEMP_C))
+    figs = {k: v.value for k, v in synthsim.figures(nums, r.flt.amplitude * nums.iq_a).items()}
+    ix_bound = 2 + r.class_a["ix_peak_over_input"] * r.flt.amplitude
+    faults = {
+        "half_width_Min_gain_db": 20 * math.log10(abs(synthsim.gain(replace(nums, area={"Min": 0.5}), 20.0))),
+        "half_width_Mb1_gain_db": 20 * math.log10(abs(synthsim.gain(replace(nums, area={"Mb1": 0.5}), 20.0))),
+        "half_area_c2_fc_hz": synthsim.cutoff_hz(replace(nums, c2_f=c2 - r.mim_f["C2"] / 2)),
+    }
+    checks = {
+        "fc": abs(figs["fc_hz"] / r.fc_pred_hz - 1) <= SIM_TOL["fc"],
+        "gain_db": abs(figs["gain_20hz_db"]) <= SIM_TOL["gain_db"],
+        "peak_db": figs["peak_db"] <= SIM_TOL["peak_db"],
+        "thd_pct": figs["thd_pct"] < SIM_TOL["thd_pct"],
+        "ix": abs(figs["ix_peak_over_iq"] / ix_bound - 1) <= SIM_TOL["ix"],
+        "faults": (abs(faults["half_width_Min_gain_db"] - r.faults["half_width_Min_gain_db"]) <= 0.01
+                   and abs(faults["half_width_Mb1_gain_db"] - r.faults["half_width_Mb1_gain_db"]) <= 0.01
+                   and abs(faults["half_area_c2_fc_hz"] / r.faults["half_area_c2_fc_hz"] - 1) <= SIM_TOL["fc"]),
+    }
+    return {"figures": figs, "ix_bound_over_iq": ix_bound, "faults": faults, "checks": checks}
+
+
+def capacitor_study(r: Result, params_root: Path = Path("kits")) -> dict:
+    """The design study's figures: capacitors on gates (this design) against capacitors on sources.
+
+    On a gate the state's exponent is V_G / (n U_T) (thesis, section 4.5.2), and the node carries the gates
+    of the loops' devices. On a source with the bulk held, the ideal EKV exponent is V_S / U_T; these models
+    give (1 + dV_T/dV_SB) V_S / (n U_T) instead (the extraction's body table: dV_T/dV_SB is not n - 1), so
+    the source's thermal voltage is U_T n / (1 + dV_T/dV_SB). A source node carries no gate load, so all of
+    its total may be MIM. Figures: the MIM each asks at this design's Iq, and the Iq each asks at this
+    design's MIM (supply scales with Iq); the swing of a source node over the sized signal range.
+
+    The decider is the loops' topology (the thesis, section 5.3): a folded pair shares its source, so a
+    state on a source cancels in it; a state on a source needs stacked loops, whose devices sit at gate-bulk
+    voltages one V_GS apart, where n differs (n depends on V_GB). Over the sized signal's current ratio R a
+    stacked loop then errs by R^(dn/n) - 1; dn from the body table at one diode's V_GS (10 nA, W/L = 1)."""
+    from .extract import load_params
+
+    kit = get_kit(r.kit)
+    nmos = next(d for d in kit.devices.values() if d.polarity > 0)
+    body = load_params(r.kit, nmos.short, params_root)["weak"]["body"]
+    vsb = r.flt.kits[r.kit].vsb_v
+    dvt_dvsb = float(np.interp(vsb, body["vsb_mid_v"], body["dvt_dvsb"]))
+    ut = thermal_voltage_v(TEMP_C)
+    n = r.n["1k"]
+    ut_source = ut * n / (1 + dvt_dvsb)
+    c1, c2 = r.totals_f["1k"]
+    mim_gates = r.mim_f["C1"] + r.mim_f["C2"]
+    c2_sources = r.io_a["1k"] / (2 * math.pi * math.sqrt(2) * r.flt.fc_hz * ut_source)
+    mim_sources = 3 * c2_sources
+    iq_gates = r.flt.k * r.io_a["1k"]
+    amp = r.flt.amplitude
+    ratio = (2 + 2.0582 * amp) / (2 - 2.0582 * amp)          # I_x's largest over its least, class-A peak
+    step_v = float(load_params(r.kit, nmos.short, params_root)["weak"]["diode"]["vgs_wl1_v"])
+    n0 = float(body["n_slope"][0])
+    n_step = float(np.interp(step_v, body["vsb_v"], body["n_slope"]))
+    dn_over_n = (n0 - n_step) / n0
+    return {
+        "stacked_step_v": step_v, "stacked_dn_over_n": dn_over_n, "signal_current_ratio": ratio,
+        "stacked_loop_err_pct": 100 * (ratio ** dn_over_n - 1),
+        "n_1k": n, "dvt_dvsb": dvt_dvsb, "ut_source_over_ut": ut_source / ut,
+        "gates_mim_pf": mim_gates * 1e12, "gates_total_pf": (c1 + c2) * 1e12, "gates_iq_na": iq_gates * 1e9,
+        "gates_idd_3k_85c_ua": r.supply_a["3k_hot"] * 1e6,
+        "sources_mim_pf_same_iq": mim_sources * 1e12, "sources_mim_over_gates": mim_sources / mim_gates,
+        "sources_iq_na_same_mim": iq_gates * mim_gates / mim_sources * 1e9,
+        "sources_idd_3k_85c_ua_same_mim": r.supply_a["3k_hot"] * mim_gates / mim_sources * 1e6,
+        # I_x from (2 - 2.06 a) Iq to (2 + 2.06 a) Iq: the state's source moves by U_T' ln of their ratio
+        "sources_swing_mv": ut_source * math.log((2 + 2.0582 * amp) / (2 - 2.0582 * amp)) * 1e3,
+    }
+
+
 # --- output ---------------------------------------------------------------------------------------------
 
 def report(r: Result) -> str:
@@ -764,6 +849,26 @@ def report(r: Result) -> str:
                  f"times; without gate loads {fl['half_area_c2_ideal_fc_ratio']:.4f}; Q {fl['half_area_c2_q']:.4f})")
     sens = ", ".join(f"{k} {v:+g}" for k, v in r.sens["offset"].items() if v)
     lines.append(f"offset sensitivities: {sens}")
+    if r.sim:
+        sim, fg = r.sim, r.sim["figures"]
+        lines.append(f"second simulation (conloop.synthsim, scipy): fc_hz = {fg['fc_hz']:.6g}   gain_20hz_db = "
+                     f"{fg['gain_20hz_db']:.3g}   peak_db = {fg['peak_db']:.3g}   q = {fg['q']:.5g}   thd_pct = "
+                     f"{fg['thd_pct']:.3g}   ix_peak_over_iq = {fg['ix_peak_over_iq']:.5g} at {fg['ix_amp_over_iq']:g} Iq "
+                     f"(bound {sim['ix_bound_over_iq']:.5g}), at {fg['ix_peak_f_over_fc']:.3f} f_c")
+        fs = sim["faults"]
+        lines.append(f"second simulation, faults: Min half {fs['half_width_Min_gain_db']:+.3f} dB, Mb1 half "
+                     f"{fs['half_width_Mb1_gain_db']:+.3f} dB, C2's MIM half fc {fs['half_area_c2_fc_hz']:.5g} Hz")
+        lines.append("second simulation agrees: " + ", ".join(f"{k} {'yes' if v else 'NO'}"
+                                                             for k, v in sim["checks"].items()))
+    st = capacitor_study(r)
+    lines.append(f"study: capacitors on sources (bulk held): U_T' = {st['ut_source_over_ut']:.4f} U_T (dV_T/dV_SB = "
+                 f"{st['dvt_dvsb']:.4f}, n = {st['n_1k']:.4f}); at Iq = {st['gates_iq_na']:.4g} nA "
+                 f"mim_pf = {st['sources_mim_pf_same_iq']:.4g} against {st['gates_mim_pf']:.4g} on gates "
+                 f"({st['sources_mim_over_gates']:.3f} times); at the same MIM iq_na = {st['sources_iq_na_same_mim']:.4g}, "
+                 f"idd_3k_85c_ua = {st['sources_idd_3k_85c_ua_same_mim']:.4g} against {st['gates_idd_3k_85c_ua']:.4g}; "
+                 f"a state's source swings {st['sources_swing_mv']:.1f} mV over the sized input; stacked loops one "
+                 f"V_GS ({st['stacked_step_v']:.3f} V) apart: dn/n = {st['stacked_dn_over_n']:.4f}, loop error up to "
+                 f"{st['stacked_loop_err_pct']:.2f} % over a current ratio of {st['signal_current_ratio']:.1f}")
     return "\n".join(lines)
 
 
@@ -798,6 +903,10 @@ def prediction_record(r: Result) -> dict:
                     "idd_3k_85c_ua": round(r.supply_a["3k_hot"] * 1e6, 6),
                     "class_a_amplitude_max": round(r.class_a["amplitude_max_over_iq"], 6)},
         "faults": {k: round(v, 6) for k, v in r.faults.items()},
+        **({"second_simulation": {
+            "by": "conloop.synthsim: the loops' large-signal equations, ideal exponential devices, scipy LSODA",
+            **{k: float(f"{v:.6g}") for k, v in r.sim["figures"].items()},
+            **{f"fault_{k}": float(f"{v:.6g}") for k, v in r.sim["faults"].items()}}} if r.sim else {}),
     }
 
 
@@ -853,6 +962,11 @@ def run(path: Path, kit: str, write_files: bool = True, root: Path = Path(".")) 
     """`conloop synth`: the filter file (a path from root), synthesised for one kit; written when asked."""
     flt = load_filter(root / path, as_path=str(path))
     result = synthesize(flt, kit, params_root=root / "kits", spec_root=root / "signoff", loops_root=root / "loops")
+    result.sim = second_simulation(result)
+    failed = [name for name, ok in result.sim["checks"].items() if not ok]
+    if failed:
+        raise ConloopError(f"{kit}: the second simulation (conloop.synthsim) disagrees with the synthesis on "
+                           f"{', '.join(failed)}:\n{report(result)}")
     if write_files:
         write(result, root)
     return result

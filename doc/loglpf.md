@@ -1,8 +1,9 @@
 # loglpf: the filter's description (to be built)
 
-The second-order log-domain Butterworth low-pass of architecture section 4. Nothing of it is built
-yet; its rows stand on `signoff/pending` as `loglpf_sky130:*` and `loglpf_sg13g2:*`. This page holds
-the rules its build must keep, as they are decided.
+The second-order log-domain Butterworth low-pass of architecture section 4. It is synthesised
+(doc/synthesis.md: its loops, sizes, node totals and predicted bias, `make synth`); its schematic,
+layout and benches are not built yet, and its rows stand on `signoff/pending` as `loglpf_sky130:*` and
+`loglpf_sg13g2:*`. This page holds the rules its build must keep, as they are decided.
 
 ## Ports and sign
 

@@ -20,7 +20,11 @@ method is in the docstrings of `src/conloop/loop.py` and `src/conloop/size.py`; 
   review R1); IC <= IC_max for every device at its largest current over the signal range and the
   coldest and hottest corner, with I_spec scaled by the extracted temperature table (R9); W/L small enough
   that every diode keeps V_DS = V_GS >= 4 U_T at its smallest current, from the extracted 10 nA bound
-  scaled by the current (R8); W and L inside the model's bins or stated range, on the 5 nm grid.
+  scaled by the current (R8); where the extraction's search ended with the diode still above 4 U_T
+  (SKY130's nfet: 0.2485 V at W/L = 50), the bound is carried past the search's top by the same
+  weak-inversion law, exp((V_GS,top - 4 U_T) / (n U_T)), 46 times on SKY130's nfet
+  (`test_diode_bound_beyond_the_search_is_carried_by_the_weak_inversion_law`); W and L inside the
+  model's bins or stated range, on the 5 nm grid.
 - **The least gate area**: the least W L that meets the target, at the W/L nearest 1 the bounds allow (for
   a given area the square has the least perimeter: the least drain junction and layout overhead), L
   snapped up to the grid and W to the area. Where the model's range caps the unit below that area
