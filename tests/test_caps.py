@@ -206,3 +206,40 @@ def test_load_caps_missing_key(tmp_path, root):
     (tmp_path / "sky130" / "caps.toml").write_text("\n".join(lines[:k] + lines[k + 1:]) + "\n")
     with pytest.raises(ConloopError, match=r"caps.toml.*gate.pfet_01v8.*c_width_ff_um"):
         caps.load_caps("sky130", tmp_path)
+
+
+LEAK = {"gate_leak": {"dev": {"ic": [0.001, 0.01], "ff_85c": {"j_area_pa_um2": [0.02, 0.01],
+                                                               "j_width_pa_um": [0.2, 0.1]}}}}
+
+
+def test_gate_leak_formula_and_limits():
+    """|I_G| = j_area W L + j_width W, interpolated in log IC; outside the measured IC, or with no
+    section, refused."""
+    assert caps.gate_leak_a(LEAK, "dev", 10.0, 10.0, 0.001, "ff_85c") == pytest.approx((0.02 * 100 + 0.2 * 10) * 1e-12)
+    mid = math.sqrt(0.001 * 0.01)
+    assert caps.gate_leak_a(LEAK, "dev", 10.0, 10.0, mid, "ff_85c") == pytest.approx((0.015 * 100 + 0.15 * 10) * 1e-12)
+    for ic in (0.00099, 0.0101):
+        with pytest.raises(ConloopError, match="outside the measured"):
+            caps.gate_leak_a(LEAK, "dev", 10.0, 10.0, ic, "ff_85c")
+    with pytest.raises(ConloopError, match="no gate leakage"):
+        caps.gate_leak_a(LEAK, "dev", 10.0, 10.0, 0.001, "tt_27c")
+    with pytest.raises(ConloopError, match="no gate leakage"):
+        caps.gate_leak_a({"gate_leak": {}}, "dev", 10.0, 10.0, 0.001, "ff_85c")
+
+
+def test_gate_leak_against_a_fixed_gate_voltage(fresh, runs):
+    """A second simulation of one measured point: SG13G2's 10 x 10 um nmos at ff 85 C, its gate held by
+    a plain source at the V_GS the servo found; the gate current must agree within 2 % and in sign."""
+    from conloop.spice import Job, run
+    sections, _ = fresh["sg13g2"]
+    corner = sections["gate_leak"]["sg13_lv_nmos"]["ff_85c"]
+    k = next(i for i, (w, ic) in enumerate(zip(corner["w_um"], corner["ic"])) if w == 10.0 and ic == 0.0001)
+    vgs, ig_pa = corner["vgs_v"][k], corner["ig_pa"][k]
+    kit = get_kit("sg13g2")
+    deck = "\n".join(["gate current at a fixed gate voltage", *kit.model_lines("ff"), ".temp 85",
+                      ".option gmin=1e-15", "Vs s 0 0.3", "Vd d 0 0.6", f"Vg g 0 {0.3 + vgs:.9g}",
+                      kit.instance("1", "sg13_lv_nmos", "d", "g", "s", "0", 10.0, 10.0),
+                      ".control", "op", "let ig_pa = -i(Vg)*1e12", "print ig_pa", ".endc", ".end"]) + "\n"
+    got = run(Job(deck, ("ig_pa",), runs / "leak_check", init=tuple(kit.init_lines())))["ig_pa"]
+    assert ig_pa != 0.0
+    assert got == pytest.approx(ig_pa, rel=0.02)

@@ -21,6 +21,11 @@ Two families of figures:
   ([grid]), and every point; gate_cap_f(..., ic=..., vsb_v=...) interpolates them.
 - mim: the kit's MIM capacitor (Kit.cap), fitted C = c_area W L + c_perim 2 (W + L), beside the model
   card's parameters as a hand check.
+- gate_leak: the nmos's dc gate current at the same operating points (V_SB = 0.3 V, V_DS = 0.3 V) at
+  tt 27 C, tt 85 C and ff 85 C, from the same decks' operating point: the capacitor nodes' gates draw
+  it from (or feed it into) the node, an error current beside the loops' nA. SG13G2's thin oxide
+  tunnels (about 4 pA a 9.6 x 9.6 um unit at ff 85 C and IC 0.0003, mostly at the gate's edges);
+  SKY130's models have no gate current.
 
 C_gg = -Im(i_gate source) / (2 pi f) at 1 Hz and 10 Hz, which must agree (FREQ_TOL).
 
@@ -68,6 +73,11 @@ IC = (0.0001, 0.0003, 0.001, 0.003, 0.01, 0.03)  # the filter's units from the 3
 # leakage (which the servo feeds too) reaches 1 % of its drain current
 IC_PMOS = IC[1:]
 F_HZ = (1.0, 10.0)                  # the .ac run's two frequencies, as the decks write them
+# gate leakage of the nmos (the capacitor nodes' gates) where it is largest: hot, and fast; at the
+# filter's source lift and the units' IC from the 300 Hz to the 3 kHz bias
+LEAK_CORNERS = (("tt", 27.0), ("tt", 85.0), ("ff", 85.0))
+LEAK_IC = (0.0001, 0.001, 0.01)
+LEAK_VSB_V = 0.3
 FREQ_TOL = 1e-3                     # relative: C at 1 Hz and at 10 Hz agree (the channel follows)
 ID_TOL = 0.01                       # relative: the measured device carries the servo's current (SG13G2's
                                     # gate leakage, which the servo also feeds, takes about 0.1 % at 0.4 nA)
@@ -152,7 +162,7 @@ def gate_names(count: int) -> tuple[str, ...]:
     """The figures a gate_cap run with `count` geometries prints."""
     names = ["f_lo_hz", "f_hi_hz"]
     for k in range(1, count + 1):
-        names += [f"vgs{k}_v", f"id{k}_na", f"cgg{k}_lo_ff", f"cgg{k}_hi_ff"]
+        names += [f"vgs{k}_v", f"id{k}_na", f"ig{k}_pa", f"cgg{k}_lo_ff", f"cgg{k}_hi_ff"]
     return tuple(names)
 
 
@@ -161,7 +171,8 @@ def mim_names(count: int) -> tuple[str, ...]:
     return ("f_lo_hz", "f_hi_hz", *(f"c{k}_{f}_ff" for k in range(1, count + 1) for f in ("lo", "hi")))
 
 
-def gate_deck(kit: Kit, device: Device, geometries, currents_na, vsb_v: float, vgs_start_v: float) -> str:
+def gate_deck(kit: Kit, device: Device, geometries, currents_na, vsb_v: float, vgs_start_v: float,
+              process: str = PROCESS, temp_c: float = TEMP_C) -> str:
     """The gate_cap deck for one device at one V_SB: geometry k at drain current currents_na[k]. Each
     servo's gate starts (.nodeset) at V_GS = vgs_start_v: without it, SG13G2's nmos at V_SB = 0.3 V
     settled with its gate near -5 V, where gate tunnelling feeds the servo (the measured device's
@@ -182,12 +193,14 @@ def gate_deck(kit: Kit, device: Device, geometries, currents_na, vsb_v: float, v
             f"Vm{k} dd d{k} 0",
             kit.instance(f"d{k}", device.model, f"d{k}", f"g{k}", "s", "0", w, l),
         ]
+        # the gate's dc current, into the gate: Vgac's + node is the gate, so it is -i(Vgac)
         op_lines += [f"let vgs{k}_v = pol*(v(g{k})-v(s))", f"let id{k}_na = pol*i(Vm{k})*1e9",
-                     f"print vgs{k}_v", f"print id{k}_na"]
+                     f"let ig{k}_pa = -pol*i(Vgac{k})*1e12",
+                     f"print vgs{k}_v", f"print id{k}_na", f"print ig{k}_pa"]
         ac_lines += [f"let cgg{k} = -imag(i(Vgac{k}))/(2*pi*real(frequency))*1e15",
                      f"let cgg{k}_lo_ff = cgg{k}[0]", f"let cgg{k}_hi_ff = cgg{k}[1]",
                      f"print cgg{k}_lo_ff", f"print cgg{k}_hi_ff"]
-    text = insert_at_marker(template("gate_cap"), "models", kit.model_lines(PROCESS) + [f".temp {TEMP_C:g}"])
+    text = insert_at_marker(template("gate_cap"), "models", kit.model_lines(process) + [f".temp {temp_c:g}"])
     text = insert_at_marker(text, "devices", devices)
     text = insert_at_marker(text, "op_figures", op_lines)
     text = insert_at_marker(text, "ac_figures", ac_lines)
@@ -324,6 +337,16 @@ def measure(kit: Kit, folder: Path, workers: int | None = None, params_root: Pat
                 jobs.append(Job(gate_deck(kit, dev, geometries, currents, vsb, vgs0), gate_names(len(geometries)),
                                 folder / tag, init=init))
                 keys.append(("gate", dev, ic, vsb, currents))
+    nmos = next(d for d in kit.devices.values() if d.polarity > 0)
+    square = [(w, l) for w, l in geometries if w == l]
+    for process, temp in LEAK_CORNERS:
+        isq, vgs0 = refs[nmos.short]
+        for ic in LEAK_IC:
+            currents = [ic * isq * w / l for w, l in square]
+            tag = f"leak_{nmos.short}_{process}_{temp:g}c_ic{ic:g}"
+            jobs.append(Job(gate_deck(kit, nmos, square, currents, LEAK_VSB_V, vgs0, process, temp),
+                            gate_names(len(square)), folder / tag, init=init))
+            keys.append(("leak", nmos, (process, temp), ic, currents))
     jobs.append(Job(mim_deck(kit, MIM_SIZES), mim_names(len(MIM_SIZES)), folder / "mim", init=init))
     keys.append(("mim",))
     results = run_many(jobs, workers)
@@ -346,6 +369,22 @@ def measure(kit: Kit, folder: Path, workers: int | None = None, params_root: Pat
                 raise SpiceError(f"{where}: drain current {figures[f'id{k}_na']} nA, not the servo's {i_na:.6g}")
             points.append({"w_um": w, "l_um": l, "ic": ic, "vsb_v": vsb, "id_na": figures[f"id{k}_na"],
                            "vgs_v": figures[f"vgs{k}_v"], "cgg_ff": cgg})
+
+    leak: dict = {}
+    for key, figures, job in zip(keys, results, jobs):
+        if key[0] != "leak":
+            continue
+        _, dev, corner, ic, currents = key
+        for k, ((w, l), i_na) in enumerate(zip(square, currents), 1):
+            # the servo feeds the replica's gate current too: its drain carries i_na less that current,
+            # which the measured twin (same voltages) shows as ig
+            expected = i_na - figures[f"ig{k}_pa"] * 1e-3
+            if abs(figures[f"id{k}_na"] - expected) > ID_TOL * i_na:
+                raise SpiceError(f"{job.folder}: {dev.short} W = {w:g} L = {l:g}: drain current "
+                                 f"{figures[f'id{k}_na']} nA, not the servo's {i_na:.6g} less the gate's "
+                                 f"{figures[f'ig{k}_pa']:.4g} pA")
+            leak.setdefault(corner, []).append({"w_um": w, "l_um": l, "ic": ic, "ig_pa": figures[f"ig{k}_pa"],
+                                                "vgs_v": figures[f"vgs{k}_v"]})
 
     mim_fig = results[-1]
     mim_ff = [_agreed(mim_fig[f"c{k}_lo_ff"], mim_fig[f"c{k}_hi_ff"], f"{jobs[-1].folder}: MIM {w:g} x {l:g}")
@@ -435,10 +474,60 @@ def measure(kit: Kit, folder: Path, workers: int | None = None, params_root: Pat
         sections["card"]["mim_expected"] = {"c_area_ff_um2": CARDS["sg13g2"]["mim_area"][3] * 1e15,
                                             "c_perim_ff_um": CARDS["sg13g2"]["mim_perim"][3] * 1e15,
                                             "formula": "C = CJ w l + CJSW 2 (w + l), w and l in um (cmim_core)"}
+    sections["gate_leak"] = {nmos.short: leak_section(leak)}
     return sections
 
 
-# --- reading the figures back ----------------------------------------------------------------------
+def leak_section(leak: dict) -> dict:
+    """[gate_leak.<nmos>]: the gate's dc current at each corner and IC, and its magnitude fitted as
+    |I_G| = j_area W L + j_width W (the channel's tunnelling, and the overlaps' at the gate's edges), which
+    the synthesis takes for a node's gates. SKY130's models give no gate current: zero fits."""
+    out = {"vsb_v": LEAK_VSB_V, "vds_v": VDS_V, "ic": list(LEAK_IC),
+           "sign": "ig_pa is the current into the gate; the fits are of its magnitude",
+           "corners": [f"{p}_{t:g}c" for p, t in LEAK_CORNERS]}
+    for (process, temp), points in leak.items():
+        fits = []
+        for ic in LEAK_IC:
+            at = [p for p in points if p["ic"] == ic]
+            mags = [abs(p["ig_pa"]) for p in at]
+            if max(mags) == 0.0:
+                fits.append((0.0, 0.0, 0.0))
+            else:
+                fits.append(fit_two([p["w_um"] * p["l_um"] for p in at], [p["w_um"] for p in at],
+                                    [max(m, 1e-9 * max(mags)) for m in mags]))
+        out[f"{process}_{temp:g}c"] = {
+            "process": process, "temp_c": temp,
+            "j_area_pa_um2": [float(f"{a:.6g}") for a, _, _ in fits],
+            "j_width_pa_um": [float(f"{b:.6g}") for _, b, _ in fits],
+            "fit_max_residual_pct": [round(100 * r, 3) for _, _, r in fits],
+            "w_um": [p["w_um"] for p in points], "l_um": [p["l_um"] for p in points],
+            "ic": [p["ic"] for p in points], "ig_pa": [float(f"{p['ig_pa']:.6g}") for p in points],
+            "vgs_v": [float(f"{p['vgs_v']:.6g}") for p in points]}
+    return out
+
+
+def gate_leak_a(caps: dict, device_short: str, w_um: float, l_um: float, ic: float, corner: str) -> float:
+    """The magnitude of one device's gate current (A) at a corner ("tt_27c", "tt_85c", "ff_85c") and IC:
+    j_area W L + j_width W, the fits interpolated in log IC; an IC outside those measured is refused."""
+    try:
+        sec = caps["gate_leak"][device_short]
+        ics = [float(x) for x in sec["ic"]]
+        ja = [float(x) for x in sec[corner]["j_area_pa_um2"]]
+        jw = [float(x) for x in sec[corner]["j_width_pa_um"]]
+    except (KeyError, TypeError, ValueError):
+        raise ConloopError(f"the capacitance figures hold no gate leakage of {device_short!r} at {corner!r}") from None
+    if not (len(ics) == len(ja) == len(jw) >= 2 and all(p < q for p, q in zip(ics, ics[1:]))):
+        raise ConloopError(f"[gate_leak.{device_short}.{corner}]: one fit a rising IC")
+    if not (w_um > 0 and l_um > 0):
+        raise ConloopError(f"{device_short}: W = {w_um}, L = {l_um} um: sizes must be positive")
+    if not (ic > 0 and _within(ic, ics[0], ics[-1])):
+        raise ConloopError(f"{device_short}: IC = {ic:g} lies outside the measured {ics[0]:g} .. {ics[-1]:g}")
+    k, f = _log_interp(ics, ic)
+    a = ja[k] + f * (ja[k + 1] - ja[k])
+    b = jw[k] + f * (jw[k + 1] - jw[k])
+    # near the IC where the gate current changes sign a fitted term may come out a little negative
+    return max(0.0, (a * w_um * l_um + b * w_um) * 1e-12)
+
 
 def load_caps(kit_name: str, root: Path = Path("kits")) -> dict:
     """kits/<kit>/caps.toml, read back; a missing or garbled file, or one without a figure the synthesis
