@@ -355,3 +355,18 @@ def test_cos_and_sin_carry_a_phase_and_tan_is_refused(tmp_path):
     (tmp_path / "bad.toml").write_text(bad)
     with pytest.raises(ConloopError, match=r"unknown function\(s\) \['tan'\]"):
         lp.load_loop(tmp_path / "bad.toml")
+
+
+def test_grid_extremes_in_both_orders_and_on_a_tie(tmp_path):
+    """largest_currents and smallest_currents pick over the grid with numpy: a current rising with m is
+    largest at m = +0.5, one falling with m at m = -0.5; a current symmetric in m takes the first end of
+    the grid (m = -0.5) on the tie, as loop.pick_largest does."""
+    text = (ROOT / "loops/tlquad.toml").read_text()
+    for expr, largest_at, smallest_at in (("10e-9*(1 + m)", 0.5, -0.5), ("10e-9*(1 - m)", -0.5, 0.5),
+                                          ("10e-9*(1 + m**2)", -0.5, 0.0)):
+        (tmp_path / "q.toml").write_text(text.replace('M1 = "10e-9*(1 + m)"', f'M1 = "{expr}"'))
+        loop = lp.load_loop(tmp_path / "q.toml")
+        value, where = loop.largest_currents()["M1"]
+        assert where == {"m": largest_at}, expr
+        assert value == pytest.approx(loop.currents({"m": largest_at})["M1"])
+        assert loop.smallest_currents()["M1"][1] == {"m": smallest_at}, expr

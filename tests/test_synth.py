@@ -235,9 +235,10 @@ def test_predicted_bias_meets_the_cutoffs_and_the_rows(results):
         assert r.fc_pred_hz == pytest.approx(1000.0, rel=1e-6)
         assert r.q_pred == pytest.approx(1 / math.sqrt(2), rel=0.01)           # MIM in whole units
         assert r.sens["h0"] == 1.0
-        assert 3 * synth.MARGIN * r.sigma_offset_pct <= r.offset_limit_pct
+        judged = r.leak_pct["tt_27c_1k"] + 3 * synth.MARGIN * r.sigma_offset_pct   # |mean| + 1.35 x 3 sigma
+        assert judged <= r.offset_limit_pct
         assert 3 * synth.MARGIN * r.sigma_gain_db <= r.gain_limit_db
-        assert 3 * synth.MARGIN * r.sigma_offset_pct > 0.98 * r.offset_limit_pct   # the offset row binds
+        assert judged > 0.98 * r.offset_limit_pct                                    # the offset row binds
         for key, f_hz in (("300", 300.0), ("3k", 3000.0)):
             c1, c2 = r.totals_f[key]
             h = synth.transfer(c1, c2, r.io_a[key], r.io_a[key], r.n[key] * thermal_voltage_v(27.0))
@@ -354,3 +355,39 @@ def test_swapped_capacitors_give_the_wrong_q_in_the_simulation(results):
     q = synthsim.q_factor(nums)
     assert q == pytest.approx(0.5 * math.sqrt(c2 / c1), rel=0.01)
     assert abs(q / (1 / math.sqrt(2)) - 1) > 0.05
+
+
+# --- gate leakage on C2's node (SG13G2's thin oxide; kits/<kit>/caps.toml [gate_leak]) ---
+
+def test_gate_leakage_share_by_hand(results):
+    """The gates on X (MA, MoB, MoC) at the unit's size and IC: their current, from the caps file's fits
+    interpolated here by hand in log IC, over I_b = I_o / 2 (PTAT at 85 C)."""
+    r = results["sg13g2"]
+    leak = tomllib.loads((ROOT / "kits/sg13g2/caps.toml").read_text())["gate_leak"]["sg13_lv_nmos"]
+    w, l = r.units["n"]
+    ic = r.ic["1k"]
+    ics = leak["ic"]
+    k = max(i for i, x in enumerate(ics) if x <= ic)
+    f = math.log(ic / ics[k]) / math.log(ics[k + 1] / ics[k])
+    fit = leak["ff_85c"]
+    ja = fit["j_area_pa_um2"][k] + f * (fit["j_area_pa_um2"][k + 1] - fit["j_area_pa_um2"][k])
+    jw = fit["j_width_pa_um"][k] + f * (fit["j_width_pa_um"][k + 1] - fit["j_width_pa_um"][k])
+    units_x = sum(p.units for p in r.table if p.gate == "X")
+    assert units_x == 56
+    i_b = r.io_a["1k"] / 2 * (273.15 + 85) / (273.15 + 27)
+    hand = 100 * units_x * (ja * w * l + jw * w) * 1e-12 / i_b
+    assert r.leak_pct["ff_85c_1k"] == pytest.approx(hand, rel=1e-9)
+    assert 2.0 < r.leak_pct["ff_85c_1k"] <= 2.5
+    assert results["sky130"].leak_pct == {"tt_27c_1k": 0.0, "ff_85c_1k": 0.0, "ff_85c_300": 0.0}
+
+
+def test_gate_leakage_just_past_its_share(tmp_path):
+    """SG13G2 at iq_na = 38 keeps the gates' leakage at ff 85 C under 2.5 % of I_b (2.41 %); at 36.5 it is
+    2.54 %, over, and synth names the Iq that would do (about 37.0 nA) and writes nothing."""
+    root = _copy_project(tmp_path)
+    text = FILTER.read_text()
+    assert "iq_na = 38.0" in text
+    (root / "filters" / "loglpf.toml").write_text(text.replace("iq_na = 38.0", "iq_na = 36.5", 1))
+    with pytest.raises(ConloopError, match=r"gates on X leak 2\.\d+ % of I_b at ff 85 C .* raise \[sg13g2\] iq_na"):
+        synth.run(Path("filters/loglpf.toml"), "sg13g2", root=root)
+    assert not (root / "predict").exists() and not (root / "loops").exists()

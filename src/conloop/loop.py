@@ -194,6 +194,20 @@ class Loop:
         columns = _grid(self.signals, points, f"loop {self.name}")
         values = _solve_columns(self._model, columns, f"loop {self.name}")
         count = len(next(iter(values.values())))
+        if pick in (pick_largest, pick_smallest):
+            # the same pick, by numpy over the whole grid: argmax/argmin take the first on a tie, and a
+            # value that is not finite is refused as _pick refuses it (the filter's grids are 41^3 points)
+            out = {}
+            for dev in self.devices:
+                column = np.asarray(values[dev], dtype=float)
+                bad = ~np.isfinite(column)
+                if bad.any():
+                    i = int(np.argmax(bad))
+                    raise ConloopError(f"cannot pick the {'largest' if pick is pick_largest else 'smallest'} of a "
+                                       f"value that is not a finite number: {column[i]!r} at {_point(columns, i)}")
+                i = int(np.argmax(column) if pick is pick_largest else np.argmin(column))
+                out[dev] = (float(column[i]), {name: float(columns[name][i]) for name in self.signals})
+            return out
         at = [{name: float(columns[name][i]) for name in self.signals} for i in range(count)]
         return {dev: pick(zip(values[dev].tolist(), at)) for dev in self.devices}
 

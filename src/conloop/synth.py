@@ -65,11 +65,13 @@ from .weak import thermal_voltage_v
 T0_K = 273.15
 DB_PER_NEPER = 20 / math.log(10)
 FILTER_KEYS = {"name", "prototype", "cutoff", "bias", "signal", "temperature"}
-KIT_KEYS = {"iq_na", "capacitor", "mim_unit_um", "mim_share_min", "vsb_v", "lifted_diodes", "ic_max"}
+KIT_KEYS = {"iq_na", "capacitor", "mim_unit_um", "mim_share_min", "vsb_v", "lifted_diodes", "ic_max",
+            "leak_share_max_pct"}
 U_MAX = 4.0                  # the loop files' frequency signal u = f / f_c runs 0 .. U_MAX
 CLASS_A_POINTS = 4001        # the frequency grid of the class-A sweep, 0 .. U_MAX
 LOOP_A_FC_PCT = 5.0          # loop A's error moves f_c by half of it: sized so that 3 sigma(f_c) stays within
                              # the prediction bound of architecture section 6 (5 %), with margin
+RESERVE = 1e-3               # the sizing's reserve on the offset row, as a share of it
 ITERATIONS = 8               # the fixed count of the sizing's outer iterations (targets, tuning range)
 
 
@@ -84,6 +86,7 @@ class KitChoice:
     vsb_v: float
     lifted_diodes: bool
     ic_max: float
+    leak_share_max_pct: float            # the gates' leakage on C2's node over I_b, ff 85 C, 1 kHz bias
 
 
 @dataclass(frozen=True)
@@ -168,7 +171,8 @@ def load_filter(path: str | Path, as_path: str | None = None) -> Filter:
             raise ConloopError(f"{src}: [{kit}] vsb_v must be zero or above")
         kits[kit] = KitChoice(_positive(table["iq_na"], f"[{kit}] iq_na", src) * 1e-9, table["capacitor"],
                               _positive(table["mim_unit_um"], f"[{kit}] mim_unit_um", src), share, vsb, table["lifted_diodes"],
-                              _positive(table["ic_max"], f"[{kit}] ic_max", src))
+                              _positive(table["ic_max"], f"[{kit}] ic_max", src),
+                              _positive(table["leak_share_max_pct"], f"[{kit}] leak_share_max_pct", src))
     return Filter(str(data["name"]), as_path or src, fc, (lo, hi), k, amp, (t_min, t_max), kits)
 
 
@@ -490,6 +494,7 @@ class Result:
     faults: dict
     supply_a: dict[str, float]
     area_um2: dict[str, float]             # gate area of each polarity, and the MIM's
+    leak_pct: dict = field(default_factory=dict)   # the gates on X's leakage over I_b, %, by corner and bias
     sim: dict | None = None                # the second simulation (second_simulation), when run
     notes: list[str] = field(default_factory=list)
 
@@ -516,7 +521,7 @@ def synthesize(flt: Filter, kit_name: str, params_root: Path = Path("kits"), spe
     The loops are sized over the bias range first taken as the cutoffs' ratios; n and the gate loads move
     with the bias, so the predicted I_o at 300 Hz and 3 kHz differ from those ratios by a few %: a second
     pass sizes over the predicted range (bias_ratio), and a range still short of it is an error."""
-    from .caps import gate_cap_f, load_caps, mim_cap_f
+    from .caps import gate_cap_f, gate_leak_a, load_caps, mim_cap_f
 
     if kit_name not in flt.kits:
         raise ConloopError(f"{flt.path}: no [{kit_name}] section: the capacitor and bias choices of that kit")
@@ -594,11 +599,15 @@ def synthesize(flt: Filter, kit_name: str, params_root: Path = Path("kits"), spe
             n_eval[pol], ic_eval[pol] = sz.n(*units[pol])
         sigma_offset = sigma_of(dc["offset"], table, sig_eval)            # % (the units' sigmas are in %)
         sigma_gain = sigma_of(dc["gain"], table, sig_eval) / 100          # nepers
-        judged_offset = MARGIN * 3 * sigma_offset
+        # the offset's systematic mean at tt 27 C, where the sampled row is judged: the gates on X draw
+        # their leakage from C2's node, so I_b2 = I_b1 -+ I_G at dc and the gain moves by I_G / I_b
+        leak = _leak_share_pct(gate_leak_a, caps, nmos.short, units["n"], table, ic_eval["n"], io_1k / 2, "tt_27c")
+        judged_offset = leak + MARGIN * 3 * sigma_offset
         judged_gain = MARGIN * 3 * sigma_gain * DB_PER_NEPER
-        if judged_offset <= offset_pct and judged_gain <= gain_db:
+        # a reserve of 0.1 % of the row: the whole MIM units move the bias, and the leakage's share with it
+        if judged_offset <= offset_pct * (1 - RESERVE) and judged_gain <= gain_db:
             break
-        scale *= min(offset_pct / judged_offset, gain_db / judged_gain) * 0.999
+        scale *= min((offset_pct * (1 - RESERVE) - leak) / (judged_offset - leak), gain_db / judged_gain) * 0.999
     else:
         raise ConloopError(f"{kit_name}: the sizing did not meet the offset and gain rows in {ITERATIONS} rounds")
 
@@ -639,6 +648,23 @@ def synthesize(flt: Filter, kit_name: str, params_root: Path = Path("kits"), spe
             current *= f_hz / cutoff_of(h)
         io[key], n_at[key], ic_at[key], totals[key], h_at[key] = current, n_f, ic_f, (c1, c2), h
     loads = loads_at(ic_at["1k"])
+    # the gates' leakage at the hottest fast corner, against I_b at the 1 kHz and 300 Hz biases there
+    # (PTAT), at the units' 27 C IC: a share of the offset_corners row the filter file allows
+    hot = (T0_K + flt.temp_c[1]) / (T0_K + TEMP_C)
+    leaks = {"tt_27c_1k": _leak_share_pct(gate_leak_a, caps, nmos.short, units["n"], table, ic_at["1k"], io["1k"] / 2, "tt_27c"),
+             "ff_85c_1k": _leak_share_pct(gate_leak_a, caps, nmos.short, units["n"], table, ic_at["1k"],
+                                          hot * io["1k"] / 2, "ff_85c"),
+             "ff_85c_300": _leak_share_pct(gate_leak_a, caps, nmos.short, units["n"], table, ic_at["300"],
+                                           hot * io["300"] / 2, "ff_85c")}
+    judged_final = leaks["tt_27c_1k"] + MARGIN * 3 * sigma_offset
+    if judged_final > offset_pct:
+        raise ConloopError(f"{kit_name}: at the predicted bias the offset is judged {judged_final:.4f} %, over the "
+                           f"row's {offset_pct:g} %")
+    if leaks["ff_85c_1k"] > choice.leak_share_max_pct:
+        least_iq = choice.iq_a * leaks["ff_85c_1k"] / choice.leak_share_max_pct
+        raise ConloopError(f"{kit_name}: the gates on X leak {leaks['ff_85c_1k']:.3g} % of I_b at ff 85 C and the "
+                           f"1 kHz bias, over the {choice.leak_share_max_pct:g} % the filter file allows; raise "
+                           f"[{kit_name}] iq_na to about {least_iq * 1e9:.4g} nA (the gates' area stays)")
     needed = {"300": io["300"] / io["1k"], "3k": io["3k"] / io["1k"]}
     if needed["300"] < ratio["300"] * (1 - 1e-9) or needed["3k"] > ratio["3k"] * (1 + 1e-9):
         if bias_ratio is not None:
@@ -659,9 +685,19 @@ def synthesize(flt: Filter, kit_name: str, params_root: Path = Path("kits"), spe
     supply["3k_hot"] = supply["3k"] * (T0_K + flt.temp_c[1]) / (T0_K + TEMP_C)
     area = {pol: sum(p.units for p in table if p.polarity == pol) * units[pol][0] * units[pol][1] for pol in "np"}
     area["mim"] = (mim_units["C1"] + mim_units["C2"]) * choice.mim_unit_um ** 2
-    return Result(kit_name, flt, table, io, n_at, ic_at, totals, loads, mim, mim_units, units, sig_eval, sizings,
+    result = Result(kit_name, flt, table, io, n_at, ic_at, totals, loads, mim, mim_units, units, sig_eval, sizings,
                   texts, dc, sigma_gain * DB_PER_NEPER, sigma_offset, gain_db, offset_pct, h, fc_pred, q_pred,
                   class_a_bound(), faults, supply, area)
+    result.leak_pct = leaks
+    return result
+
+
+def _leak_share_pct(gate_leak_a, caps: dict, short: str, unit: tuple[float, float], table: list[Part],
+                    ic: float, i_b_a: float, corner: str) -> float:
+    """The gate current of the nmos gates on X (C2's node) over I_b, in %: the dc gain's shift it makes
+    (node X balances I_b1 against I_b2 and the gates' current)."""
+    units_x = sum(p.units for p in table if p.gate == "X")
+    return 100 * units_x * gate_leak_a(caps, short, unit[0], unit[1], ic, corner) / i_b_a
 
 
 def replace_target(loop: Loop, target: float) -> Loop:
@@ -836,8 +872,11 @@ def report(r: Result) -> str:
     lines.append(f"sigma_gain_db = {r.sigma_gain_db:.4f}   judged {MARGIN} x 3 sigma = "
                  f"{MARGIN * 3 * r.sigma_gain_db:.4f} dB against {r.gain_limit_db:g} dB")
     lines.append(f"sigma_offset_pct = {r.sigma_offset_pct:.4f}   judged {MARGIN} x 3 sigma = "
-                 f"{MARGIN * 3 * r.sigma_offset_pct:.4f} % against {r.offset_limit_pct:g} %   (mean_pred = 0: drains "
-                 f"matched, leakage not modelled)")
+                 f"{r.leak_pct['tt_27c_1k'] + MARGIN * 3 * r.sigma_offset_pct:.4f} % against {r.offset_limit_pct:g} %   "
+                 f"(|mean_pred| = {r.leak_pct['tt_27c_1k']:.4f} %: the gates' leakage on X at tt 27 C; drains matched)")
+    lines.append(f"gate_leak_x_share_pct: tt 27 C 1 kHz {r.leak_pct['tt_27c_1k']:.4f}, ff 85 C 1 kHz "
+                 f"{r.leak_pct['ff_85c_1k']:.4f} (allowed {r.flt.kits[r.kit].leak_share_max_pct:g}), ff 85 C 300 Hz "
+                 f"{r.leak_pct['ff_85c_300']:.4f}")
     for name, sz in r.sizings.items():
         lines.append(f"loop {name}: own unit W = {sz.w_um:g}, L = {sz.l_um:g} um, counts {sz.counts}, sigma_pred "
                      f"{sz.sigma_pred_pct:.4f} %, target {sz.target_3sigma_pct:g} %, binds {sz.binds}")
@@ -898,7 +937,10 @@ def prediction_record(r: Result) -> dict:
                     "gates_y_pf": round(r.loads_f["Y"] * 1e12, 6), "gates_x_pf": round(r.loads_f["X"] * 1e12, 6),
                     "mim_c1_pf": round(r.mim_f["C1"] * 1e12, 6), "mim_c2_pf": round(r.mim_f["C2"] * 1e12, 6),
                     "n_1k": round(r.n["1k"], 6), "sigma_gain_db": round(r.sigma_gain_db, 6),
-                    "sigma_offset_pct": round(r.sigma_offset_pct, 6), "mean_offset_pct": 0.0,
+                    "sigma_offset_pct": round(r.sigma_offset_pct, 6),
+                    "mean_offset_abs_pct": round(r.leak_pct["tt_27c_1k"], 6),
+                    "gate_leak_x_share_ff_85c_1k_pct": round(r.leak_pct["ff_85c_1k"], 6),
+                    "gate_leak_x_share_ff_85c_300_pct": round(r.leak_pct["ff_85c_300"], 6),
                     "idd_1k_ua": round(r.supply_a["1k"] * 1e6, 6), "idd_3k_ua": round(r.supply_a["3k"] * 1e6, 6),
                     "idd_3k_85c_ua": round(r.supply_a["3k_hot"] * 1e6, 6),
                     "class_a_amplitude_max": round(r.class_a["amplitude_max_over_iq"], 6)},

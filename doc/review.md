@@ -9,8 +9,8 @@ will. "Run" names a `signoff run` or a pytest test; the figures quoted come from
 | R1 | mismatch rows sized at the limit | tlquad sized to 3 sigma_pred <= (3% - \|mean\|)/1.35 by the hand calculation in `doc/tlquad.md` ("Sizes and why"); judged by the row `loop_error` of `signoff run signoff/tlquad_sky130.toml` on the extracted netlist (mean 0.12 %, s 0.63 % over 40 seeds, worst 2.00 % against 3 %; bench as mended by issue 7). A_VT and A_beta from the project's own extraction on signoff's model set (`make extract`, `kits/*/*.toml`, doc/extraction.md): nfet_01v8 A_VT = 3.45 mV um against the architecture's 3.6 (640 samples an area at four areas; held to a Monte Carlo pair by hand in `tests/test_pelgrom.py::test_a_vt_against_a_pair_by_hand` and to the card in `test_nfet_a_vt_against_the_model_card`); the sizer (issue 8) sizes to 3 sigma_pred <= (target - \|mean_pred\|)/1.35 from those parameters: the quad's unit is now the sizer's (`designs/tlquad.toml`, `make design`; doc/sizing.md), held by `tests/test_size.py::test_target_binds_the_quad` and `test_the_quad_by_hand`, signed off (loop_error -2.06 to 2.28 % over 40 seeds) and held against 300 samples by `make check-size` in CI (SKY130 extracted: ratio 0.947; SG13G2 schematic: 0.933); the filter's rows: later (`loglpf_*:*`). | tlquad: met; extraction and sizer: done; filter: pending |
 | R2 | drain-induced shift on the dc path | the loop bench holds all four drains at one voltage through 0 V sources (`benches/tlquad_loop.sp`; `tests/test_bench.py::test_bench_reads_vdd_and_holds_drains_alike`). The mirror figure reproduced once: `tests/test_review_runs.py::test_r2_mirror_copies_high` (W = L, 10 nA, output at 0.9 V: +5.61% at L = 10 um and +5.63% at L = 20 um, diode at 0.398 V; the architecture measured +6.3% and +5.7% with the diode at about 0.3 V), held against a second simulation (`test_r2_against_a_second_simulation`, a lone device stepped from 0.398 to 0.9 V) and against equal drains (`test_r2_equal_drains_copy_true`, under 0.1%). The filter's copies: later, with the sizer's DIBL mean (`conloop:size`). | bench and mirror: done; filter: pending |
 | R3 | `m` does not scale SKY130 mismatch | `tests/test_review_runs.py::test_r3_mult_scatters_like_four_units`: 40 seeds, sigma of one `m = 4 mult = 4` nfet over that of four separate units = 1.28 (bound 0.7 to 1.4); `test_r3_m_alone_keeps_one_units_sigma`: `m = 4` alone gives 2.17 times, outside the bound, so the check can fail. With 200 seeds (one run by hand of `conloop.review.mult_mismatch`, not a test) the ratios were 1.05 and 1.92. The kit map writes `mult` equal to `m` (`tests/test_generate.py::test_sky130_models_units_and_mult`). `signoff extract` writes the quad's 27 unit fingers as 27 separate devices with no `m` (each its own mismatch draw); LVS of that netlist against the schematic's `m = 6 mult = 6` passes ("5 devices and 13 ports match") in `signoff run signoff/tlquad_sky130.toml`. SG13G2's `m` (issue 3): the model draws delvto and factuo with sigma over sqrt(m W L), so one instance written `m = 4` scatters like four units: `tests/test_review_runs.py::test_r3_sg13g2_m_scatters_like_four_units`, 40 seeds of 16 x 20 um units, sigma ratio 0.91 (bound 0.7 to 1.4), and one unit against four gives 2.05, outside the bound (`test_r3_sg13g2_check_can_fail`: what an `m = 4` instance would keep if its draw did not scale with `m`); with 200 seeds, one run by hand and not a test, 0.95 and 2.01. SG13G2 draws W and L with absolute sigmas (4 and 2 nm) besides, not scaled by area or `m` (`conloop.pelgrom`, doc/extraction.md). | done |
-| R4 | gate load on the capacitor nodes | `conloop synth` sets node totals (doc/synthesis.md, "Node totals"): the gates on X (MA, MoB, MoC) and Y (Mout, MoA, Mb2) at the units' IC and V_SB from the measured C_gg (`kits/<kit>/caps.toml`, `python -m conloop.caps`; SKY130's nfet 2.55 to 3.98 fF/um2 over IC 0.0001 to 0.03; `tests/test_caps.py`), whole MIM units for the rest so that C1_total = 2 C2_total (SKY130 2.0003, SG13G2 2.0140 at 1 kHz), the MIM at least two thirds of each node or a refusal naming the least Iq (`tests/test_synth.py::test_the_mim_share_just_past_its_limit`: 36 nA passes on SKY130, 35 nA fails), and the cutoff predicted from the totals (`test_predicted_bias_meets_the_cutoffs_and_the_rows`, all three bias points). The SKY130 gates are 12.05 pF of C2's 36.41 pF; without them the same bias would put f_c at 1481 Hz, Q 0.78. The architecture's 1.26 pF for a 400 um2 gate at 10 nA reads 1.48 pF on the model (`tests/test_caps.py::test_architecture_gate_load`). Source-node capacitors weighed: doc/synthesis.md, "Capacitors on gates or on sources" (`test_capacitor_study_by_hand`). Held against the filter's simulation: later (`conloop:predict:cutoff`). | synthesis: done; simulation: pending |
-| R5 | half-area capacitor fault | `conloop synth` prints and writes (`predict/loglpf_<kit>.toml` [faults]) the cutoff with C2's MIM halved and its gates kept: SKY130 1445 Hz (1.445 times, Q 0.867), SG13G2 1441 Hz; 1.799 times without gate loads, held against the -3 dB formula by hand (`tests/test_synth.py::test_fault_predictions`). The benches read the committed bias file, which fault builds never remake (architecture, section 6). The planted fault and its run: later (`conloop:fault:half_area_capacitor`). | prediction: done; fault: pending |
+| R4 | gate load on the capacitor nodes | `conloop synth` sets node totals (doc/synthesis.md, "Node totals"): the gates on X (MA, MoB, MoC) and Y (Mout, MoA, Mb2) at the units' IC and V_SB from the measured C_gg (`kits/<kit>/caps.toml`, `python -m conloop.caps`; SKY130's nfet 2.55 to 3.98 fF/um2 over IC 0.0001 to 0.03; `tests/test_caps.py`), whole MIM units for the rest so that C1_total = 2 C2_total (SKY130 1.9991, SG13G2 2.0133 at 1 kHz), the MIM at least two thirds of each node or a refusal naming the least Iq (`tests/test_synth.py::test_the_mim_share_just_past_its_limit`: 36 nA passes on SKY130, 35 nA fails), and the cutoff predicted from the totals (`test_predicted_bias_meets_the_cutoffs_and_the_rows`, all three bias points). The SKY130 gates are 12.10 pF of C2's 36.46 pF; without them the same bias would put f_c at 1483 Hz, Q 0.78. On SG13G2 the gates' tunnelling current, not their capacitance, sets Iq (doc/synthesis.md, "Gate leakage on the capacitor nodes"). The architecture's 1.26 pF for a 400 um2 gate at 10 nA reads 1.48 pF on the model (`tests/test_caps.py::test_architecture_gate_load`). Source-node capacitors weighed: doc/synthesis.md, "Capacitors on gates or on sources" (`test_capacitor_study_by_hand`). Held against the filter's simulation: later (`conloop:predict:cutoff`). | synthesis: done; simulation: pending |
+| R5 | half-area capacitor fault | `conloop synth` prints and writes (`predict/loglpf_<kit>.toml` [faults]) the cutoff with C2's MIM halved and its gates kept: SKY130 1444 Hz (1.444 times, Q 0.866), SG13G2 1604 Hz (1.604 times); 1.799 times without gate loads, held against the -3 dB formula by hand (`tests/test_synth.py::test_fault_predictions`). The benches read the committed bias file, which fault builds never remake (architecture, section 6). The planted fault and its run: later (`conloop:fault:half_area_capacitor`). | prediction: done; fault: pending |
 | R6 | half-width fault on the wrong device | the sympy dc sensitivities (`tests/test_synth.py::test_dc_sensitivities_read_off_the_equations`): loop A's devices have 0 (a loop-A fault moves f_c and Q, not the gain), loop B's input diode Min -1 and its output Mb1 +1, so half width gives **+6.02 dB** on Min and -6.02 dB on Mb1 (`test_fault_predictions`; `predict/loglpf_<kit>.toml` [faults]). The review's -6.02 dB for the input device follows the thesis's inverse lambda under eq. 2.14; doc/synthesis.md, "The fault predictions", says why the input device's sign is +. Either sign fails the gain row (+-1.5 dB). The planted fault and its run: later (`conloop:fault:half_width_loop_device`). | prediction: done; fault: pending |
 | R7 | prediction tests before the run they read | `make check-predict` after the filter's `signoff run`: later (`conloop:predict:*`) | pending |
 | R8 | SG13G2 diodes in triode at nA | the W/L for VDS = VGS >= 4 U_T at 10 nA, extracted (`kits/sg13g2/sg13_lv_nmos.toml` [weak.diode], `make extract`): a 10 nA diode of W = L = 10 um sits at 57 mV (2.2 U_T), and W/L <= 0.381 at L = 10 um keeps it at 4 U_T or more (the review expected about 0.25); the pmos stays above 4 U_T up to W/L = 1, the card's widest W. The search is tested in both orders and past its range (`tests/test_weak.py::test_search_in_both_orders_and_its_sense`, `test_search_beyond_and_below_its_range`). The sizer holds every diode's W/L under that bound scaled by its current (`src/conloop/size.py`): `tests/test_size.py::test_sg13g2_diode_binds` (a 10 nA mirror on SG13G2: W/L = 0.3806 against 0.381, the diode binding) and `test_sg13g2_diode_at_3pct_cannot_be_met_and_says_by_how_much` (at 3 % the capped diode can't meet the target: the sizer refuses, 285 % over; doc/sizing.md) | extraction and sizer: done; the filter's diodes: pending |

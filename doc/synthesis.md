@@ -44,14 +44,15 @@ sets so that its bias device carries I_o, and its gates sit on X, Y or the input
 | Mb1, MoB | 2, 4 / 7, 14 | Min's gate, X | loop B: I_b1 = I_o I_in / I_x, and its bias device |
 | Mb2, MoC | 2, 4 / 7, 14 | Y, X | loop C: I_b2 = I_o I_out / I_x, and its bias device |
 | Nd, N2o, Nq, Np | 4, 8, 12, 4 / 14, 28, 42, 14 | Nd | the nmos bias: ibias's diode, the sink 2 I_o, the Iq replica, the feed of the pmos diode |
-| Pd, PoA, PoB, PoC, Pq | 2, 2, 2, 2, 6 / 8, 8, 8, 8, 24 | Pd | the pmos bias: I_o into each loop's bias device, Iq into the input |
-| PAd, PAc; Pb1d, Pb1c; Pod, Poc | 4, 4; 1, 1; 6, 6 / 16, 16; 4, 4; 24, 24 | the diodes | mirrors: I_A into C1; I_b1 into C2; I_out to the port |
+| Pd, PoA, PoB, PoC, Pq | 2, 2, 2, 2, 6 / 10, 10, 10, 10, 30 | Pd | the pmos bias: I_o into each loop's bias device, Iq into the input |
+| PAd, PAc; Pb1d, Pb1c; Pod, Poc | 4, 4; 1, 1; 6, 6 / 20, 20; 5, 5; 30, 30 | the diodes | mirrors: I_A into C1; I_b1 into C2; I_out to the port |
 
 The state I_x has no device: it is the current a unit at X would carry, shared by all three loops, and it
 cancels from every dc figure. With Iq = 3 I_o (the filter file's `iq_over_io`), I_b = I_o / 2 at dc is one
 unit of the least counts and every device a whole number of units at one density (loop B's 6 : 12 : 2 : 1
 is the quad's ratio); the model's range makes the sizer repeat the least counts, 2 times on SKY130 and
-7 times on SG13G2 for the nmos (each unit then carries I_o / 4 and I_o / 14).
+7 times on SG13G2 for the nmos (each unit then carries I_o / 4 and I_o / 14), and 5 times on SG13G2 for
+the pmos.
 
 **H(s) from the loops.** sympy linearises the loops' large-signal equations about their dc point and
 solves (sI - J)^-1 b: the result is the prototype with tau = C2 n U_T / I_o, f_c = I_o / (2 pi sqrt 2
@@ -77,19 +78,20 @@ term on SKY130 grows from 2.55 to 3.98 fF/um2 between IC 0.0001 and 0.03, and a 
 `synth` takes the gates' load at the units' IC and V_SB at each bias, puts whole 20 x 20 um MIM units
 on each node so that C1_total = 2 C2_total at 1 kHz, and requires the MIM to be at least two thirds of
 each node; where it is not, it refuses and names the least Iq that would do
-(`test_the_mim_share_just_past_its_limit`: 36 nA passes on SKY130, 35 nA fails).
+(`test_the_mim_share_just_past_its_limit`: 36 nA passes on SKY130, 35 nA fails). On SG13G2 the gates'
+leakage, not their capacitance, sets Iq (below, "Gate leakage").
 
 | figure (1 kHz, 27 C) | SKY130 | SG13G2 |
 |---|---|---|
-| Iq (filter file) | 36 nA | 18 nA |
-| gates on X / Y | 12.05 / 13.56 pF | 7.24 / 8.14 pF |
-| MIM C2 / C1 | 24.36 pF (30 units, 66.9 %) / 59.28 pF (73 units, 81.4 %) | 14.48 pF (24 units, 66.7 %) / 35.59 pF (59 units, 81.4 %) |
-| C2_total / C1_total | 36.41 / 72.84 pF (C1/C2 = 2.0003) | 21.71 / 43.73 pF (2.0140) |
-| n at the units' IC (0.0027 / 0.0005) and V_SB = 0.3 V | 1.4392 | 1.1880 |
-| predicted cutoff, Q | 1000 Hz, 0.7072 | 1000 Hz, 0.7096 |
+| Iq: the filter file's, as the whole MIM units leave it | 36 nA, 36.18 nA | 38 nA, 37.82 nA |
+| gates on X / Y | 12.10 / 13.61 pF | 7.57 / 8.52 pF |
+| MIM C2 / C1 | 24.36 pF (30 units, 66.8 %) / 59.28 pF (73 units, 81.3 %) | 38.61 pF (64 units, 83.6 %) / 84.45 pF (140 units, 90.8 %) |
+| C2_total / C1_total | 36.46 / 72.89 pF (C1/C2 = 1.9991) | 46.18 / 92.97 pF (2.0133) |
+| n at the units' IC (0.0027 / 0.0011) and V_SB = 0.3 V | 1.4393 | 1.1878 |
+| predicted cutoff, Q | 1000 Hz, 0.7070 | 1000 Hz, 0.7094 |
 
-The gates' load moves with the bias (IC), so C1/C2 is 2.037 at the 300 Hz bias and 1.965 at 3 kHz on
-SKY130 (Q 0.714 and 0.701): the whole MIM units hold Q within 0.4 % at 1 kHz, the bias within 2 %.
+The gates' load moves with the bias (IC), so C1/C2 is 2.036 at the 300 Hz bias and 1.964 at 3 kHz on
+SKY130 (Q 0.713 and 0.701): the whole MIM units hold Q within 0.4 % at 1 kHz, Iq within 1 % of the file's.
 
 ## The predicted bias
 
@@ -98,18 +100,18 @@ SKY130 (Q 0.714 and 0.701): the whole MIM units hold Q within 0.4 % at 1 kHz, th
 
 | | 300 Hz | 1 kHz | 3 kHz |
 |---|---|---|---|
-| SKY130 ibias | 3.400 nA (n = 1.411, IC 0.00077) | 12.045 nA (1.439, 0.0027) | 38.88 nA (1.486, 0.0088) |
-| SG13G2 ibias | 1.784 nA (1.188, 0.00016) | 5.928 nA (1.188, 0.00052) | 17.75 nA (1.187, 0.0016) |
+| SKY130 ibias | 3.404 nA (n = 1.411, IC 0.00077) | 12.061 nA (1.439, 0.0027) | 38.94 nA (1.486, 0.0088) |
+| SG13G2 ibias | 3.787 nA (1.188, 0.00033) | 12.607 nA (1.188, 0.0011) | 37.81 nA (1.186, 0.0033) |
 
 The 3 kHz bias is 3.23 times the 1 kHz one on SKY130, not 3: n grows with IC there (design review R9,
 carried by the extracted n-against-IC table) and the gate load grows with it. Supply (the pmos branches,
-18 I_o; ibias not counted): SKY130 0.217 uA at 1 kHz, 0.700 at 3 kHz, 0.835 uA at 3 kHz and 85 C (PTAT);
-SG13G2 0.107, 0.320 and 0.381 uA. The specification's supply rows allow 1 uA.
+18 I_o; ibias not counted): SKY130 0.217 uA at 1 kHz, 0.701 at 3 kHz, 0.836 uA at 3 kHz and 85 C (PTAT);
+SG13G2 0.227, 0.681 and 0.812 uA. The specification's supply rows allow 1 uA.
 
-**By hand, I_o for 1 kHz on SKY130.** I_o = 2 pi sqrt(2) f_c C2_total n U_T with C2_total = 36.41 pF,
-n = 1.4392 and U_T = 25.865 mV at 27 C: 8.8858 x 1000 x 36.41e-12 x 1.4392 x 0.025865 = 12.04 nA,
-as printed (12.045 nA; `test_io_for_1khz_on_sky130_by_hand`). Without the gates' load (the MIMs alone,
-59.28 and 24.36 pF) the same bias would put the cutoff at 1481 Hz with Q = 0.780 (synth.transfer and
+**By hand, I_o for 1 kHz on SKY130.** I_o = 2 pi sqrt(2) f_c C2_total n U_T with C2_total = 36.46 pF,
+n = 1.4393 and U_T = 25.865 mV at 27 C: 8.8858 x 1000 x 36.46e-12 x 1.4393 x 0.025865 = 12.06 nA,
+as printed (12.061 nA; `test_io_for_1khz_on_sky130_by_hand`). Without the gates' load (the MIMs alone,
+59.28 and 24.36 pF) the same bias would put the cutoff at 1483 Hz with Q = 0.780 (synth.transfer and
 cutoff_of on those numbers, run once by hand here, not a test): the review's finding R4, at full size.
 
 ## The class-A bound
@@ -123,7 +125,9 @@ there I_b1 reaches 1.71 I_o and the current ratio of I_x is 26; at 0.97 Iq I_b1 
 ## Sizing to the gain and offset rows (architecture, section 5)
 
 The offset row (5 %, judged as |mean| + 3 s of 40 samples) binds before the gain row (1.5 dB =
-17.3 % in logs). The budget: 3 x 1.35 x sigma(offset) <= 5 %, sigma(offset) <= 1.2346 %. It is split
+17.3 % in logs). The budget: |mean| + 3 x 1.35 x sigma(offset) <= 5 % less a reserve of 0.1 % of it (the
+whole MIM units move the bias after the sizing), with the mean the gates' leakage at tt 27 C (below;
+0 on SKY130, 0.116 % on SG13G2): sigma(offset) <= 1.232 % and 1.204 %. It is split
 between the nmos and the pmos devices for the least gate area (a_pol ~ sqrt(K_pol S_pol / N_pol),
 K = sigma_unit^2 x area, S = sum s^2 / N), which sets each polarity's unit sigma; each loop's target is
 that unit sigma through its own sensitivities, 3 x 1.35 x sigma_unit x sqrt(sum s_k^2 / N_k), and
@@ -134,19 +138,19 @@ that fails its IC or diode bounds at the filter's unit and counts is an error.
 
 | | SKY130 | SG13G2 |
 |---|---|---|
-| loop A's own unit, target | 3.745 x 3.745 um, 14.1 % | 4.87 x 4.875 um, 14.1 % |
-| loops B and C: unit, target | 15.47 x 15.475 um (the least counts x 2), 2.133 % | 9.56 x 9.565 um (x 7), 2.658 % |
-| pmos mirror: unit, target | 29.185 x 17.245 um (W/L: IC_max), 2.702 % | 9.7 x 9.705 um (x 4), 2.104 % |
-| nmos / pmos unit sigma | 0.5631 % / 0.4715 % | 1.3123 % / 0.7346 % |
-| sigma(offset), judged | 1.2343 %, 4.999 % of 5 % | 1.2344 %, 4.999 % of 5 % |
-| sigma(gain), judged | 0.0979 dB, 0.396 dB of 1.5 dB | 0.0979 dB, 0.396 dB of 1.5 dB |
-| gate area nmos / pmos, MIM | 18,194 / 18,119 um2, 41,200 um2 | 24,323 / 13,556 um2, 33,200 um2 |
+| loop A's own unit, target | 3.745 x 3.745 um, 14.1 % | 5.265 x 4.47 um (W/L: IC_max), 14.1 % |
+| loops B and C: unit, target | 15.5 x 15.505 um (the least counts x 2), 2.129 % | 9.815 x 9.815 um (x 7), 2.594 % |
+| pmos mirror: unit, target | 29.24 x 17.275 um (W/L: IC_max), 2.696 % | 9.25 x 8.435 um (x 5, W/L: IC_max), 2.054 % |
+| nmos / pmos unit sigma | 0.5620 % / 0.4707 % | 1.2810 % / 0.8014 % |
+| sigma(offset), judged | 1.2320 %, 4.990 % of 5 % | 1.2047 %, 4.995 % of 5 % (0.116 % of it the mean) |
+| sigma(gain), judged | 0.0977 dB, 0.396 dB of 1.5 dB | 0.0955 dB, 0.387 dB of 1.5 dB |
+| gate area nmos / pmos, MIM | 18,265 / 18,184 um2, 41,200 um2 | 25,625 / 14,044 um2, 81,600 um2 |
 
 **By hand, sigma(offset) on SKY130.** Sixteen devices carry a sensitivity of +-1 (the table above). Their
 units, nmos: Min 12, Mout 12, Mb1 2, MoB 4, Mb2 2, MoC 4, Nq 12, Np 4: sum 1/N = 1/12 + 1/12 + 1/2 + 1/4 +
 1/2 + 1/4 + 1/12 + 1/4 = 2.0; pmos: Pd 2, PoB 2, PoC 2, Pq 6, Pb1d 1, Pb1c 1, Pod 6, Poc 6: sum 1/N =
-1/2 x 3 + 1/6 x 3 + 1 + 1 = 4.0. sigma^2 = 0.5631^2 x 2.0 + 0.4715^2 x 4.0 = 0.6342 + 0.8893 = 1.5235,
-sigma(offset) = 1.2343 %, as printed (`test_sigma_offset_from_the_sizes_by_hand`). The mirror that copies
+1/2 x 3 + 1/6 x 3 + 1 + 1 = 4.0. sigma^2 = 0.5620^2 x 2.0 + 0.4707^2 x 4.0 = 0.6317 + 0.8862 = 1.5179,
+sigma(offset) = 1.2320 %, as printed (`test_sigma_offset_from_the_sizes_by_hand`). The mirror that copies
 I_b1 into C2 (one unit each side) is 0.29 of the variance, Mb1 and Mb2 another 0.21: the smallest
 current of the block is its most costly copy.
 
@@ -162,12 +166,12 @@ leaned 5 to 7 % low on the quad's 300 Monte Carlo samples (`make check-size`); t
 | half width, loop B's input device (Min, the input diode) | gain **+6.02 dB** / +6.02 dB | its sensitivity -1: ln G moves by -ln(1/2) |
 | half width, Mb1 (loop B's output device) | gain -6.02 dB / -6.02 dB | sensitivity +1 |
 | half width, a loop-A device | gain 0 dB (f_c and Q move) | sensitivity 0 |
-| half area, C2's MIM (gates kept) | f_c 1445 Hz, 1.445 times, Q 0.867 / 1441 Hz, 1.441 times, Q 0.869 | H(s) with the node totals |
-| half area, C2 with no gate load | 1.799 / 1.795 times | Q = 1: sqrt(2) x 1.272 |
+| half area, C2's MIM (gates kept) | f_c 1444 Hz, 1.444 times, Q 0.866 / 1604 Hz, 1.604 times, Q 0.930 | H(s) with the node totals |
+| half area, C2 with no gate load | 1.799 / 1.796 times | Q = 1: sqrt(2) x 1.272 |
 
 (`test_fault_predictions`, with the -3 dB formula w0 sqrt(1 - 1/(2Q^2) + sqrt((1 - 1/(2Q^2))^2 + 1))
 worked in the test.) Both faults break their rows: +-6 dB against the gain row's +-1.5 dB, and 1.44
-times against fc_typ's 850 to 1150 Hz.
+(1.60) times against fc_typ's 850 to 1150 Hz.
 
 The architecture (section 6) and the review (R6) expect -6.02 dB for loop B's input device. The
 input device carries the forced current I_in; at half width its gate voltage rises by n U_T ln 2 to carry
@@ -182,12 +186,12 @@ expects +6.02 dB; either sign fails the gain row.
 | figure (`conloop synth`, the study line) | SKY130 | SG13G2 |
 |---|---|---|
 | the source's thermal voltage U_T n / (1 + dV_T/dV_SB), bulk held | 1.173 U_T (dV_T/dV_SB = 0.227, n = 1.439) | 1.067 U_T (0.113, 1.188) |
-| MIM at this design's Iq: on gates / on sources | 83.6 / 134 pF (1.60 times) | 50.1 / 72.5 pF (1.45 times) |
-| Iq at this design's MIM, on sources | 22.6 nA (supply at 3 kHz, 85 C: 0.52 against 0.84 uA) | 12.3 nA (0.26 against 0.38 uA) |
+| MIM at this design's Iq: on gates / on sources | 83.6 / 134.2 pF (1.60 times) | 123.1 / 154.2 pF (1.25 times) |
+| Iq at this design's MIM, on sources | 22.6 nA (supply at 3 kHz, 85 C: 0.52 against 0.84 uA) | 30.2 nA (0.65 against 0.81 uA) |
 | a stacked loop one diode V_GS apart (0.398 / 0.057 V): dn/n, loop error over the sized signal (current ratio 26) | 0.047, 16.6 % | 0.0042, 1.4 % |
 
 On a source the state's exponent is nearer U_T than n U_T, and no gate loads the node, so at equal MIM a
-source-capacitor filter would need 0.62 (SKY130) and 0.69 (SG13G2) of the current. But a state on a
+source-capacitor filter would need 0.62 (SKY130) and 0.80 (SG13G2) of the current. But a state on a
 source cancels in a folded pair (both devices share the source), so it needs stacked loops, and the
 thesis (section 5.3) shows every stacked loop vulnerable to the body effect: n depends on the gate-bulk
 voltage, so devices one V_GS apart have different slopes, and over the sized signal's current ratio of
@@ -197,6 +201,29 @@ back (the bulk moves with the source) and cost a well a device. The choice: **ca
 folded loops, on both kits (one generator); the price is the gate load, which sets the least Iq (36 nA
 on SKY130) and the supply (0.84 uA at 3 kHz and 85 C, under the 1 uA row).
 (`test_capacitor_study_by_hand` works the SKY130 column from the body table.)
+
+## Gate leakage on the capacitor nodes
+
+SG13G2's thin oxide tunnels: its nmos gate draws (here, mostly gives) a dc current, measured by
+`python -m conloop.caps` at the units' operating points (V_DS = V_SB = 0.3 V) at tt 27 C, tt 85 C and
+ff 85 C and fitted as j_area W L + j_width W (`kits/sg13g2/caps.toml` [gate_leak]; held against a run at
+a fixed gate voltage by `tests/test_caps.py::test_gate_leak_against_a_fixed_gate_voltage`). The edges
+dominate: at ff 85 C and IC 0.0001 a 10 x 10 um gate gives -5.35 pA (out of the gate), fitted as
+0.028 pA/um2 of area and 0.25 pA/um of width. SKY130's models have no gate current. The gates on X carry it into C2's node, where the dc
+balance I_b1 = I_b2 +- I_G moves the gain by I_G / I_b (`synth._leak_share_pct`):
+
+| SG13G2, the 56 units on X (MA 28, MoB 14, MoC 14) | tt 27 C | ff 85 C |
+|---|---|---|
+| at the 1 kHz bias (I_b = I_o / 2, PTAT at 85 C) | 0.116 % | 2.41 % |
+| at the 300 Hz bias | | 10.4 % |
+
+At tt 27 C, where the sampled offset row is judged, it is the offset's mean in the sizing. At ff 85 C
+the filter file allows 2.5 % of the offset_corners row's 5 % at the 1 kHz bias; since the gates' area is
+fixed by the offset row and I_b grows with Iq, it is this share that sets SG13G2's Iq: 38 nA (36.5 nA
+gives 2.54 % and fails, `tests/test_synth.py::test_gate_leakage_just_past_its_share`; about 37.0 nA is
+the least). The capacitance alone would allow
+about 21 nA. At the 300 Hz bias and ff 85 C the gain moves by about 10 %: no row judges the gain there
+(the gain rows are at the 1 kHz bias), but the benches of a later issue will show it.
 
 ## The second simulation (issue 9, item 3)
 
@@ -211,13 +238,13 @@ a cutoff predicted 2 % off and a fault of the wrong sign are caught):
 | figure (the second simulation) | SKY130 | SG13G2 | bound |
 |---|---|---|---|
 | -3 dB frequency | 1000.0 Hz | 999.98 Hz | the prediction within 1 % |
-| gain at 20 Hz | -2e-7 dB | 2.4e-5 dB | 0 dB within 0.01 dB |
+| gain at 20 Hz | -2e-6 dB | 2e-5 dB | 0 dB within 0.01 dB |
 | peaking | 0 dB | 0.0002 dB | 0 dB (Butterworth) within 0.01 dB |
-| Q (|H| at -90 degrees) | 0.70715 | 0.70959 | (the prediction: 0.70716, 0.70959) |
-| THD at 100 Hz, output Iq / 2 | 1.7e-8 % | 1.7e-8 % | under 0.01 % (the loops are linear from input to output) |
-| largest I_x at 0.9 Iq input | 3.8524 Iq at 0.486 f_c | 3.856 Iq at 0.492 f_c | 2 + 2.0582 x 0.9 = 3.8524 within 1 % |
+| Q (\|H\| at -90 degrees) | 0.70695 | 0.70944 | (the prediction: 0.70695, 0.70945) |
+| THD at 100 Hz, output Iq / 2 | 1.5e-8 % | 1.2e-8 % | under 0.01 % (the loops are linear from input to output) |
+| largest I_x at 0.9 Iq input | 3.8521 Iq at 0.486 f_c | 3.8558 Iq at 0.492 f_c | 2 + 2.0582 x 0.9 = 3.8524 within 1 % |
 | gain, Min at half area / Mb1 at half area | +6.021 / -6.021 dB | +6.021 / -6.021 dB | the sympy prediction within 0.01 dB |
-| cutoff, C2's MIM halved | 1444.6 Hz | 1440.8 Hz | the prediction within 1 % |
+| cutoff, C2's MIM halved | 1443.9 Hz | 1603.8 Hz | the prediction within 1 % |
 
 With the capacitors swapped (C1 = C, C2 = 2 C) at SKY130's numbers the simulation's Q is 0.354, the
 algebra's sqrt(C1/C2) / 2 (`test_swapped_capacitors_give_the_wrong_q_in_the_simulation`). The module's
@@ -229,19 +256,15 @@ for the transistors, in the benches of a later issue.
 
 ## Not done here, and why
 
-- **The mean of the offset** is predicted as 0: drains matched by the generator (design review R2) and no
-  leakage. Leakage, measured by a probe here (not a committed run): SG13G2's nmos unit (9.56 x 9.565 um,
-  V_DS = V_SB = 0.3 V, V_GS about 0) draws about 0.15 pA of gate current at tt 27 C and 1.5 pA at ff
-  85 C; the 56 units on X carry about 84 pA at ff 85 C, 2.4 % of I_b at the 1 kHz bias and 8 % at the
-  300 Hz bias. SKY130's nfet shows no gate current in its model. A measured figure and its share of the
-  offset budget at the corners belong to the benches' issue; it stays named here.
+- **The mean of the offset** from drain-voltage differences is predicted as 0: the generator matches
+  drains (design review R2). Its leakage part is below.
 - **Junction capacitance** of the drains on X and Y (fF against tens of pF) is left out; the kit map
   writes no drain area.
 - **The circuit**: the servo that sets each folded pair's source, the lifted diodes on SG13G2 (the filter
   file's `lifted_diodes`: every diode there is under 4 U_T at nA), the cascodes that match drains. These
   are the generator's (conloop:generator); `synth` predicts the figures the benches will judge.
-- **Area**: SKY130's gates and MIM are 77,500 um2 before dummies and rings, over the 50,000 um2 stretch
-  row; SG13G2's 71,000 um2.
+- **Area**: SKY130's gates and MIM are 77,600 um2 before dummies and rings, over the 50,000 um2 stretch
+  row; SG13G2's 121,300 um2 (its Iq, set by the gates' leakage, asks 123 pF of MIM).
 - **The 1.26 pF of architecture section 3** (a 20 x 20 um nfet at 10 nA): the model gives 1.48 pF at
   10 nA and V_SB = 0 (1.19 pF at 1 nA), 17 % above (`tests/test_caps.py::test_architecture_gate_load`).
   SG13G2's and SKY130's pfet's measured area term is half of C_ox (n - 1) / n; the nfet's is 1.15 times
