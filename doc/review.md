@@ -13,6 +13,6 @@ will. "Run" names a `signoff run` or a pytest test; the figures quoted come from
 | R5 | half-area capacitor fault | `conloop synth` prints and writes (`predict/loglpf_<kit>.toml` [faults]) the cutoff with C2's MIM halved and its gates kept: SKY130 1444 Hz (1.444 times, Q 0.866), SG13G2 1604 Hz (1.604 times); 1.799 times without gate loads, held against the -3 dB formula by hand (`tests/test_synth.py::test_fault_predictions`). The benches read the committed bias file, which fault builds never remake (architecture, section 6). The planted fault and its run: later (`conloop:fault:half_area_capacitor`). | prediction: done; fault: pending |
 | R6 | half-width fault on the wrong device | the sympy dc sensitivities (`tests/test_synth.py::test_dc_sensitivities_read_off_the_equations`): loop A's devices have 0 (a loop-A fault moves f_c and Q, not the gain), loop B's input diode Min -1 and its output Mb1 +1, so half width gives **+6.02 dB** on Min and -6.02 dB on Mb1 (`test_fault_predictions`; `predict/loglpf_<kit>.toml` [faults]). The review's -6.02 dB for the input device follows the thesis's inverse lambda under eq. 2.14; doc/synthesis.md, "The fault predictions", says why the input device's sign is +. Either sign fails the gain row (+-1.5 dB). The planted fault and its run: later (`conloop:fault:half_width_loop_device`). | prediction: done; fault: pending |
 | R7 | prediction tests before the run they read | `make check-predict` after the filter's `signoff run`: later (`conloop:predict:*`) | pending |
-| R8 | SG13G2 diodes in triode at nA | the W/L for VDS = VGS >= 4 U_T at 10 nA, extracted (`kits/sg13g2/sg13_lv_nmos.toml` [weak.diode], `make extract`): a 10 nA diode of W = L = 10 um sits at 57 mV (2.2 U_T), and W/L <= 0.381 at L = 10 um keeps it at 4 U_T or more (the review expected about 0.25); the pmos stays above 4 U_T up to W/L = 1, the card's widest W. The search is tested in both orders and past its range (`tests/test_weak.py::test_search_in_both_orders_and_its_sense`, `test_search_beyond_and_below_its_range`). The sizer holds every diode's W/L under that bound scaled by its current (`src/conloop/size.py`): `tests/test_size.py::test_sg13g2_diode_binds` (a 10 nA mirror on SG13G2: W/L = 0.3806 against 0.381, the diode binding) and `test_sg13g2_diode_at_3pct_cannot_be_met_and_says_by_how_much` (at 3 % the capped diode can't meet the target: the sizer refuses, 285 % over; doc/sizing.md) | extraction and sizer: done; the filter's diodes: pending |
-| R9 | moderate inversion at the top of the range | the sizer's IC_max at the largest current, and the prediction at three bias points: later (`conloop:size`, `conloop:predict:cutoff`). The specific current a square is extracted (`make extract`, doc/extraction.md): 1097 nA for nfet_01v8 at W = L = 10 um (769 to 1150 over its 48 bins), with the table of n against IC from 0.001 to 0.3 that shows the drift the sizer must bound. The quad's units (16 x 20 um, W/L = 0.8) run at 1.67 nA, IC = 1.67 / (0.8 x 1097) = 0.0019, and 2.5 nA at the top of the +-0.5 swing, IC = 0.0028. The sizer holds IC <= IC_max at each device's largest current over the signal range and at the coldest and hottest corner, with I_spec scaled by the extracted temperature table (`kits/*/*.toml` [weak.temperature]): `tests/test_size.py::test_ic_max_binds_at_100_times_the_currents` (the quad at 100 times the currents: W/L = 2.36 bound, IC = 0.1000 at M1, m = +0.5, -40 C), `test_ic_max_just_under_a_devices_worst_fails`, `test_ic_worst_picks_the_temperature_in_both_orders`. The prediction at three bias points: later (`conloop:predict:cutoff`). | extraction and sizer: done; prediction: pending |
+| R8 | SG13G2 diodes in triode at nA | the W/L for VDS = VGS >= 4 U_T at 10 nA, extracted (`kits/sg13g2/sg13_lv_nmos.toml` [weak.diode], `make extract`): a 10 nA diode of W = L = 10 um sits at 57 mV (2.2 U_T), and W/L <= 0.381 at L = 10 um keeps it at 4 U_T or more (the review expected about 0.25); the pmos stays above 4 U_T up to W/L = 1, the card's widest W. The search is tested in both orders and past its range (`tests/test_weak.py::test_search_in_both_orders_and_its_sense`, `test_search_beyond_and_below_its_range`). The sizer holds every diode's W/L under that bound scaled by its current (`src/conloop/size.py`): `tests/test_size.py::test_sg13g2_diode_binds` (a 10 nA mirror on SG13G2: W/L = 0.3806 against 0.381, the diode binding) and `test_sg13g2_diode_at_3pct_cannot_be_met_and_says_by_how_much` (at 3 % the capped diode can't meet the target: the sizer refuses, 285 % over; doc/sizing.md) The filter's diodes (`conloop synth`, doc/synthesis.md): on SKY130 the input diode Min is held to the bound, which the sizer now carries past the extraction's search where the diode still sat above 4 U_T (46 times on the nfet; `tests/test_size.py::test_diode_bound_beyond_the_search_is_carried_by_the_weak_inversion_law`); on SG13G2 every diode of the filter is under 4 U_T at its nA (the pmos mirror's diode bound falls under its IC_max bound), so the filter file asks lifted diodes there (`lifted_diodes = true`) and the sizer holds no diode bound: the generator must lift them, and the benches will show the diodes' V_DS. | extraction and sizer: done; the filter's diodes: sized, SG13G2's lifting pending (conloop:generator) |
+| R9 | moderate inversion at the top of the range | the sizer's IC_max at the largest current, and the prediction at three bias points: later (`conloop:size`, `conloop:predict:cutoff`). The specific current a square is extracted (`make extract`, doc/extraction.md): 1097 nA for nfet_01v8 at W = L = 10 um (769 to 1150 over its 48 bins), with the table of n against IC from 0.001 to 0.3 that shows the drift the sizer must bound. The quad's units (16 x 20 um, W/L = 0.8) run at 1.67 nA, IC = 1.67 / (0.8 x 1097) = 0.0019, and 2.5 nA at the top of the +-0.5 swing, IC = 0.0028. The sizer holds IC <= IC_max at each device's largest current over the signal range and at the coldest and hottest corner, with I_spec scaled by the extracted temperature table (`kits/*/*.toml` [weak.temperature]): `tests/test_size.py::test_ic_max_binds_at_100_times_the_currents` (the quad at 100 times the currents: W/L = 2.36 bound, IC = 0.1000 at M1, m = +0.5, -40 C), `test_ic_max_just_under_a_devices_worst_fails`, `test_ic_worst_picks_the_temperature_in_both_orders`. The prediction at three bias points: later (`conloop:predict:cutoff`). The filter (`conloop synth`): its loop files carry the bias over the tuning range with the PTAT scale (t = 0.22 to 3.89 times the 1 kHz currents on SKY130) and the sized input (0.9 Iq over frequency and phase, cos and sin in the loop expressions), so each loop's IC_max holds at the 3 kHz bias, 85 C and the signal's peak (`loops/loglpf_*_<kit>.toml`); the prediction takes n at each bias point's IC from the extracted table (SKY130: 1.411, 1.439, 1.486 at 300 Hz, 1 kHz, 3 kHz; the 3 kHz bias is 3.23 times the 1 kHz one, not 3), held against the loops' own -3 dB point at all three points (`tests/test_synth.py::test_predicted_bias_meets_the_cutoffs_and_the_rows`). Held against the filter's Monte Carlo: later (`conloop:predict:cutoff`). | extraction, sizer and prediction: done; against simulation: pending |
 | R10 | a loop's quiescent error from unequal current densities | the quad's rows are judged at loop B's currents (10, 20 and 5 nA) with the drawn ratio lambda = 1/4, units in counts 6:12:1:2: `loop_error_corners` within 5e-6 % at all five corners on the extracted netlist (`signoff run signoff/tlquad_sky130.toml`, 2026-12-20). The drift that makes unequal densities err is extracted: nfet_01v8's n from 1.47 at IC 0.001 to 1.68 at IC 0.1 (`kits/sky130/nfet_01v8.toml` [weak.reference], doc/extraction.md). The bench can fail: `tests/test_bench.py::test_bench_can_fail_with_equal_devices` (four equal devices, lambda = 1: +4.49%, past the 1% row). The +-0.9 swing is a stretch row (-1.77 to -4.89 % over corners, on `signoff/pending` as `conloop:stretch:tlquad_sky130:loop_swing_full`), the binding +-0.5 swing is met (-0.49 to -0.81 %). | done |

@@ -199,7 +199,8 @@ voltage, so devices one V_GS apart have different slopes, and over the sized sig
 by 0.00 % at its quiescent point, design review R10). Source-tied wells would cure it but bring n U_T
 back (the bulk moves with the source) and cost a well a device. The choice: **capacitors on gates**,
 folded loops, on both kits (one generator); the price is the gate load, which sets the least Iq (36 nA
-on SKY130) and the supply (0.84 uA at 3 kHz and 85 C, under the 1 uA row).
+on SKY130; on SG13G2 the gates' leakage sets it, below) and the supply (0.84 uA at 3 kHz and 85 C,
+under the 1 uA row).
 (`test_capacitor_study_by_hand` works the SKY130 column from the body table.)
 
 ## Gate leakage on the capacitor nodes
@@ -209,8 +210,9 @@ SG13G2's thin oxide tunnels: its nmos gate draws (here, mostly gives) a dc curre
 ff 85 C and fitted as j_area W L + j_width W (`kits/sg13g2/caps.toml` [gate_leak]; held against a run at
 a fixed gate voltage by `tests/test_caps.py::test_gate_leak_against_a_fixed_gate_voltage`). The edges
 dominate: at ff 85 C and IC 0.0001 a 10 x 10 um gate gives -5.35 pA (out of the gate), fitted as
-0.028 pA/um2 of area and 0.25 pA/um of width. SKY130's models have no gate current. The gates on X carry it into C2's node, where the dc
-balance I_b1 = I_b2 +- I_G moves the gain by I_G / I_b (`synth._leak_share_pct`):
+0.028 pA/um2 of area and 0.25 pA/um of width. SKY130's models have no gate current. The gates on X
+carry it into C2's node, where the dc balance I_b1 = I_b2 +- I_G moves the gain by I_G / I_b
+(`synth._leak_share_pct`; `tests/test_synth.py::test_gate_leakage_share_by_hand`):
 
 | SG13G2, the 56 units on X (MA 28, MoB 14, MoC 14) | tt 27 C | ff 85 C |
 |---|---|---|
@@ -221,8 +223,8 @@ At tt 27 C, where the sampled offset row is judged, it is the offset's mean in t
 the filter file allows 2.5 % of the offset_corners row's 5 % at the 1 kHz bias; since the gates' area is
 fixed by the offset row and I_b grows with Iq, it is this share that sets SG13G2's Iq: 38 nA (36.5 nA
 gives 2.54 % and fails, `tests/test_synth.py::test_gate_leakage_just_past_its_share`; about 37.0 nA is
-the least). The capacitance alone would allow
-about 21 nA. At the 300 Hz bias and ff 85 C the gain moves by about 10 %: no row judges the gain there
+the least). The capacitance alone would allow about 22 nA (`conloop synth` on a copy of the filter file
+with iq_na = 15 and the leakage share unbounded refuses and names 21.8 nA; run once by hand, not a test). At the 300 Hz bias and ff 85 C the gain moves by about 10 %: no row judges the gain there
 (the gain rows are at the 1 kHz bias), but the benches of a later issue will show it.
 
 ## The second simulation (issue 9, item 3)
@@ -257,7 +259,7 @@ for the transistors, in the benches of a later issue.
 ## Not done here, and why
 
 - **The mean of the offset** from drain-voltage differences is predicted as 0: the generator matches
-  drains (design review R2). Its leakage part is below.
+  drains (design review R2). Its leakage part is in "Gate leakage on the capacitor nodes" above.
 - **Junction capacitance** of the drains on X and Y (fF against tens of pF) is left out; the kit map
   writes no drain area.
 - **The circuit**: the servo that sets each folded pair's source, the lifted diodes on SG13G2 (the filter
@@ -265,7 +267,8 @@ for the transistors, in the benches of a later issue.
   are the generator's (conloop:generator); `synth` predicts the figures the benches will judge.
 - **Area**: SKY130's gates and MIM are 77,600 um2 before dummies and rings, over the 50,000 um2 stretch
   row; SG13G2's 121,300 um2 (its Iq, set by the gates' leakage, asks 123 pF of MIM).
-- **The 1.26 pF of architecture section 3** (a 20 x 20 um nfet at 10 nA): the model gives 1.48 pF at
-  10 nA and V_SB = 0 (1.19 pF at 1 nA), 17 % above (`tests/test_caps.py::test_architecture_gate_load`).
+- **The 1.26 pF of architecture section 3** (a 20 x 20 um nfet at 10 nA): `caps.gate_cap_f` on the
+  committed caps.toml gives 1.48 pF at 10 nA and V_SB = 0 (1.19 pF at 1 nA), 17 % above
+  (`tests/test_caps.py::test_architecture_gate_load`).
   SG13G2's and SKY130's pfet's measured area term is half of C_ox (n - 1) / n; the nfet's is 1.15 times
   (`tests/test_caps.py`).
