@@ -56,7 +56,7 @@ import numpy as np
 import sympy as sp
 
 from . import ConloopError
-from .kits import Kit, get_kit
+from .kits import get_kit
 from .loop import Loop, load_loop, pick_largest
 from .size import (MARGIN, Sizer, TEMP_C, check, device_params, evaluate, size_loop, unit_counts)
 from .tomlout import dumps
@@ -496,7 +496,6 @@ class Result:
     area_um2: dict[str, float]             # gate area of each polarity, and the MIM's
     leak_pct: dict = field(default_factory=dict)   # the gates on X's leakage over I_b, %, by corner and bias
     sim: dict | None = None                # the second simulation (second_simulation), when run
-    notes: list[str] = field(default_factory=list)
 
 
 def spec_limits(kit: str, root: Path = Path("signoff")) -> tuple[float, float]:
@@ -547,10 +546,9 @@ def synthesize(flt: Filter, kit_name: str, params_root: Path = Path("kits"), spe
     io_1k = float(f"{choice.iq_a / flt.k:.9g}")
     ratio = bias_ratio or {"300": flt.tuning_hz[0] / flt.fc_hz, "3k": flt.tuning_hz[1] / flt.fc_hz}
     scale = 1.0                                   # the unit sigmas' targets, tightened until the rows are met
-    result = None
     for _ in range(ITERATIONS):
         # the unit sigmas that split the offset budget for least gate area (Lagrange: a_pol ~ sqrt(K S / N))
-        k_pol = {pol: _k_of(params[pol], kit, choice) for pol in "np"}
+        k_pol = {pol: _k_of(params[pol], choice) for pol in "np"}
         weights = {pol: math.sqrt(k_pol[pol] * s_off[pol] * units_total[pol]) for pol in "np"}
         total = sum(weights.values())
         var = {pol: sigma_off_max ** 2 * weights[pol] / total for pol in "np"}
@@ -711,10 +709,9 @@ def _unit_current(loop: Loop, sizing) -> float:
     return loop.quiescent()[first] / sizing.counts[first]
 
 
-def _k_of(params, kit: Kit, choice: KitChoice) -> float:
-    """sigma_unit^2 x area (%^2 um2) at a 300 um2 square unit: the weight of a polarity in the area split."""
+def _k_of(params, choice: KitChoice) -> float:
+    """sigma_unit^2 x area (%^2 um2) at a 300 um2 unit: the weight of a polarity in the area split."""
     a = 300.0
-    w = math.sqrt(a)
     a_vt = params.coefficient(params.a_vt_mv_um, a)
     a_beta = params.coefficient(params.a_beta_pct_um, a)
     n = params.table_n[0] * params.body_factor(choice.vsb_v)
