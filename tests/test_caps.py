@@ -40,16 +40,19 @@ def nearest(values, x):
 # --- hand checks -----------------------------------------------------------------------------------
 
 # measured c_area over C_ox (n - 1)/n, with C_ox from the card's oxide thickness and n the kit file's
-# slope factor at the IC nearest the middle of the measured range; each window fails a factor of 2.
-# SKY130 (BSIM4): about 1.15. SG13G2 (PSP): about 0.52, a disagreement with the hand formula that the
-# report names: PSP's dc slope factor holds interface states (cto = 0.055, ctl in sg13g2_moslv_parm.lib)
-# that add no gate charge, and its oxide capacitance is cut by poly depletion and the quantum correction
-# (12.5 fF/um2 measured in strong inversion against 15.4 from toxo), so C_ox (n - 1)/n from the dc n
-# overstates the gate's weak-inversion capacitance. The window pins it so that a change shows.
-AREA_WINDOWS = {"sky130": (0.75, 1.6), "sg13g2": (0.38, 0.75)}
+# slope factor at the IC nearest the middle of the measured range; the window (0.75 to 1.6 of the hand
+# figure) fails a factor of 2. SKY130 (BSIM4) reads about 1.15. SG13G2 (PSP) reads about 0.52 and misses:
+# PSP's dc slope factor holds interface states (cto = 0.055, ctl in sg13g2_moslv_parm.lib) that add no
+# gate charge, and its oxide capacitance is cut by poly depletion and the quantum correction (12.5 fF/um2
+# measured in strong inversion against 15.4 from toxo), so C_ox (n - 1)/n from the dc n overstates the
+# gate's weak-inversion capacitance there. That case stays in as a listed miss (xfail, strict: it must
+# keep missing, or the mark goes); SG13G2's figure is held instead by the transient run below.
+AREA_WINDOW = (0.75, 1.6)
+AREA_MISSES = {"sg13g2": "the hand formula C_ox (n - 1)/n reads 0.52 of PSP's weak-inversion C_gg (see above)"}
 
 
-@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("kit_name", [pytest.param(k, marks=pytest.mark.xfail(reason=AREA_MISSES[k], strict=True))
+                                      if k in AREA_MISSES else k for k in KITS])
 def test_nmos_area_term_against_cox(fresh, root, kit_name):
     sections, _ = fresh[kit_name]
     kit = get_kit(kit_name)
@@ -63,9 +66,34 @@ def test_nmos_area_term_against_cox(fresh, root, kit_name):
     cox = 3.9 * 8.8541878128e-12 / card["value"] * 1e3          # fF/um2
     hand = cox * (n - 1) / n
     ratio = sections["gate"][short]["c_area_ff_um2"] / hand
-    lo, hi = AREA_WINDOWS[kit_name]
+    lo, hi = AREA_WINDOW
     assert lo <= ratio <= hi, f"{kit_name} {short}: c_area / (C_ox (n-1)/n) = {ratio:.3f} (n = {n}, C_ox = {cox:.2f})"
-    assert hi / lo < 4                 # a factor of 2 either side of the window's middle lies outside it
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_gate_capacitance_against_a_transient(fresh, runs, kit_name):
+    """A second simulation of C_gg: the nmos's largest square at V_SB = 0 and the middle IC, its gate held
+    at the V_GS the servo found, then ramped by 10 mV in 1 ms; C = the gate current's step over dV/dt
+    (the dc gate current, SG13G2's tunnelling, taken off). Must agree with the .ac figure within 3 %."""
+    from conloop.spice import Job, run
+    sections, _ = fresh[kit_name]
+    kit = get_kit(kit_name)
+    short = kit.nmos.removeprefix("sky130_fd_pr__")
+    pts = sections["gate"][short]["points"]
+    side = max(w for w, l in zip(pts["w_um"], pts["l_um"]) if w == l)
+    mid = caps.IC[len(caps.IC) // 2]
+    k = next(i for i in range(len(pts["w_um"])) if pts["w_um"][i] == side and pts["l_um"][i] == side
+             and pts["ic"][i] == mid and pts["vsb_v"][i] == 0.0)
+    vgs, cgg_ff = pts["vgs_v"][k], pts["cgg_ff"][k]
+    deck = "\n".join([
+        "gate capacitance by a slow ramp", *kit.model_lines("tt"), ".temp 27", ".option gmin=1e-15",
+        ".param vgs = %.9g" % vgs, ".param dv = 0.01", ".param t0 = 1m", ".param tr = 1m", ".param vds = 0.3",
+        "Vd d 0 {vds}", "Vg g 0 pwl(0 {vgs} {t0} {vgs} {t0+tr} {vgs+dv})",
+        kit.instance("1", kit.nmos, "d", "g", "0", "0", side, side),
+        ".control", "tran 5u 1.8m", "meas tran i_flat find i(Vg) at=0.9m", "meas tran i_ramp find i(Vg) at=1.5m",
+        "let cgg_ff = -(i_ramp - i_flat) / (0.01 / 1e-3) * 1e15", "print cgg_ff", ".endc", ".end"]) + "\n"
+    got = run(Job(deck, ("cgg_ff",), runs / f"cgg_tran_{kit_name}", init=tuple(kit.init_lines())))["cgg_ff"]
+    assert got == pytest.approx(cgg_ff, rel=0.03), f"{kit_name}: transient {got:.5g} fF, .ac {cgg_ff:.5g} fF"
 
 
 @pytest.mark.parametrize("kit_name", KITS)
