@@ -41,12 +41,12 @@ def nearest(values, x):
 
 # measured c_area over C_ox (n - 1)/n, with C_ox from the card's oxide thickness and n the kit file's
 # slope factor at the IC nearest the middle of the measured range; the window (0.75 to 1.6 of the hand
-# figure) fails a factor of 2. SKY130 (BSIM4) reads about 1.15. SG13G2 (PSP) reads about 0.52 and misses:
-# PSP's dc slope factor holds interface states (cto = 0.055, ctl in sg13g2_moslv_parm.lib) that add no
-# gate charge, and its oxide capacitance is cut by poly depletion and the quantum correction (12.5 fF/um2
-# measured in strong inversion against 15.4 from toxo), so C_ox (n - 1)/n from the dc n overstates the
-# gate's weak-inversion capacitance there. That case stays in as a listed miss (xfail, strict: it must
-# keep missing, or the mark goes); SG13G2's figure is held instead by the transient run below.
+# figure) fails a factor of 2. SKY130 (BSIM4) reads about 1.15. SG13G2 (PSP) reads about 0.52 and misses.
+# A likely reading, not shown by any test here: PSP's dc slope factor holds interface states (cto = 0.055,
+# ctl in sg13g2_moslv_parm.lib) that add no gate charge, and its oxide capacitance is cut by poly depletion
+# and the quantum correction (one strong-inversion run while caps.py was written, not committed, read
+# 12.5 fF/um2 against 15.4 from toxo). That case runs on as a listed miss (xfail, strict: it must keep
+# missing, or the mark goes; doc/synthesis.md names it); SG13G2's figure is held by the transient run below.
 AREA_WINDOW = (0.75, 1.6)
 AREA_MISSES = {"sg13g2": "the hand formula C_ox (n - 1)/n reads 0.52 of PSP's weak-inversion C_gg (see above)"}
 

@@ -496,6 +496,7 @@ class Result:
     area_um2: dict[str, float]             # gate area of each polarity, and the MIM's
     leak_pct: dict = field(default_factory=dict)   # the gates on X's leakage over I_b, %, by corner and bias
     sim: dict | None = None                # the second simulation (second_simulation), when run
+    params_root: Path = Path("kits")       # where the kit files were read (the study reads them again)
 
 
 def spec_limits(kit: str, root: Path = Path("signoff")) -> tuple[float, float]:
@@ -687,6 +688,7 @@ def synthesize(flt: Filter, kit_name: str, params_root: Path = Path("kits"), spe
                   texts, dc, sigma_gain * DB_PER_NEPER, sigma_offset, gain_db, offset_pct, h, fc_pred, q_pred,
                   class_a_bound(), faults, supply, area)
     result.leak_pct = leaks
+    result.params_root = Path(params_root)
     return result
 
 
@@ -896,7 +898,7 @@ def report(r: Result) -> str:
                      f"{fs['half_width_Mb1_gain_db']:+.3f} dB, C2's MIM half fc {fs['half_area_c2_fc_hz']:.5g} Hz")
         lines.append("second simulation agrees: " + ", ".join(f"{k} {'yes' if v else 'NO'}"
                                                              for k, v in sim["checks"].items()))
-    st = capacitor_study(r)
+    st = capacitor_study(r, r.params_root)
     lines.append(f"study: capacitors on sources (bulk held): U_T' = {st['ut_source_over_ut']:.4f} U_T (dV_T/dV_SB = "
                  f"{st['dvt_dvsb']:.4f}, n = {st['n_1k']:.4f}); at Iq = {st['gates_iq_na']:.4g} nA "
                  f"mim_pf = {st['sources_mim_pf_same_iq']:.4g} against {st['gates_mim_pf']:.4g} on gates "
