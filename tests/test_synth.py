@@ -173,13 +173,13 @@ def test_largest_ix_in_both_orders():
 # --- the dc solution: sensitivities, faults ---
 
 def test_dc_sensitivities_read_off_the_equations():
-    """Gain: the output's copy chain (Mout, Poc/Pod), the input diode (-1), loop B's and C's pairs (their
+    """Gain: the output's copy chain (Mout, Pout/Pod), the input diode (-1), loop B's and C's pairs (their
     ratio sets y / g), the b1 mirror and the bias copies into loops B and C. Loop A, its mirror, the sink
     and the bias diodes drop out. Offset: the same, and the Iq injection against its replica."""
     dc = synth.dc_solution(3)
     gain = {k: v for k, v in dc["gain"].items() if v}
     assert gain == {"Min": -1, "Mout": 1, "Mb1": 1, "MoB": -1, "Mb2": -1, "MoC": 1, "PoB": 1, "PoC": -1,
-                    "Pb1d": -1, "Pb1c": 1, "Pod": -1, "Poc": 1}
+                    "Pb1d": -1, "Pb1c": 1, "Pod": -1, "Pout": 1}
     offset = {k: v for k, v in dc["offset"].items() if v}
     assert offset == {**gain, "Pq": 1, "Pd": -1, "Np": 1, "Nq": -1}
     assert dc["h0"] == 1.0
@@ -286,7 +286,8 @@ def test_committed_outputs_are_current(results, tmp_path, kit):
     """predict/, designs/ and loops/ hold what synth makes now from the committed inputs."""
     r = results[kit]
     synth.write(r, tmp_path)
-    for rel in (f"predict/loglpf_{kit}.toml", *(f"loops/loglpf_{n}_{kit}.toml" for n in ("a", "b", "c", "pmirror"))):
+    for rel in (f"predict/loglpf_{kit}.toml", f"predict/loglpf_{kit}.spice",
+                *(f"loops/loglpf_{n}_{kit}.toml" for n in ("a", "b", "c", "pmirror"))):
         assert (tmp_path / rel).read_text() == (ROOT / rel).read_text(), rel
     made = tomllib.loads((tmp_path / "designs" / "loglpf.toml").read_text())[kit]
     kept = tomllib.loads((ROOT / "designs" / "loglpf.toml").read_text())[kit]

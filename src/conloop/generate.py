@@ -100,13 +100,24 @@ def write_netlist(design_path: str | Path, kit_name: str, out: str | Path) -> Pa
 
 
 def main(argv: list[str] | None = None) -> int:
-    """python -m conloop.generate DESIGN.toml KIT OUT.spice"""
+    """python -m conloop.generate DESIGN.toml KIT OUT.spice: the cell the design file is named after
+    (designs/tlquad.toml: the quad; designs/loglpf.toml: the filter, with filters/loglpf_circuit.toml)."""
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 3:
         print("usage: python -m conloop.generate DESIGN.toml KIT OUT.spice", file=sys.stderr)
         return 2
     try:
-        write_netlist(*args)
+        cell = Path(args[0]).stem
+        if cell == "loglpf":
+            from .loglpf import budget_report, load_design, read_bias
+            from .loglpf import write_netlist as write_loglpf
+
+            write_loglpf(*args)
+            print(budget_report(load_design(args[0], args[1]), read_bias(args[1])))
+        elif cell == "tlquad":
+            write_netlist(*args)
+        else:
+            raise ConloopError(f"{args[0]}: the generator makes tlquad and loglpf, named by their design file")
     except ConloopError as err:
         print(f"conloop: {err}", file=sys.stderr)
         return 1

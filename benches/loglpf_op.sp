@@ -1,0 +1,268 @@
+loglpf op bench: output offset, supply current at the 1 kHz and 3 kHz bias, and the operating-point check
+* Measures the dc operating point of the log-domain Butterworth low-pass (cell loglpf) with no input:
+*   offset_pct      100 I(iout) / Iq at the 1 kHz bias: the dc current out of iout into the bench's
+*                   mid-supply node, over the quiescent current Iq = iq_over_io ibias (row offset)
+*   idd_ua          the block's current from vdd at the 1 kHz bias, uA (row supply)
+*   idd_3k_ua       the same at the 3 kHz bias (row supply_3k)
+*   idd_err_pct     idd at the 1 kHz bias against the generator's budget, idd_over_io ibias, %
+*   vds_margin_v    the least V_DS - 4 U_T over the matched devices, at both bias points, V
+*   cascode_margin_v  the same over the cascodes and the pmos self-cascodes' upper devices, V
+*   node_min_v, node_max_v  the lowest and highest of the listed inner nodes, at both bias points, V
+*   servo_margin_v  the least distance of each servo's node (da, db, dc, and the rail's dl) from its
+*                   pair's source + 4 U_T below and from vdd - 4 U_T above, at both bias points, V
+*   vds_<device>_v  each device of offset sensitivity +-1 (doc/synthesis.md) at the 1 kHz bias, beside
+*                   its partner's (design review R15), and their sums with the offset's signs:
+*   vds_sum_n_mv, vds_sum_p_mv  sum of s_k V_DS,k over the nmos and over the pmos +-1 devices, mV: with
+*                   one drain-induced shift a polarity, the offset's systematic mean is that shift times it
+* The bias is the prediction's (predict/loglpf_<kit>.spice, included by the sign-off configuration):
+* ibias at 27 C for each cutoff, fed here at the corner's temperature T as that value times
+* T / 300.15 K, as a PTAT reference would (architecture, section 4). ibias comes from the bench's own
+* source, so idd is the block's supply current alone. Ideal elements belong to this bench, never to the
+* cell.
+*
+* The operating-point check (architecture, section 4.1): a run prints no figure and exits 1 when, at
+* either bias point, a matched device or a cascode has V_DS under 4 U_T, a listed node leaves the supply [0, vdd] by
+* more than node_tol_v, a servo node sits within 4 U_T of its limits (the servo has run out of range,
+* so its bias device no longer carries the forced I_o), or the supply current, the sum of the block's
+* forced pmos currents, is more than idd_tol_pct off its budget. The block's inner currents are not
+* probed one by one: device names do not survive extraction, node voltages do.
+* Tolerances: reltol 1e-5, abstol 1e-13 (0.01 % of the smallest current, I_o / 4 at the 300 Hz bias);
+* with abstol 1e-14 Newton found no solution at tt and ngspice's fallback returned a point that broke
+* Kirchhoff's current law (doc/loglpf.md, "Benches").
+
+.param node_tol_v = 1m        $ how far a node may sit outside the supply, V
+* the supply current against its budget, %: a false point is far off it, mismatch moves it by about 0.5 %
+.param idd_tol_pct = 5
+.param kb_q = 8.617333262e-5  $ Boltzmann's constant over the electron charge, V/K
+.param t0_k = 273.15
+.param t_ref_k = 300.15       $ the prediction's 27 C
+.param na = 1e-9
+.csparam node_tol_v = {node_tol_v}
+.csparam idd_tol_pct = {idd_tol_pct}
+.csparam kb_q = {kb_q}
+.csparam t0_k = {t0_k}
+.csparam t_ref_k = {t_ref_k}
+.csparam ibias_1k_na = {ibias_1k_na}
+.csparam ibias_3k_na = {ibias_3k_na}
+.csparam iq_over_io = {iq_over_io}
+.csparam idd_over_io = {idd_over_io}
+
+.option reltol=1e-5 abstol=1e-13 gminsteps=0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* the bias: ibias at 27 C (nA, from vsel) times T / 300.15 K, into the block's ibias pin
+Vsel sel 0 {ibias_1k_na}
+Bib 0 ibias i = v(sel) * {na} * (temper + {t0_k}) / {t_ref_k}
+* the corner's temperature as a voltage, for U_T
+Btemp tc 0 v = temper
+* no input: iin held by a 0 A source (the block's input node is a diode)
+Iin 0 iin 0
+* the output held at mid-supply; Vo measures the current out of iout
+Vo iout mid 0
+Vmid mid 0 {vdd/2}
+Xdut vdd vss ibias iin iout loglpf
+
+.control
+define lesser(a, b) a lt b ? a : b
+define greater(a, b) a gt b ? a : b
+
+* the checks at one bias point, kept as shell variables with the suffix given
+op
+let ut = kb_q*(v(tc) + t0_k)
+let vt4 = 4*ut
+* V_DS of every matched device (nmos drain - source, pmos source - drain)
+let d_min = v(xdut.min_d) - v(xdut.vl)
+let d_mout = v(xdut.mout_d) - v(xdut.vl)
+let d_ma = v(xdut.ma_d) - v(xdut.sa)
+let d_moa = v(xdut.da) - v(xdut.sa)
+let d_mb1 = v(xdut.mb1_d) - v(xdut.sb)
+let d_mob = v(xdut.db) - v(xdut.sb)
+let d_mb2 = v(xdut.mb2_d) - v(xdut.sc)
+let d_moc = v(xdut.dc) - v(xdut.sc)
+let d_nd = v(xdut.nb)
+let d_np = v(xdut.np_d)
+let d_nq = v(xdut.nq_d)
+let d_n2o = v(xdut.n2o_d)
+let d_pd = v(vdd) - v(xdut.pd_x)
+let d_poa = v(vdd) - v(xdut.poa_x)
+let d_pob = v(vdd) - v(xdut.pob_x)
+let d_poc = v(vdd) - v(xdut.poc_x)
+let d_pq = v(vdd) - v(xdut.pq_x)
+let d_pad = v(vdd) - v(xdut.pad_x)
+let d_pac = v(vdd) - v(xdut.pac_x)
+let d_pb1d = v(vdd) - v(xdut.pb1d_x)
+let d_pb1c = v(vdd) - v(xdut.pb1c_x)
+let d_pod = v(vdd) - v(xdut.pod_x)
+let d_pout = v(vdd) - v(xdut.pout_x)
+let vn = lesser(lesser(lesser(d_min, d_mout), lesser(d_ma, d_moa)), lesser(lesser(d_mb1, d_mob), lesser(d_mb2, d_moc)))
+let vn = lesser(vn, lesser(lesser(d_nd, d_np), lesser(d_nq, d_n2o)))
+let vp = lesser(lesser(lesser(d_pd, d_poa), lesser(d_pob, d_poc)), lesser(lesser(d_pq, d_pad), lesser(d_pac, d_pb1d)))
+let vp = lesser(vp, lesser(d_pb1c, lesser(d_pod, d_pout)))
+let margin = lesser(vn, vp) - vt4
+* the cascodes and the pmos self-cascodes' tops: saturated, or the drains they hold are not matched
+let c_min = v(iin) - v(xdut.min_d)
+let c_mout = v(xdut.pod_g) - v(xdut.mout_d)
+let c_ma = v(xdut.pad_g) - v(xdut.ma_d)
+let c_mb1 = v(xdut.pb1d_g) - v(xdut.mb1_d)
+let c_mb2 = v(xdut.x) - v(xdut.mb2_d)
+let c_np = v(xdut.pd_g) - v(xdut.np_d)
+let c_nq = v(iout) - v(xdut.nq_d)
+let c_n2o = v(xdut.y) - v(xdut.n2o_d)
+let cn = lesser(lesser(lesser(c_min, c_mout), lesser(c_ma, c_mb1)), lesser(lesser(c_mb2, c_np), lesser(c_nq, c_n2o)))
+let t_pd = v(xdut.pd_x) - v(xdut.pd_g)
+let t_poa = v(xdut.poa_x) - v(xdut.da)
+let t_pob = v(xdut.pob_x) - v(xdut.db)
+let t_poc = v(xdut.poc_x) - v(xdut.dc)
+let t_pq = v(xdut.pq_x) - v(iin)
+let t_pad = v(xdut.pad_x) - v(xdut.pad_g)
+let t_pac = v(xdut.pac_x) - v(xdut.y)
+let t_pb1d = v(xdut.pb1d_x) - v(xdut.pb1d_g)
+let t_pb1c = v(xdut.pb1c_x) - v(xdut.x)
+let t_pod = v(xdut.pod_x) - v(xdut.pod_g)
+let t_pout = v(xdut.pout_x) - v(iout)
+let tp = lesser(lesser(lesser(t_pd, t_pob), lesser(t_pq, t_pad)), lesser(lesser(t_pac, t_pb1d), lesser(t_pb1c, lesser(t_pod, t_pout))))
+let tp = lesser(tp, lesser(t_poa, t_poc))
+let cmargin = lesser(cn, tp) - vt4
+* the listed inner nodes
+let lo = lesser(lesser(lesser(v(xdut.vl), v(xdut.nb)), lesser(v(xdut.x), v(xdut.y))), lesser(lesser(v(xdut.sa), v(xdut.sb)), v(xdut.sc)))
+let lo = lesser(lo, lesser(lesser(v(iin), v(ibias)), lesser(v(xdut.pd_g), lesser(v(xdut.pad_g), lesser(v(xdut.pb1d_g), v(xdut.pod_g))))))
+let hi = greater(greater(greater(v(xdut.da), v(xdut.db)), greater(v(xdut.dc), v(xdut.dl))), greater(greater(v(xdut.x), v(xdut.y)), v(iin)))
+let hi = greater(hi, greater(greater(v(ibias), v(xdut.pd_x)), greater(v(xdut.pod_x), greater(v(xdut.pad_x), v(xdut.pb1d_x)))))
+* each servo node between its pair's source + 4 U_T and vdd - 4 U_T (the rail's between V_L + 4 U_T and vdd)
+let sv_a = lesser(v(xdut.da) - v(xdut.sa), v(vdd) - v(xdut.da)) - vt4
+let sv_b = lesser(v(xdut.db) - v(xdut.sb), v(vdd) - v(xdut.db)) - vt4
+let sv_c = lesser(v(xdut.dc) - v(xdut.sc), v(vdd) - v(xdut.dc)) - vt4
+let sv_l = lesser(v(xdut.dl) - v(xdut.vl), v(vdd) - v(xdut.dl)) - vt4
+let servo = lesser(lesser(sv_a, sv_b), lesser(sv_c, sv_l))
+let idd = -i(vdd)
+let io = ibias_1k_na*1e-9*(v(tc) + t0_k)/t_ref_k
+let iq = iq_over_io*io
+let off = 100*i(vo)/iq
+let ierr = 100*(idd/(idd_over_io*io) - 1)
+set cmargin_1k = "$&cmargin" margin_1k = "$&margin" lo_1k = "$&lo" hi_1k = "$&hi" servo_1k = "$&servo" idd_1k = "$&idd"
+let top = v(vdd)
+set off_1k = "$&off" ierr_1k = "$&ierr" top = "$&top"
+* the R15 list at the 1 kHz bias, mV sums with the offset's signs (doc/synthesis.md)
+let sum_n = 1000*(d_mout + d_mb1 + d_moc + d_np - d_min - d_mob - d_mb2 - d_nq)
+let sum_p = 1000*(d_pob + d_pb1c + d_pout + d_pq - d_poc - d_pb1d - d_pod - d_pd)
+set r15_min = "$&d_min" r15_mout = "$&d_mout" r15_mb1 = "$&d_mb1" r15_mob = "$&d_mob"
+set r15_mb2 = "$&d_mb2" r15_moc = "$&d_moc" r15_np = "$&d_np" r15_nq = "$&d_nq"
+set r15_pd = "$&d_pd" r15_pob = "$&d_pob" r15_poc = "$&d_poc" r15_pq = "$&d_pq"
+set r15_pb1d = "$&d_pb1d" r15_pb1c = "$&d_pb1c" r15_pod = "$&d_pod" r15_pout = "$&d_pout"
+set r15_sum_n = "$&sum_n" r15_sum_p = "$&sum_p"
+
+* the 3 kHz bias
+alter vsel dc = $&ibias_3k_na
+op
+let ut = kb_q*(v(tc) + t0_k)
+let vt4 = 4*ut
+let d_min = v(xdut.min_d) - v(xdut.vl)
+let d_mout = v(xdut.mout_d) - v(xdut.vl)
+let d_ma = v(xdut.ma_d) - v(xdut.sa)
+let d_moa = v(xdut.da) - v(xdut.sa)
+let d_mb1 = v(xdut.mb1_d) - v(xdut.sb)
+let d_mob = v(xdut.db) - v(xdut.sb)
+let d_mb2 = v(xdut.mb2_d) - v(xdut.sc)
+let d_moc = v(xdut.dc) - v(xdut.sc)
+let d_nd = v(xdut.nb)
+let d_np = v(xdut.np_d)
+let d_nq = v(xdut.nq_d)
+let d_n2o = v(xdut.n2o_d)
+let d_pd = v(vdd) - v(xdut.pd_x)
+let d_poa = v(vdd) - v(xdut.poa_x)
+let d_pob = v(vdd) - v(xdut.pob_x)
+let d_poc = v(vdd) - v(xdut.poc_x)
+let d_pq = v(vdd) - v(xdut.pq_x)
+let d_pad = v(vdd) - v(xdut.pad_x)
+let d_pac = v(vdd) - v(xdut.pac_x)
+let d_pb1d = v(vdd) - v(xdut.pb1d_x)
+let d_pb1c = v(vdd) - v(xdut.pb1c_x)
+let d_pod = v(vdd) - v(xdut.pod_x)
+let d_pout = v(vdd) - v(xdut.pout_x)
+let vn = lesser(lesser(lesser(d_min, d_mout), lesser(d_ma, d_moa)), lesser(lesser(d_mb1, d_mob), lesser(d_mb2, d_moc)))
+let vn = lesser(vn, lesser(lesser(d_nd, d_np), lesser(d_nq, d_n2o)))
+let vp = lesser(lesser(lesser(d_pd, d_poa), lesser(d_pob, d_poc)), lesser(lesser(d_pq, d_pad), lesser(d_pac, d_pb1d)))
+let vp = lesser(vp, lesser(d_pb1c, lesser(d_pod, d_pout)))
+let margin = lesser(vn, vp) - vt4
+* the cascodes and the pmos self-cascodes' tops: saturated, or the drains they hold are not matched
+let c_min = v(iin) - v(xdut.min_d)
+let c_mout = v(xdut.pod_g) - v(xdut.mout_d)
+let c_ma = v(xdut.pad_g) - v(xdut.ma_d)
+let c_mb1 = v(xdut.pb1d_g) - v(xdut.mb1_d)
+let c_mb2 = v(xdut.x) - v(xdut.mb2_d)
+let c_np = v(xdut.pd_g) - v(xdut.np_d)
+let c_nq = v(iout) - v(xdut.nq_d)
+let c_n2o = v(xdut.y) - v(xdut.n2o_d)
+let cn = lesser(lesser(lesser(c_min, c_mout), lesser(c_ma, c_mb1)), lesser(lesser(c_mb2, c_np), lesser(c_nq, c_n2o)))
+let t_pd = v(xdut.pd_x) - v(xdut.pd_g)
+let t_poa = v(xdut.poa_x) - v(xdut.da)
+let t_pob = v(xdut.pob_x) - v(xdut.db)
+let t_poc = v(xdut.poc_x) - v(xdut.dc)
+let t_pq = v(xdut.pq_x) - v(iin)
+let t_pad = v(xdut.pad_x) - v(xdut.pad_g)
+let t_pac = v(xdut.pac_x) - v(xdut.y)
+let t_pb1d = v(xdut.pb1d_x) - v(xdut.pb1d_g)
+let t_pb1c = v(xdut.pb1c_x) - v(xdut.x)
+let t_pod = v(xdut.pod_x) - v(xdut.pod_g)
+let t_pout = v(xdut.pout_x) - v(iout)
+let tp = lesser(lesser(lesser(t_pd, t_pob), lesser(t_pq, t_pad)), lesser(lesser(t_pac, t_pb1d), lesser(t_pb1c, lesser(t_pod, t_pout))))
+let tp = lesser(tp, lesser(t_poa, t_poc))
+let cmargin = lesser(cn, tp) - vt4
+let lo = lesser(lesser(lesser(v(xdut.vl), v(xdut.nb)), lesser(v(xdut.x), v(xdut.y))), lesser(lesser(v(xdut.sa), v(xdut.sb)), v(xdut.sc)))
+let lo = lesser(lo, lesser(lesser(v(iin), v(ibias)), lesser(v(xdut.pd_g), lesser(v(xdut.pad_g), lesser(v(xdut.pb1d_g), v(xdut.pod_g))))))
+let hi = greater(greater(greater(v(xdut.da), v(xdut.db)), greater(v(xdut.dc), v(xdut.dl))), greater(greater(v(xdut.x), v(xdut.y)), v(iin)))
+let hi = greater(hi, greater(greater(v(ibias), v(xdut.pd_x)), greater(v(xdut.pod_x), greater(v(xdut.pad_x), v(xdut.pb1d_x)))))
+let sv_a = lesser(v(xdut.da) - v(xdut.sa), v(vdd) - v(xdut.da)) - vt4
+let sv_b = lesser(v(xdut.db) - v(xdut.sb), v(vdd) - v(xdut.db)) - vt4
+let sv_c = lesser(v(xdut.dc) - v(xdut.sc), v(vdd) - v(xdut.dc)) - vt4
+let sv_l = lesser(v(xdut.dl) - v(xdut.vl), v(vdd) - v(xdut.dl)) - vt4
+let servo = lesser(lesser(sv_a, sv_b), lesser(sv_c, sv_l))
+let idd = -i(vdd)
+let io = ibias_3k_na*1e-9*(v(tc) + t0_k)/t_ref_k
+let ierr = 100*(idd/(idd_over_io*io) - 1)
+set ierr_3k = "$&ierr"
+set cmargin_3k = "$&cmargin" margin_3k = "$&margin" lo_3k = "$&lo" hi_3k = "$&hi" servo_3k = "$&servo" idd_3k = "$&idd"
+
+* the operating-point check over both bias points: no figure unless it holds
+let margin_all = lesser($margin_1k, $margin_3k)
+let cmargin_all = lesser($cmargin_1k, $cmargin_3k)
+let lo_all = lesser($lo_1k, $lo_3k)
+let hi_all = greater($hi_1k, $hi_3k)
+let servo_all = lesser($servo_1k, $servo_3k)
+let ok = (margin_all ge 0) and (cmargin_all ge 0) and (lo_all ge -node_tol_v) and (hi_all le $top + node_tol_v) and (servo_all ge 0) and (abs($ierr_1k) le idd_tol_pct) and (abs($ierr_3k) le idd_tol_pct)
+if ok
+  echo "offset_pct = $off_1k"
+  let a = $idd_1k*1e6
+  echo "idd_ua = $&a"
+  let a = $idd_3k*1e6
+  echo "idd_3k_ua = $&a"
+  echo "idd_err_pct = $ierr_1k"
+  echo "vds_margin_v = $&margin_all"
+  echo "cascode_margin_v = $&cmargin_all"
+  echo "node_min_v = $&lo_all"
+  echo "node_max_v = $&hi_all"
+  echo "servo_margin_v = $&servo_all"
+  echo "vds_min_v = $r15_min"
+  echo "vds_mout_v = $r15_mout"
+  echo "vds_mb1_v = $r15_mb1"
+  echo "vds_mob_v = $r15_mob"
+  echo "vds_mb2_v = $r15_mb2"
+  echo "vds_moc_v = $r15_moc"
+  echo "vds_np_v = $r15_np"
+  echo "vds_nq_v = $r15_nq"
+  echo "vds_pd_v = $r15_pd"
+  echo "vds_pob_v = $r15_pob"
+  echo "vds_poc_v = $r15_poc"
+  echo "vds_pq_v = $r15_pq"
+  echo "vds_pb1d_v = $r15_pb1d"
+  echo "vds_pb1c_v = $r15_pb1c"
+  echo "vds_pod_v = $r15_pod"
+  echo "vds_pout_v = $r15_pout"
+  echo "vds_sum_n_mv = $r15_sum_n"
+  echo "vds_sum_p_mv = $r15_sum_p"
+else
+  echo "Error: loglpf op bench: false operating point: least V_DS - 4 U_T $&margin_all V (cascodes $&cmargin_all V), nodes $&lo_all to $&hi_all V (supply 0 to $top V), servo margin $&servo_all V, supply current $ierr_1k % (1 kHz bias) and $ierr_3k % (3 kHz bias) off its budget"
+  quit 1
+end
+.endc
+.end

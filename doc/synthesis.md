@@ -45,7 +45,7 @@ sets so that its bias device carries I_o, and its gates sit on X, Y or the input
 | Mb2, MoC | 2, 4 / 7, 14 | Y, X | loop C: I_b2 = I_o I_out / I_x, and its bias device |
 | Nd, N2o, Nq, Np | 4, 8, 12, 4 / 14, 28, 42, 14 | Nd | the nmos bias: ibias's diode, the sink 2 I_o, the Iq replica, the feed of the pmos diode |
 | Pd, PoA, PoB, PoC, Pq | 2, 2, 2, 2, 6 / 10, 10, 10, 10, 30 | Pd | the pmos bias: I_o into each loop's bias device, Iq into the input |
-| PAd, PAc; Pb1d, Pb1c; Pod, Poc | 4, 4; 1, 1; 6, 6 / 20, 20; 5, 5; 30, 30 | the diodes | mirrors: I_A into C1; I_b1 into C2; I_out to the port |
+| PAd, PAc; Pb1d, Pb1c; Pod, Pout | 4, 4; 1, 1; 6, 6 / 20, 20; 5, 5; 30, 30 | the diodes | mirrors: I_A into C1; I_b1 into C2; I_out to the port |
 
 The state I_x has no device: it is the current a unit at X would carry, shared by all three loops, and it
 cancels from every dc figure. With Iq = 3 I_o (the filter file's `iq_over_io`), I_b = I_o / 2 at dc is one
@@ -57,7 +57,7 @@ the pmos.
 **H(s) from the loops.** sympy linearises the loops' large-signal equations about their dc point and
 solves (sI - J)^-1 b: the result is the prototype with tau = C2 n U_T / I_o, f_c = I_o / (2 pi sqrt 2
 C2 n U_T), Q = 1/sqrt 2 when C1 = 2 C2, and H(0) = +1 (`test_loops_give_the_butterworth_prototype_and_h0_is_plus_one`).
-The sign: the output device's current is copied by a pmos mirror (Pod, Poc) to the port against the
+The sign: the output device's current is copied by a pmos mirror (Pod, Pout) to the port against the
 nmos replica Nq of Iq, so a current into `iin` comes out of `iout` (doc/loglpf.md, "Ports and sign").
 
 **The dc solution** is a product of copies and loop equations, so in logs it is linear: sympy solves it
@@ -65,7 +65,7 @@ exactly with a log error e_k on every device. ln G and the offset are then sums 
 
 | | s = +1 | s = -1 | 0 |
 |---|---|---|---|
-| gain | Mout, Mb1, MoC, PoB, Pb1c, Poc | Min, MoB, Mb2, PoC, Pb1d, Pod | loop A (MA, MoA, PAd, PAc), N2o, Nd, PoA |
+| gain | Mout, Mb1, MoC, PoB, Pb1c, Pout | Min, MoB, Mb2, PoC, Pb1d, Pod | loop A (MA, MoA, PAd, PAc), N2o, Nd, PoA |
 | offset | the gain's, and Pq, Np | the gain's, and Pd, Nq | the gain's zeros |
 
 (`test_dc_sensitivities_read_off_the_equations`; a table whose copies do not balance is refused.)
@@ -148,7 +148,7 @@ that fails its IC or diode bounds at the filter's unit and counts is an error.
 
 **By hand, sigma(offset) on SKY130.** Sixteen devices carry a sensitivity of +-1 (the table above). Their
 units, nmos: Min 12, Mout 12, Mb1 2, MoB 4, Mb2 2, MoC 4, Nq 12, Np 4: sum 1/N = 1/12 + 1/12 + 1/2 + 1/4 +
-1/2 + 1/4 + 1/12 + 1/4 = 2.0; pmos: Pd 2, PoB 2, PoC 2, Pq 6, Pb1d 1, Pb1c 1, Pod 6, Poc 6: sum 1/N =
+1/2 + 1/4 + 1/12 + 1/4 = 2.0; pmos: Pd 2, PoB 2, PoC 2, Pq 6, Pb1d 1, Pb1c 1, Pod 6, Pout 6: sum 1/N =
 1/2 x 3 + 1/6 x 3 + 1 + 1 = 4.0. sigma^2 = 0.5620^2 x 2.0 + 0.4707^2 x 4.0 = 0.6317 + 0.8862 = 1.5179,
 sigma(offset) = 1.2320 %, as printed (`test_sigma_offset_from_the_sizes_by_hand`). The mirror that copies
 I_b1 into C2 (one unit each side) is 0.29 of the variance, Mb1 and Mb2 another 0.21: the smallest
