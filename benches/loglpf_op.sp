@@ -6,10 +6,11 @@ loglpf op bench: output offset, supply current at the 1 kHz and 3 kHz bias, and 
 *   idd_3k_ua       the same at the 3 kHz bias (row supply_3k)
 *   idd_err_pct     idd at the 1 kHz bias against the generator's budget, idd_over_io ibias, %
 *   vds_margin_v    the least V_DS - 4 U_T over the matched devices, at both bias points, V
-*   cascode_margin_v  the same over the cascodes and the pmos self-cascodes' upper devices, V
-*   node_min_v, node_max_v  the lowest and highest of the listed inner nodes, at both bias points, V
-*   servo_margin_v  the least distance of each servo's node (da, db, dc, and the rail's dl) from its
-*                   pair's source + 4 U_T below and from vdd - 4 U_T above, at both bias points, V
+*   cascode_margin_v  the same over the devices the circuit adds to hold drains (cascodes, self-cascode
+*                   upper devices, followers, mirrors), V
+*   node_min_v, node_max_v  the lowest and highest of every inner node, at both bias points, V
+*   servo_margin_v  the least distance of each servo's node (da, db, dc, and each rail's) from its
+*                   pair's source (the rail) + 4 U_T below and from vdd - 4 U_T above, at both bias points, V
 *   vds_<device>_v  each device of offset sensitivity +-1 (doc/synthesis.md) at the 1 kHz bias, beside
 *                   its partner's (design review R15), and their sums with the offset's signs:
 *   vds_sum_n_mv, vds_sum_p_mv  sum of s_k V_DS,k over the nmos and over the pmos +-1 devices, mV: with
@@ -21,11 +22,15 @@ loglpf op bench: output offset, supply current at the 1 kHz and 3 kHz bias, and 
 * cell.
 *
 * The operating-point check (architecture, section 4.1): a run prints no figure and exits 1 when, at
-* either bias point, a matched device or a cascode has V_DS under 4 U_T, a listed node leaves the supply [0, vdd] by
-* more than node_tol_v, a servo node sits within 4 U_T of its limits (the servo has run out of range,
-* so its bias device no longer carries the forced I_o), or the supply current, the sum of the block's
-* forced pmos currents, is more than idd_tol_pct off its budget. The block's inner currents are not
-* probed one by one: device names do not survive extraction, node voltages do.
+* either bias point, a matched device has V_DS under 4 U_T, so does a device the circuit adds to hold a
+* drain (a cascode, a self-cascode's upper device, a follower, a mirror), an inner node leaves the supply
+* [0, vdd] by more than node_tol_v, a servo node (and each rail's) sits within 4 U_T of its limits (the
+* servo has run out of range, so its bias device no longer carries the forced I_o), or the supply current,
+* the sum of the block's forced currents from vdd, is more than idd_tol_pct off its budget. The probes are
+* the generator's (cells/<kit>/loglpf_bench.spice, B-sources on bench nodes p_*: each matched device's V_DS,
+* the least V_DS of the added devices, the least and greatest inner node, the least servo margin), so the
+* deck reads any kit's netlist. The block's inner currents are not probed one by one: device names do not
+* survive extraction, node voltages do.
 * Tolerances: reltol 1e-5, abstol 1e-13 (0.01 % of the smallest current, I_o / 4 at the 300 Hz bias);
 * with abstol 1e-14 Newton found no solution at tt and ngspice's fallback returned a point that broke
 * Kirchhoff's current law (doc/loglpf.md, "Benches").
@@ -70,70 +75,39 @@ define greater(a, b) a gt b ? a : b
 op
 let ut = kb_q*(v(tc) + t0_k)
 let vt4 = 4*ut
-* V_DS of every matched device (nmos drain - source, pmos source - drain)
-let d_min = v(xdut.min_d) - v(xdut.vl)
-let d_mout = v(xdut.mout_d) - v(xdut.vl)
-let d_ma = v(xdut.ma_d) - v(xdut.sa)
-let d_moa = v(xdut.da) - v(xdut.sa)
-let d_mb1 = v(xdut.mb1_d) - v(xdut.sb)
-let d_mob = v(xdut.db) - v(xdut.sb)
-let d_mb2 = v(xdut.mb2_d) - v(xdut.sc)
-let d_moc = v(xdut.dc) - v(xdut.sc)
-let d_nd = v(xdut.nb)
-let d_np = v(xdut.np_d)
-let d_nq = v(xdut.nq_d)
-let d_n2o = v(xdut.n2o_d)
-let d_pd = v(vdd) - v(xdut.pd_x)
-let d_poa = v(vdd) - v(xdut.poa_x)
-let d_pob = v(vdd) - v(xdut.pob_x)
-let d_poc = v(vdd) - v(xdut.poc_x)
-let d_pq = v(vdd) - v(xdut.pq_x)
-let d_pad = v(vdd) - v(xdut.pad_x)
-let d_pac = v(vdd) - v(xdut.pac_x)
-let d_pb1d = v(vdd) - v(xdut.pb1d_x)
-let d_pb1c = v(vdd) - v(xdut.pb1c_x)
-let d_pod = v(vdd) - v(xdut.pod_x)
-let d_pout = v(vdd) - v(xdut.pout_x)
+* V_DS of every matched device (nmos drain - source, pmos source - drain), from the generator's probes
+let d_min = v(p_vds_min)
+let d_mout = v(p_vds_mout)
+let d_ma = v(p_vds_ma)
+let d_moa = v(p_vds_moa)
+let d_mb1 = v(p_vds_mb1)
+let d_mob = v(p_vds_mob)
+let d_mb2 = v(p_vds_mb2)
+let d_moc = v(p_vds_moc)
+let d_nd = v(p_vds_nd)
+let d_np = v(p_vds_np)
+let d_nq = v(p_vds_nq)
+let d_n2o = v(p_vds_n2o)
+let d_pd = v(p_vds_pd)
+let d_poa = v(p_vds_poa)
+let d_pob = v(p_vds_pob)
+let d_poc = v(p_vds_poc)
+let d_pq = v(p_vds_pq)
+let d_pad = v(p_vds_pad)
+let d_pac = v(p_vds_pac)
+let d_pb1d = v(p_vds_pb1d)
+let d_pb1c = v(p_vds_pb1c)
+let d_pod = v(p_vds_pod)
+let d_pout = v(p_vds_pout)
 let vn = lesser(lesser(lesser(d_min, d_mout), lesser(d_ma, d_moa)), lesser(lesser(d_mb1, d_mob), lesser(d_mb2, d_moc)))
 let vn = lesser(vn, lesser(lesser(d_nd, d_np), lesser(d_nq, d_n2o)))
 let vp = lesser(lesser(lesser(d_pd, d_poa), lesser(d_pob, d_poc)), lesser(lesser(d_pq, d_pad), lesser(d_pac, d_pb1d)))
 let vp = lesser(vp, lesser(d_pb1c, lesser(d_pod, d_pout)))
 let margin = lesser(vn, vp) - vt4
-* the cascodes and the pmos self-cascodes' tops: saturated, or the drains they hold are not matched
-let c_min = v(iin) - v(xdut.min_d)
-let c_mout = v(xdut.pod_g) - v(xdut.mout_d)
-let c_ma = v(xdut.pad_g) - v(xdut.ma_d)
-let c_mb1 = v(xdut.pb1d_g) - v(xdut.mb1_d)
-let c_mb2 = v(xdut.x) - v(xdut.mb2_d)
-let c_np = v(xdut.pd_g) - v(xdut.np_d)
-let c_nq = v(iout) - v(xdut.nq_d)
-let c_n2o = v(xdut.y) - v(xdut.n2o_d)
-let cn = lesser(lesser(lesser(c_min, c_mout), lesser(c_ma, c_mb1)), lesser(lesser(c_mb2, c_np), lesser(c_nq, c_n2o)))
-let t_pd = v(xdut.pd_x) - v(xdut.pd_g)
-let t_poa = v(xdut.poa_x) - v(xdut.da)
-let t_pob = v(xdut.pob_x) - v(xdut.db)
-let t_poc = v(xdut.poc_x) - v(xdut.dc)
-let t_pq = v(xdut.pq_x) - v(iin)
-let t_pad = v(xdut.pad_x) - v(xdut.pad_g)
-let t_pac = v(xdut.pac_x) - v(xdut.y)
-let t_pb1d = v(xdut.pb1d_x) - v(xdut.pb1d_g)
-let t_pb1c = v(xdut.pb1c_x) - v(xdut.x)
-let t_pod = v(xdut.pod_x) - v(xdut.pod_g)
-let t_pout = v(xdut.pout_x) - v(iout)
-let tp = lesser(lesser(lesser(t_pd, t_pob), lesser(t_pq, t_pad)), lesser(lesser(t_pac, t_pb1d), lesser(t_pb1c, lesser(t_pod, t_pout))))
-let tp = lesser(tp, lesser(t_poa, t_poc))
-let cmargin = lesser(cn, tp) - vt4
-* the listed inner nodes
-let lo = lesser(lesser(lesser(v(xdut.vl), v(xdut.nb)), lesser(v(xdut.x), v(xdut.y))), lesser(lesser(v(xdut.sa), v(xdut.sb)), v(xdut.sc)))
-let lo = lesser(lo, lesser(lesser(v(iin), v(ibias)), lesser(v(xdut.pd_g), lesser(v(xdut.pad_g), lesser(v(xdut.pb1d_g), v(xdut.pod_g))))))
-let hi = greater(greater(greater(v(xdut.da), v(xdut.db)), greater(v(xdut.dc), v(xdut.dl))), greater(greater(v(xdut.x), v(xdut.y)), v(iin)))
-let hi = greater(hi, greater(greater(v(ibias), v(xdut.pd_x)), greater(v(xdut.pod_x), greater(v(xdut.pad_x), v(xdut.pb1d_x)))))
-* each servo node between its pair's source + 4 U_T and vdd - 4 U_T (the rail's between V_L + 4 U_T and vdd)
-let sv_a = lesser(v(xdut.da) - v(xdut.sa), v(vdd) - v(xdut.da)) - vt4
-let sv_b = lesser(v(xdut.db) - v(xdut.sb), v(vdd) - v(xdut.db)) - vt4
-let sv_c = lesser(v(xdut.dc) - v(xdut.sc), v(vdd) - v(xdut.dc)) - vt4
-let sv_l = lesser(v(xdut.dl) - v(xdut.vl), v(vdd) - v(xdut.dl)) - vt4
-let servo = lesser(lesser(sv_a, sv_b), lesser(sv_c, sv_l))
+let cmargin = v(p_held_min) - vt4
+let lo = v(p_node_min)
+let hi = v(p_node_max)
+let servo = v(p_servo_min) - vt4
 let idd = -i(vdd)
 let io = ibias_1k_na*1e-9*(v(tc) + t0_k)/t_ref_k
 let iq = iq_over_io*io
@@ -156,67 +130,38 @@ alter vsel dc = $&ibias_3k_na
 op
 let ut = kb_q*(v(tc) + t0_k)
 let vt4 = 4*ut
-let d_min = v(xdut.min_d) - v(xdut.vl)
-let d_mout = v(xdut.mout_d) - v(xdut.vl)
-let d_ma = v(xdut.ma_d) - v(xdut.sa)
-let d_moa = v(xdut.da) - v(xdut.sa)
-let d_mb1 = v(xdut.mb1_d) - v(xdut.sb)
-let d_mob = v(xdut.db) - v(xdut.sb)
-let d_mb2 = v(xdut.mb2_d) - v(xdut.sc)
-let d_moc = v(xdut.dc) - v(xdut.sc)
-let d_nd = v(xdut.nb)
-let d_np = v(xdut.np_d)
-let d_nq = v(xdut.nq_d)
-let d_n2o = v(xdut.n2o_d)
-let d_pd = v(vdd) - v(xdut.pd_x)
-let d_poa = v(vdd) - v(xdut.poa_x)
-let d_pob = v(vdd) - v(xdut.pob_x)
-let d_poc = v(vdd) - v(xdut.poc_x)
-let d_pq = v(vdd) - v(xdut.pq_x)
-let d_pad = v(vdd) - v(xdut.pad_x)
-let d_pac = v(vdd) - v(xdut.pac_x)
-let d_pb1d = v(vdd) - v(xdut.pb1d_x)
-let d_pb1c = v(vdd) - v(xdut.pb1c_x)
-let d_pod = v(vdd) - v(xdut.pod_x)
-let d_pout = v(vdd) - v(xdut.pout_x)
+let d_min = v(p_vds_min)
+let d_mout = v(p_vds_mout)
+let d_ma = v(p_vds_ma)
+let d_moa = v(p_vds_moa)
+let d_mb1 = v(p_vds_mb1)
+let d_mob = v(p_vds_mob)
+let d_mb2 = v(p_vds_mb2)
+let d_moc = v(p_vds_moc)
+let d_nd = v(p_vds_nd)
+let d_np = v(p_vds_np)
+let d_nq = v(p_vds_nq)
+let d_n2o = v(p_vds_n2o)
+let d_pd = v(p_vds_pd)
+let d_poa = v(p_vds_poa)
+let d_pob = v(p_vds_pob)
+let d_poc = v(p_vds_poc)
+let d_pq = v(p_vds_pq)
+let d_pad = v(p_vds_pad)
+let d_pac = v(p_vds_pac)
+let d_pb1d = v(p_vds_pb1d)
+let d_pb1c = v(p_vds_pb1c)
+let d_pod = v(p_vds_pod)
+let d_pout = v(p_vds_pout)
 let vn = lesser(lesser(lesser(d_min, d_mout), lesser(d_ma, d_moa)), lesser(lesser(d_mb1, d_mob), lesser(d_mb2, d_moc)))
 let vn = lesser(vn, lesser(lesser(d_nd, d_np), lesser(d_nq, d_n2o)))
 let vp = lesser(lesser(lesser(d_pd, d_poa), lesser(d_pob, d_poc)), lesser(lesser(d_pq, d_pad), lesser(d_pac, d_pb1d)))
 let vp = lesser(vp, lesser(d_pb1c, lesser(d_pod, d_pout)))
 let margin = lesser(vn, vp) - vt4
-* the cascodes and the pmos self-cascodes' tops: saturated, or the drains they hold are not matched
-let c_min = v(iin) - v(xdut.min_d)
-let c_mout = v(xdut.pod_g) - v(xdut.mout_d)
-let c_ma = v(xdut.pad_g) - v(xdut.ma_d)
-let c_mb1 = v(xdut.pb1d_g) - v(xdut.mb1_d)
-let c_mb2 = v(xdut.x) - v(xdut.mb2_d)
-let c_np = v(xdut.pd_g) - v(xdut.np_d)
-let c_nq = v(iout) - v(xdut.nq_d)
-let c_n2o = v(xdut.y) - v(xdut.n2o_d)
-let cn = lesser(lesser(lesser(c_min, c_mout), lesser(c_ma, c_mb1)), lesser(lesser(c_mb2, c_np), lesser(c_nq, c_n2o)))
-let t_pd = v(xdut.pd_x) - v(xdut.pd_g)
-let t_poa = v(xdut.poa_x) - v(xdut.da)
-let t_pob = v(xdut.pob_x) - v(xdut.db)
-let t_poc = v(xdut.poc_x) - v(xdut.dc)
-let t_pq = v(xdut.pq_x) - v(iin)
-let t_pad = v(xdut.pad_x) - v(xdut.pad_g)
-let t_pac = v(xdut.pac_x) - v(xdut.y)
-let t_pb1d = v(xdut.pb1d_x) - v(xdut.pb1d_g)
-let t_pb1c = v(xdut.pb1c_x) - v(xdut.x)
-let t_pod = v(xdut.pod_x) - v(xdut.pod_g)
-let t_pout = v(xdut.pout_x) - v(iout)
-let tp = lesser(lesser(lesser(t_pd, t_pob), lesser(t_pq, t_pad)), lesser(lesser(t_pac, t_pb1d), lesser(t_pb1c, lesser(t_pod, t_pout))))
-let tp = lesser(tp, lesser(t_poa, t_poc))
-let cmargin = lesser(cn, tp) - vt4
-let lo = lesser(lesser(lesser(v(xdut.vl), v(xdut.nb)), lesser(v(xdut.x), v(xdut.y))), lesser(lesser(v(xdut.sa), v(xdut.sb)), v(xdut.sc)))
-let lo = lesser(lo, lesser(lesser(v(iin), v(ibias)), lesser(v(xdut.pd_g), lesser(v(xdut.pad_g), lesser(v(xdut.pb1d_g), v(xdut.pod_g))))))
-let hi = greater(greater(greater(v(xdut.da), v(xdut.db)), greater(v(xdut.dc), v(xdut.dl))), greater(greater(v(xdut.x), v(xdut.y)), v(iin)))
-let hi = greater(hi, greater(greater(v(ibias), v(xdut.pd_x)), greater(v(xdut.pod_x), greater(v(xdut.pad_x), v(xdut.pb1d_x)))))
-let sv_a = lesser(v(xdut.da) - v(xdut.sa), v(vdd) - v(xdut.da)) - vt4
-let sv_b = lesser(v(xdut.db) - v(xdut.sb), v(vdd) - v(xdut.db)) - vt4
-let sv_c = lesser(v(xdut.dc) - v(xdut.sc), v(vdd) - v(xdut.dc)) - vt4
-let sv_l = lesser(v(xdut.dl) - v(xdut.vl), v(vdd) - v(xdut.dl)) - vt4
-let servo = lesser(lesser(sv_a, sv_b), lesser(sv_c, sv_l))
+let cmargin = v(p_held_min) - vt4
+let lo = v(p_node_min)
+let hi = v(p_node_max)
+let servo = v(p_servo_min) - vt4
 let idd = -i(vdd)
 let io = ibias_3k_na*1e-9*(v(tc) + t0_k)/t_ref_k
 let ierr = 100*(idd/(idd_over_io*io) - 1)

@@ -109,11 +109,12 @@ def main(argv: list[str] | None = None) -> int:
     try:
         cell = Path(args[0]).stem
         if cell == "loglpf":
-            from .loglpf import budget_report, load_design, read_bias
+            from .loglpf import budget_report, load_circuit, load_design, read_bias
             from .loglpf import write_netlist as write_loglpf
 
             write_loglpf(*args)
-            print(budget_report(load_design(args[0], args[1]), read_bias(args[1])))
+            print(budget_report(load_design(args[0], args[1]), load_circuit("filters/loglpf_circuit.toml", args[1]),
+                                read_bias(args[1])))
         elif cell == "tlquad":
             write_netlist(*args)
         else:

@@ -46,38 +46,75 @@ from .tomlout import dumps
 PORTS = ("vdd", "vss", "ibias", "iin", "iout")
 T0_K = 273.15
 
-# the matched devices, as conloop synth names them (designs/loglpf.toml), with their terminals:
-#   name: (polarity, drain net, gate net, source net) -- the drain is the net below its cascode or top
-MATCHED = {
-    "Min": ("n", "min_d", "iin", "vl"),
-    "Mout": ("n", "mout_d", "y", "vl"),
-    "MA": ("n", "ma_d", "x", "sa"),
-    "MoA": ("n", "da", "y", "sa"),
-    "Mb1": ("n", "mb1_d", "iin", "sb"),
-    "MoB": ("n", "db", "x", "sb"),
-    "Mb2": ("n", "mb2_d", "y", "sc"),
-    "MoC": ("n", "dc", "x", "sc"),
-    "Nd": ("n", "nb", "nb", "vss"),
-    "N2o": ("n", "n2o_d", "nb", "vss"),
-    "Nq": ("n", "nq_d", "nb", "vss"),
-    "Np": ("n", "np_d", "nb", "vss"),
-    "Pd": ("p", "pd_x", "pd_g", "vdd"),
-    "PoA": ("p", "poa_x", "pd_g", "vdd"),
-    "PoB": ("p", "pob_x", "pd_g", "vdd"),
-    "PoC": ("p", "poc_x", "pd_g", "vdd"),
-    "Pq": ("p", "pq_x", "pd_g", "vdd"),
-    "PAd": ("p", "pad_x", "pad_g", "vdd"),
-    "PAc": ("p", "pac_x", "pad_g", "vdd"),
-    "Pb1d": ("p", "pb1d_x", "pb1d_g", "vdd"),
-    "Pb1c": ("p", "pb1c_x", "pb1d_g", "vdd"),
-    "Pod": ("p", "pod_x", "pod_g", "vdd"),
-    "Pout": ("p", "pout_x", "pod_g", "vdd"),
+# The matched devices, as conloop synth names them (designs/loglpf.toml), with their terminals in each kit's
+# circuit style (the circuit file's `diodes`): name -> (polarity, drain net, gate net, source net). The drain
+# is the net the device's own drain sits on (under its cascode or self-cascode top where it has one).
+#   cascode (SKY130): the nmos loop devices' drains under common-gate cascodes on vcn, the input diode a
+#     low-voltage-cascode diode, the bias mirror on vss with cascodes on the ibias node, every pmos unit the
+#     lower half of a self-cascode;
+#   lifted (SG13G2): the nmos units' V_GS is about 0 at these densities (architecture, section 4.1,
+#     "Headroom"), so every nmos diode's gate is driven by a follower from its drain (design review R12),
+#     the bias mirror stands on a second rail V_M under the state rail V_L so that N2o can sink from Y, and
+#     I_b2 reaches X through a pmos mirror and a dense nmos pair on vss (design review R11). Plain pmos.
+MATCHED_BY_STYLE = {
+    "cascode": {
+        "Min": ("n", "min_d", "iin", "vl"),
+        "Mout": ("n", "mout_d", "y", "vl"),
+        "MA": ("n", "ma_d", "x", "sa"),
+        "MoA": ("n", "da", "y", "sa"),
+        "Mb1": ("n", "mb1_d", "iin", "sb"),
+        "MoB": ("n", "db", "x", "sb"),
+        "Mb2": ("n", "mb2_d", "y", "sc"),
+        "MoC": ("n", "dc", "x", "sc"),
+        "Nd": ("n", "nb", "nb", "vss"),
+        "N2o": ("n", "n2o_d", "nb", "vss"),
+        "Nq": ("n", "nq_d", "nb", "vss"),
+        "Np": ("n", "np_d", "nb", "vss"),
+        "Pd": ("p", "pd_x", "pd_g", "vdd"),
+        "PoA": ("p", "poa_x", "pd_g", "vdd"),
+        "PoB": ("p", "pob_x", "pd_g", "vdd"),
+        "PoC": ("p", "poc_x", "pd_g", "vdd"),
+        "Pq": ("p", "pq_x", "pd_g", "vdd"),
+        "PAd": ("p", "pad_x", "pad_g", "vdd"),
+        "PAc": ("p", "pac_x", "pad_g", "vdd"),
+        "Pb1d": ("p", "pb1d_x", "pb1d_g", "vdd"),
+        "Pb1c": ("p", "pb1c_x", "pb1d_g", "vdd"),
+        "Pod": ("p", "pod_x", "pod_g", "vdd"),
+        "Pout": ("p", "pout_x", "pod_g", "vdd"),
+    },
+    "lifted": {
+        "Min": ("n", "iin", "iin_l", "vl"),
+        "Mout": ("n", "pod_g", "y", "vl"),
+        "MA": ("n", "pad_g", "x", "sa"),
+        "MoA": ("n", "da", "y", "sa"),
+        "Mb1": ("n", "pb1d_g", "iin_l", "sb"),
+        "MoB": ("n", "db", "x", "sb"),
+        "Mb2": ("n", "pb2d_g", "y", "sc"),
+        "MoC": ("n", "dc", "x", "sc"),
+        "Nd": ("n", "ibias", "nb", "vm"),
+        "N2o": ("n", "y", "nb", "vm"),
+        "Nq": ("n", "nq_d", "nb", "vm"),
+        "Np": ("n", "np_d", "nb", "vm"),
+        "Pd": ("p", "pd_g", "pd_g", "vdd"),
+        "PoA": ("p", "da", "pd_g", "vdd"),
+        "PoB": ("p", "db", "pd_g", "vdd"),
+        "PoC": ("p", "dc", "pd_g", "vdd"),
+        "Pq": ("p", "iin", "pd_g", "vdd"),
+        "PAd": ("p", "pad_g", "pad_g", "vdd"),
+        "PAc": ("p", "y", "pad_g", "vdd"),
+        "Pb1d": ("p", "pb1d_g", "pb1d_g", "vdd"),
+        "Pb1c": ("p", "x", "pb1d_g", "vdd"),
+        "Pod": ("p", "pod_g", "pod_g", "vdd"),
+        "Pout": ("p", "iout", "pod_g", "vdd"),
+    },
 }
-# the nmos loop devices' cascodes (gate vcn): device -> the net the cascode's drain goes to
+MATCHED = MATCHED_BY_STYLE["cascode"]
+STYLES = tuple(MATCHED_BY_STYLE)
+# cascode style: the nmos loop devices' cascodes (gate vcn) -> the net each cascode's drain goes to
 LOOP_CASCODES = {"Min": "iin", "Mout": "pod_g", "MA": "pad_g", "Mb1": "pb1d_g", "Mb2": "x"}
-# the bias mirror's cascodes (gate on the ibias node): device -> the cascode's drain net
+# cascode style: the bias mirror's cascodes (gate on the ibias node) -> the cascode's drain net
 BIAS_CASCODES = {"Np": "pd_g", "Nq": "iout", "N2o": "y"}
-# each pmos unit's self-cascode top: device -> the top's drain net (a diode's is its own gate)
+# cascode style: each pmos unit's self-cascode top -> the top's drain net (a diode's is its own gate)
 PMOS_TOPS = {"Pd": "pd_g", "PoA": "da", "PoB": "db", "PoC": "dc", "Pq": "iin", "PAd": "pad_g", "PAc": "y",
              "Pb1d": "pb1d_g", "Pb1c": "x", "Pod": "pod_g", "Pout": "iout",
              "Pr": "dl", "Pn": "vcn"}
@@ -87,12 +124,16 @@ SERVOS = {"A": ("sa", "da"), "B": ("sb", "db"), "C": ("sc", "dc")}
 # the nodes whose loads the prediction reads (issue 14, design review R14): capacitor nodes, the input
 # node and each mirror's diode node
 LOAD_NODES = ("x", "y", "iin", "pd_g", "pad_g", "pb1d_g", "pod_g")
+# the devices of offset sensitivity +1 and -1 (doc/synthesis.md), whose drains the op bench lists (R15)
+OFFSET_PLUS = ("Mout", "Mb1", "MoC", "Np", "PoB", "Pb1c", "Pout", "Pq")
+OFFSET_MINUS = ("Min", "MoB", "Mb2", "Nq", "PoC", "Pb1d", "Pod", "Pd")
 
 
 @dataclass(frozen=True)
 class Size:
     w_um: float
     l_um: float
+    flavor: str = "lv"     # the kit's core device (lv) or its thick-oxide one (hv: SG13G2's followers)
 
 
 @dataclass(frozen=True)
@@ -110,23 +151,33 @@ class LoglpfDesign:
     sizes_digest: str
 
 
+# the circuit file's keys in each style: device sizes, then numbers
+STYLE_SIZES = {
+    "cascode": ("ncas", "nlong", "nref", "nrs", "ncb", "nshunt", "nsink", "ptop"),
+    "lifted": ("nrs", "nshunt", "nsink", "vref_l", "vref_m", "nfollow", "ndense", "ncb"),
+}
+STYLE_NUMBERS = {
+    "cascode": {"ccomp_side_um": float, "nref_units": int, "ncb_units_per_io": int},
+    "lifted": {"ccomp_side_um": float, "ksink_units": int, "ndense_units": int, "ncb_units_per_io": int},
+}
+
+
 @dataclass(frozen=True)
 class Circuit:
-    """One kit's section of filters/loglpf_circuit.toml: the devices outside the matched set."""
+    """One kit's section of filters/loglpf_circuit.toml: its style and the devices outside the matched
+    set (sizes by role, and the numbers the style needs), read as attributes: circuit.ncas, circuit.nref_units."""
 
     kit: str
     diodes: str
-    ncas: Size
-    nlong: Size
-    nref: Size
-    nrs: Size
-    ncb: Size
-    nshunt: Size
-    nsink: Size
-    ptop: Size
-    ccomp_side_um: float
-    nref_units: int
-    ncb_units_per_io: int
+    sizes: dict
+    numbers: dict
+
+    def __getattr__(self, key):
+        for table in ("sizes", "numbers"):
+            values = object.__getattribute__(self, table)
+            if key in values:
+                return values[key]
+        raise AttributeError(key)
 
 
 def _read_toml(path: Path, what: str) -> dict:
@@ -147,9 +198,12 @@ def _positive(value, what: str, src: str, whole: bool = False):
 
 
 def _size(table, what: str, src: str) -> Size:
-    if not isinstance(table, dict) or set(table) != {"w_um", "l_um"}:
-        raise ConloopError(f"{src}: {what} must be {{ w_um = ..., l_um = ... }}, got {table!r}")
-    return Size(_positive(table["w_um"], f"{what}.w_um", src), _positive(table["l_um"], f"{what}.l_um", src))
+    if not isinstance(table, dict) or not {"w_um", "l_um"} <= set(table) <= {"w_um", "l_um", "flavor"}:
+        raise ConloopError(f"{src}: {what} must be {{ w_um = ..., l_um = ... [, flavor = \"hv\"] }}, got {table!r}")
+    flavor = table.get("flavor", "lv")
+    if flavor not in ("lv", "hv"):
+        raise ConloopError(f"{src}: {what}.flavor must be lv or hv, got {flavor!r}")
+    return Size(_positive(table["w_um"], f"{what}.w_um", src), _positive(table["l_um"], f"{what}.l_um", src), flavor)
 
 
 def load_design(path: str | Path, kit: str) -> LoglpfDesign:
@@ -196,12 +250,9 @@ def load_design(path: str | Path, kit: str) -> LoglpfDesign:
     return LoglpfDesign(kit, unit_n, unit_p, counts, gates, side, c1, c2, digest)
 
 
-CIRCUIT_KEYS = {"diodes", "ncas", "nlong", "nref", "nref_units", "nrs", "ncb", "ncb_units_per_io", "nshunt", "nsink", "ptop",
-                "ccomp_side_um"}
-
-
 def load_circuit(path: str | Path, kit: str) -> Circuit:
-    """Read one kit's section of the circuit file; unknown or missing keys are errors."""
+    """Read one kit's section of the circuit file: its style (`diodes`) and that style's sizes and numbers;
+    an unknown style and unknown or missing keys are errors."""
     src = str(path)
     data = _read_toml(Path(path), "circuit file")
     if kit not in data:
@@ -209,24 +260,32 @@ def load_circuit(path: str | Path, kit: str) -> Circuit:
     sec = data[kit]
     if not isinstance(sec, dict):
         raise ConloopError(f"{src}: [{kit}] must be a table")
-    missing, extra = sorted(CIRCUIT_KEYS - set(sec)), sorted(set(sec) - CIRCUIT_KEYS)
+    style = sec.get("diodes")
+    if style not in STYLES:
+        raise ConloopError(f"{src}: [{kit}] diodes = {style!r}: the generator builds {', '.join(STYLES)}")
+    keys = {"diodes", *STYLE_SIZES[style], *STYLE_NUMBERS[style]}
+    missing, extra = sorted(keys - set(sec)), sorted(set(sec) - keys - {"nodeset"})
     if missing or extra:
-        raise ConloopError(f"{src}: [{kit}] lacks {missing} or has unknown {extra}")
-    if sec["diodes"] != "cascode":
-        raise ConloopError(f"{src}: [{kit}] diodes = {sec['diodes']!r}: the generator builds 'cascode' diodes "
-                           "(a low-voltage-cascode nmos input diode and pmos self-cascode diodes)")
-    sizes = {key: _size(sec[key], f"{kit}.{key}", src)
-             for key in ("ncas", "nlong", "nref", "nrs", "ncb", "nshunt", "nsink", "ptop")}
-    return Circuit(kit, sec["diodes"], ccomp_side_um=_positive(sec["ccomp_side_um"], f"{kit}.ccomp_side_um", src),
-                   nref_units=_positive(sec["nref_units"], f"{kit}.nref_units", src, whole=True),
-                   ncb_units_per_io=_positive(sec["ncb_units_per_io"], f"{kit}.ncb_units_per_io", src, whole=True), **sizes)
+        raise ConloopError(f"{src}: [{kit}] ({style}) lacks {missing} or has unknown {extra}")
+    sizes = {key: _size(sec[key], f"{kit}.{key}", src) for key in STYLE_SIZES[style]}
+    numbers = {key: _positive(sec[key], f"{kit}.{key}", src, whole=kind is int)
+               for key, kind in STYLE_NUMBERS[style].items()}
+    nodeset = sec.get("nodeset", {})
+    if not isinstance(nodeset, dict) or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                                                and math.isfinite(v) for v in nodeset.values()):
+        raise ConloopError(f"{src}: [{kit}] nodeset must be a table of net = volts, got {nodeset!r}")
+    numbers["nodeset"] = {net: float(v) for net, v in nodeset.items()}
+    return Circuit(kit, style, sizes, numbers)
 
 
-# --- the devices, as data: the netlist and the loads are both read off this list ------------------------
+# --- the devices, as data: the netlist, the loads, the budget and the bench's probes are read off it ----
 
 @dataclass(frozen=True)
 class Dev:
-    """One instance of the block: a transistor (d, g, s, b) or a MIM (d = top plate, s = bottom plate)."""
+    """One instance of the block: a transistor (d, g, s, b) or a MIM (d = top plate, s = bottom plate).
+    supply_io: its dc current from vdd over I_o (the budget); check: 'matched' (its V_DS is held to 4 U_T by
+    the op bench and listed), 'held' (a cascode, a self-cascode top, a follower or a mirror the circuit adds:
+    its V_DS is held to 4 U_T), or '' (sinks and shunts, which may run in triode by design)."""
 
     name: str
     kind: str              # nmos, pmos or mim
@@ -238,31 +297,78 @@ class Dev:
     s: str
     b: str
     role: str
+    flavor: str = "lv"
+    supply_io: float = 0.0
+    check: str = ""
+
+
+def matched_table(circuit: Circuit) -> dict:
+    """The matched devices' terminals in this circuit's style."""
+    return MATCHED_BY_STYLE[circuit.diodes]
 
 
 def devices(design: LoglpfDesign, circuit: Circuit) -> list[Dev]:
-    """Every instance of the block, in netlist order."""
-    c = design.counts
-    un, up = design.unit_n, design.unit_p
-    out: list[Dev] = []
+    """Every instance of the block, in netlist order, in the circuit's style."""
+    out = _devices_cascode(design, circuit) if circuit.diodes == "cascode" else _devices_lifted(design, circuit)
+    names = [dev.name.lower() for dev in out]
+    if len(set(names)) != len(names):
+        raise ConloopError(f"{design.kit}: two instances share a name (ngspice reads names without case)")
+    return out
 
-    def add(name, kind, size, count, d, g, s, role):
+
+class _Builder:
+    """Collects devices; a pmos unit from vdd draws I_o / (Pd's units) a unit."""
+
+    def __init__(self, design: LoglpfDesign):
+        self.design = design
+        self.out: list[Dev] = []
+        self.unit_p_io = 1 / design.counts["Pd"]          # a pmos unit's current over I_o
+        self.unit_n_io = 1 / design.counts["Nd"]          # an nmos unit's current over I_o
+
+    def add(self, name, kind, size, count, d, g, s, role, supply_io=0.0, check=""):
         b = "vdd" if kind == "pmos" else "vss"
-        out.append(Dev(name, kind, size.w_um, size.l_um, int(count), d, g, s, b, role))
+        self.out.append(Dev(name, kind, size.w_um, size.l_um, int(count), d, g, s, b, role, size.flavor,
+                            supply_io, check))
 
-    for name, (pol, d, g, s) in MATCHED.items():
-        add(name, "nmos" if pol == "n" else "pmos", un if pol == "n" else up, c[name], d, g, s, "matched")
+    def mim(self, name, side, count, top, role):
+        self.out.append(Dev(name, "mim", side, side, int(count), top, "", "vss", "", role))
+
+    def matched(self, table: dict):
+        c, un, up = self.design.counts, self.design.unit_n, self.design.unit_p
+        for name, (pol, d, g, s) in table.items():
+            if pol == "n":
+                self.add(name, "nmos", un, c[name], d, g, s, "matched", check="matched")
+            else:
+                self.add(name, "pmos", up, c[name], d, g, s, "matched", c[name] * self.unit_p_io, "matched")
+
+    def servos_and_caps(self, circuit: Circuit):
+        for loop, (src_net, node) in SERVOS.items():
+            self.add(f"Ns{loop}", "nmos", circuit.nsink, 1, src_net, node, "vss", f"servo {loop}: sink")
+        for loop, (_, node) in SERVOS.items():
+            self.mim(f"Cs{loop}", circuit.ccomp_side_um, 1, node, f"servo {loop}: compensation")
+        self.mim("C1", self.design.mim_side_um, self.design.c1_units, "y", "C1 on Y")
+        self.mim("C2", self.design.mim_side_um, self.design.c2_units, "x", "C2 on X")
+
+
+def _devices_cascode(design: LoglpfDesign, circuit: Circuit) -> list[Dev]:
+    """SKY130: cascoded nmos drains, pmos self-cascodes, the bias mirror on vss (module docstring)."""
+    bld = _Builder(design)
+    c = design.counts
+    bld.matched(MATCHED_BY_STYLE["cascode"])
     # the pmos units the circuit adds: one each, on the pmos bias
     for name in ADDED_PMOS:
-        add(name, "pmos", up, 1, f"{name.lower()}_x", "pd_g", "vdd", ADDED_PMOS[name])
+        bld.add(name, "pmos", design.unit_p, 1, f"{name.lower()}_x", "pd_g", "vdd", ADDED_PMOS[name],
+                bld.unit_p_io)
     # pmos self-cascode tops, one per unit, with their lower device's gate
-    bottoms = {dev.name: dev for dev in out if dev.kind == "pmos"}
+    bottoms = {dev.name: dev for dev in bld.out if dev.kind == "pmos"}
     for name, drain in PMOS_TOPS.items():
         low = bottoms[name]
-        add(f"{name}_t", "pmos", circuit.ptop, low.count, drain, low.g, low.d, "self-cascode top")
+        bld.add(f"{name}_t", "pmos", circuit.ptop, low.count, drain, low.g, low.d, "self-cascode top",
+                check="held")
     # nmos loop cascodes on vcn, one unit per loop-device unit
     for name, drain in LOOP_CASCODES.items():
-        add(f"{name}_c", "nmos", circuit.ncas, c[name], drain, "vcn", MATCHED[name][1], "cascode (vcn)")
+        bld.add(f"{name}_c", "nmos", circuit.ncas, c[name], drain, "vcn", MATCHED[name][1], "cascode (vcn)",
+                check="held")
     # the bias mirror's cascodes on the ibias node: ncb units, ncb_units_per_io of them for each I_o the
     # device carries, denser than the reference device and sparser than the rail's sense device, so that
     # their sources (the bias mirror's drains) sit a little above V_L
@@ -272,26 +378,74 @@ def devices(design: LoglpfDesign, circuit: Circuit) -> list[Dev]:
         if units != int(units):
             raise ConloopError(f"{design.kit}: {name} has {c[name]} units against Nd's {per_unit}: its cascode "
                                f"would be {units:g} units")
-        add(f"{name}_c", "nmos", circuit.ncb, units, drain, "ibias", MATCHED[name][1], "cascode (ibias node)")
+        bld.add(f"{name}_c", "nmos", circuit.ncb, units, drain, "ibias", MATCHED[name][1], "cascode (ibias node)",
+                check="held")
     # the rail: the reference diode on the ibias node over Nd, the sense device and the shunt
-    add("Nrl", "nmos", circuit.nref, circuit.nref_units, "ibias", "ibias", "nb", "rail reference: ibias over Nd")
-    add("Nrs", "nmos", circuit.nrs, 1, "dl", "ibias", "vl", "rail sense (fed by Pr)")
-    add("Nrh", "nmos", circuit.nshunt, 1, "vl", "dl", "vss", "rail shunt")
-    # vcn: a cascode-unit diode over a long device standing on the rail, fed by Pn (I_o / 2: two of each)
+    bld.add("Nrl", "nmos", circuit.nref, circuit.nref_units, "ibias", "ibias", "nb", "rail reference: ibias over Nd")
+    bld.add("Nrs", "nmos", circuit.nrs, 1, "dl", "ibias", "vl", "rail sense (fed by Pr)")
+    bld.add("Nrh", "nmos", circuit.nshunt, 1, "vl", "dl", "vss", "rail shunt")
+    # vcn: a cascode-unit diode over a long device standing on the rail, fed by Pn
     ncas_units = _cascode_units_for(design, c["Pd"])
-    add("Ncd", "nmos", circuit.ncas, ncas_units, "vcn", "vcn", "rb", "cascode bias: cascode-unit diode")
-    add("Ncl", "nmos", circuit.nlong, ncas_units, "rb", "vcn", "vl", "cascode bias: long device, V_DS = dV")
-    # the servos' sinks and their compensation
-    for loop, (src_net, node) in SERVOS.items():
-        add(f"Ns{loop}", "nmos", circuit.nsink, 1, src_net, node, "vss", f"servo {loop}: sink")
-    for loop, (_, node) in SERVOS.items():
-        out.append(Dev(f"Cs{loop}", "mim", circuit.ccomp_side_um, circuit.ccomp_side_um, 1, node, "", "vss", "",
-                       f"servo {loop}: compensation"))
-    out.append(Dev("C1", "mim", design.mim_side_um, design.mim_side_um, design.c1_units, "y", "", "vss", "",
-                   "C1 on Y"))
-    out.append(Dev("C2", "mim", design.mim_side_um, design.mim_side_um, design.c2_units, "x", "", "vss", "",
-                   "C2 on X"))
-    return out
+    bld.add("Ncd", "nmos", circuit.ncas, ncas_units, "vcn", "vcn", "rb", "cascode bias: cascode-unit diode")
+    bld.add("Ncl", "nmos", circuit.nlong, ncas_units, "rb", "vcn", "vl", "cascode bias: long device, V_DS = dV")
+    bld.servos_and_caps(circuit)
+    return bld.out
+
+
+def _devices_lifted(design: LoglpfDesign, circuit: Circuit) -> list[Dev]:
+    """SG13G2: lifted nmos diodes, the bias mirror on a second rail, I_b2 through a mirror (module docstring).
+
+    The rails: each a flipped voltage follower whose sense device's gate stands one V_GS (of a device of its
+    own kind and current) over a reference diode, so the rail sits at that diode's V_GS: V_L over a
+    thick-oxide diode (vref_l), V_M over a dense core diode (vref_m). Each fed one pmos unit, as is its
+    reference. The lifted diodes: Nd (ibias into its drain, its gate nb driven by a thick-oxide follower
+    from the ibias node, whose current ksink_units copies of the V_M reference diode take) and Min (the
+    input into its drain, its gate iin_l driven the same way from iin). I_b2: Mb2 into a pmos diode Pb2d (Pb1d's units),
+    Pb2c copies it into a dense nmos diode Nb2d on vss, and Nb2c, its twin, sinks it from X."""
+    bld = _Builder(design)
+    c = design.counts
+    up = design.unit_p
+    bld.matched(MATCHED_BY_STYLE["lifted"])
+    k = circuit.ksink_units
+    # the lifted nmos diodes: followers (drain vdd, so their current is the supply's) and their sinks
+    # each follower's sink copies the V_M reference (one pmos unit through vref_m) ksink_units times: a
+    # fixed current, so the follower must conduct it and its source sits one V_GS under its gate
+    bld.add("Fd", "nmos", circuit.nfollow, 1, "vdd", "ibias", "nb", "Nd's lift: follower ibias -> nb",
+            k * bld.unit_p_io, "held")
+    bld.add("Kd", "nmos", circuit.vref_m, k, "nb", "vrefm", "vss", "Nd's lift: the follower's sink")
+    bld.add("Fin", "nmos", circuit.nfollow, 1, "vdd", "iin", "iin_l", "Min's lift: follower iin -> iin_l",
+            k * bld.unit_p_io, "held")
+    bld.add("Kin", "nmos", circuit.vref_m, k, "iin_l", "vrefm", "vss", "Min's lift: the follower's sink")
+    # Np's and Nq's cascodes on the ibias node (Nd's drain): wide core devices whose V_GS is about 0, so
+    # the bias mirror's drains sit near Nd's (N2o's drain is Y itself: it must sink from there)
+    for name, drain in (("Np", "pd_g"), ("Nq", "iout")):
+        units = c[name] * circuit.ncb_units_per_io / c["Nd"]
+        if units != int(units):
+            raise ConloopError(f"{design.kit}: {name}'s cascode would be {units:g} units")
+        bld.add(f"{name}_c", "nmos", circuit.ncb, units, drain, "ibias", MATCHED_BY_STYLE["lifted"][name][1],
+                "cascode (ibias node)", check="held")
+    # I_b2's path into X (design review R11)
+    bld.add("Pb2d", "pmos", up, c["Pb1d"], "pb2d_g", "pb2d_g", "vdd", "I_b2's mirror: diode on Mb2's drain",
+            c["Pb1d"] * bld.unit_p_io, "held")
+    bld.add("Pb2c", "pmos", up, c["Pb1d"], "nb2_d", "pb2d_g", "vdd", "I_b2's mirror: copy into Nb2d",
+            c["Pb1d"] * bld.unit_p_io, "held")
+    bld.add("Nb2d", "nmos", circuit.ndense, circuit.ndense_units, "nb2_d", "nb2_d", "vss",
+            "I_b2 into X: dense diode on vss", check="held")
+    bld.add("Nb2c", "nmos", circuit.ndense, circuit.ndense_units, "x", "nb2_d", "vss",
+            "I_b2 out of X: dense copy on vss", check="held")
+    # the rails and their references, each fed one pmos unit
+    for rail, ref_size, tag in (("vl", circuit.vref_l, ""), ("vm", circuit.vref_m, "m")):
+        bld.add(f"Pv{tag}", "pmos", up, 1, f"rg{tag}", "pd_g", "vdd", f"rail {rail}: reference feed",
+                bld.unit_p_io, "held")
+        bld.add(f"Nrl{tag}", "nmos", circuit.nrs, 1, f"rg{tag}", f"rg{tag}", f"vref{tag}",
+                f"rail {rail}: sense twin over the reference")
+        bld.add(f"Nvr{tag}", "nmos", ref_size, 1, f"vref{tag}", f"vref{tag}", "vss", f"rail {rail}: reference diode")
+        bld.add(f"Pr{tag}", "pmos", up, 1, f"dl{tag}", "pd_g", "vdd", f"rail {rail}: sense feed", bld.unit_p_io,
+                "held")
+        bld.add(f"Nrs{tag}", "nmos", circuit.nrs, 1, f"dl{tag}", f"rg{tag}", rail, f"rail {rail}: sense")
+        bld.add(f"Nrh{tag}", "nmos", circuit.nshunt, 1, rail, f"dl{tag}", "vss", f"rail {rail}: shunt")
+    bld.servos_and_caps(circuit)
+    return bld.out
 
 
 def _cascode_units_for(design: LoglpfDesign, pd_units: int) -> int:
@@ -334,11 +488,25 @@ def _mim(kit: Kit, side_um: float, count: int, cache: dict):
     return pdk.primitives.CAP_CMIM(pdk.IhpCapParams(w=side_um * µ, l=side_um * µ, m=count)), ("p", "n")
 
 
+def _transistor(kit: Kit, dev: Dev):
+    """The kit's own primitive for one transistor instance (pitfalls a to c: generate._primitive), or
+    SG13G2's thick-oxide device for an hv-flavoured one."""
+    from .generate import _primitive
+
+    if dev.flavor == "lv":
+        return _primitive(kit, dev.kind, dev.w_um, dev.l_um, dev.count)
+    if kit.name != "sg13g2":
+        raise ConloopError(f"{kit.name}: {dev.name} asks a thick-oxide device, which only the SG13G2 map has")
+    import ihp_hdl21 as pdk
+    from hdl21.prefix import µ
+
+    mod = pdk.primitives.HV_NMOS if dev.kind == "nmos" else pdk.primitives.HV_PMOS
+    return mod(pdk.IhpMosHvParams(w=dev.w_um * µ, l=dev.l_um * µ, m=dev.count))
+
+
 def loglpf_module(design: LoglpfDesign, circuit: Circuit, kit: Kit):
     """A freshly built Hdl21 module of the filter for one kit (pitfall d: never reused)."""
     import hdl21 as h
-
-    from .generate import _primitive
 
     m = h.Module(name="loglpf")
     for port in PORTS:
@@ -356,8 +524,7 @@ def loglpf_module(design: LoglpfDesign, circuit: Circuit, kit: Kit):
             inst, (top, bottom) = _mim(kit, dev.w_um, dev.count, cache)
             m.add(inst(**{top: net(dev.d), bottom: net(dev.s)}), name=dev.name)
         else:
-            prim = _primitive(kit, dev.kind, dev.w_um, dev.l_um, dev.count)
-            m.add(prim(d=net(dev.d), g=net(dev.g), s=net(dev.s), b=net(dev.b)), name=dev.name)
+            m.add(_transistor(kit, dev)(d=net(dev.d), g=net(dev.g), s=net(dev.s), b=net(dev.b)), name=dev.name)
     return m
 
 
@@ -374,21 +541,23 @@ def netlist_text(design: LoglpfDesign, circuit: Circuit, kit: Kit, sources: str)
         f"* generated by conloop.generate (Hdl21 7.0.0) from {sources} for {kit.name}; do not edit",
         f"* loglpf: sizes_digest = {design.sizes_digest}; {units['n']} nmos units of {design.unit_n.w_um:g} x "
         f"{design.unit_n.l_um:g} um, {units['p']} pmos units of {design.unit_p.w_um:g} x {design.unit_p.l_um:g} um; "
-        f"MIM C1 {design.c1_units}, C2 {design.c2_units} units of {design.mim_side_um:g} um",
+        f"MIM C1 {design.c1_units}, C2 {design.c2_units} units of {design.mim_side_um:g} um; {circuit.diodes} style",
     ]
     return "\n".join(head + body) + "\n"
 
 
-# --- what the prediction reads, and the supply budget ---------------------------------------------------
+# --- what the prediction reads, the supply budget, the benches' probes ----------------------------------
 
 def loads(design: LoglpfDesign, circuit: Circuit) -> dict:
     """Each listed node's load, read off the device list: every gate on it (with the device's source net,
-    which tells a bootstrapped gate), every drain on it, and the MIM on it."""
+    which tells a bootstrapped gate), every drain or source on it, and the MIM on it."""
     out = {}
+    devs = devices(design, circuit)
     for node in LOAD_NODES:
         gates, drains, mims = [], [], []
-        for dev in devices(design, circuit):
-            entry = {"device": dev.name, "kind": dev.kind, "w_um": dev.w_um, "l_um": dev.l_um, "count": dev.count}
+        for dev in devs:
+            entry = {"device": dev.name, "kind": dev.kind, "flavor": dev.flavor, "w_um": dev.w_um,
+                     "l_um": dev.l_um, "count": dev.count}
             if dev.kind == "mim":
                 if dev.d == node:
                     mims.append(entry)
@@ -403,39 +572,96 @@ def loads(design: LoglpfDesign, circuit: Circuit) -> dict:
     return out
 
 
-def supply_units(design: LoglpfDesign) -> list[tuple[str, int]]:
-    """Every branch from vdd and its pmos units: the matched pmos devices, then the units the circuit adds."""
-    out = [(name, design.counts[name]) for name, (pol, *_rest) in MATCHED.items() if pol == "p"]
-    return out + [(name, 1) for name in ADDED_PMOS]
+def supply_units(design: LoglpfDesign, circuit: Circuit) -> list[tuple[str, float]]:
+    """Every branch from vdd and its current over I_o at dc, read off the device list."""
+    return [(dev.name, dev.supply_io) for dev in devices(design, circuit) if dev.supply_io]
 
 
-def supply_budget(design: LoglpfDesign, io_a: float) -> list[tuple[str, float]]:
+def supply_budget(design: LoglpfDesign, circuit: Circuit, io_a: float) -> list[tuple[str, float]]:
     """The block's current from vdd, branch by branch, at a bias I_o (ibias, not counted: the bench feeds it
-    from its own source): every pmos unit carries I_o / Pd's units, and every branch from vdd is a pmos."""
-    unit_a = io_a / design.counts["Pd"]
-    return [(name, units * unit_a) for name, units in supply_units(design)]
+    from its own source): each pmos unit carries I_o / Pd's units, each follower its sink's share of I_o."""
+    return [(name, share * io_a) for name, share in supply_units(design, circuit)]
 
 
-def budget_report(design: LoglpfDesign, bias_na: dict[str, float], temp_c: float = 85.0) -> str:
+def budget_report(design: LoglpfDesign, circuit: Circuit, bias_na: dict[str, float], temp_c: float = 85.0) -> str:
     """The supply budget line by line at the 1 kHz and the 3 kHz bias at temp_c (PTAT from 27 C)."""
     scale = (T0_K + temp_c) / (T0_K + 27.0)
+    roles = {dev.name: dev.role for dev in devices(design, circuit)}
     out = []
     for key in ("1k", "3k"):
         io_a = bias_na[key] * 1e-9 * scale
-        lines = supply_budget(design, io_a)
+        lines = supply_budget(design, circuit, io_a)
         out.append(f"supply budget at the {key} bias, {temp_c:g} C (I_o = {io_a * 1e9:.4g} nA, PTAT from "
                    f"{bias_na[key]:.4g} nA at 27 C):")
-        loops = [(n, a) for n, a in lines if n not in ADDED_PMOS]
+        loops = [(n, a) for n, a in lines if roles[n] == "matched"]
         for name, amps in loops:
             out.append(f"  {name:6s} {amps * 1e9:9.3f} nA")
         out.append(f"  loops and bias: {sum(a for _, a in loops) * 1e6:.4f} uA "
                    f"({sum(a for _, a in loops) / io_a:.4g} I_o)")
-        for name in ADDED_PMOS:
-            amps = dict(lines)[name]
-            out.append(f"  {name:6s} {amps * 1e9:9.3f} nA   {ADDED_PMOS[name]}")
+        for name, amps in lines:
+            if roles[name] != "matched":
+                out.append(f"  {name:6s} {amps * 1e9:9.3f} nA   {roles[name]}")
         total = sum(a for _, a in lines)
         out.append(f"  idd_{key}_ua = {total * 1e6:.4f}   ({total / io_a:.4g} I_o)")
     return "\n".join(out)
+
+
+def _v(net: str) -> str:
+    """A net as the bench sees it: ports by name, inner nets through the bench's instance Xdut."""
+    return f"v({net})" if net in PORTS else f"v(xdut.{net})"
+
+
+def _nested(fn: str, terms: list[str]) -> str:
+    """min or max of many terms, as the nested two-argument calls ngspice's B-sources take."""
+    if not terms:
+        raise ConloopError(f"no terms for {fn}()")
+    expr = terms[0]
+    for term in terms[1:]:
+        expr = f"{fn}({expr}, {term})"
+    return expr
+
+
+def bench_text(design: LoglpfDesign, circuit: Circuit, kit: Kit, source: str) -> str:
+    """The benches' per-kit include: the supply budget over I_o and, as B-sources on bench nodes named
+    p_*, the op bench's probes of this netlist (the op bench reads them, so one deck serves both kits'
+    netlists): each matched device's V_DS (p_vds_<name>; pmos source - drain), the least V_DS over the
+    devices the circuit adds and must hold (cascodes, tops, followers, mirrors: p_held_min), the least and
+    greatest inner node (p_node_min, p_node_max), and the least servo margin (p_servo_min: each servo's node
+    between its pair's source and vdd, the rails' alike)."""
+    devs = devices(design, circuit)
+    idd = sum(dev.supply_io for dev in devs)
+
+    def vds(dev):
+        return (f"{_v(dev.d)} - {_v(dev.s)}" if dev.kind == "nmos" else f"{_v(dev.s)} - {_v(dev.d)}")
+    lines = [f"* loglpf on {kit.name}: the benches' include, generated by conloop.generate from {source}; do not edit.",
+             f"* The supply budget over I_o (python -m conloop.loglpf budget {kit.name}) and the op bench's probes.",
+             f".param idd_over_io = {idd!r}"]
+    for dev in devs:
+        if dev.check == "matched":
+            lines.append(f"Bp_vds_{dev.name.lower()} p_vds_{dev.name.lower()} 0 v = {vds(dev)}")
+    held = [f"({vds(dev)})" for dev in devs if dev.check == "held"]
+    lines.append(f"Bp_held_min p_held_min 0 v = {_nested('min', held)}")
+    inner = sorted({n for dev in devs if dev.kind != "mim" for n in (dev.d, dev.g, dev.s)}
+                   - {"vdd", "vss", "iout"})
+    lines.append(f"Bp_node_min p_node_min 0 v = {_nested('min', [_v(n) for n in inner])}")
+    lines.append(f"Bp_node_max p_node_max 0 v = {_nested('max', [_v(n) for n in inner])}")
+    # each servo's node between its pair's source and vdd; a rail's shunt's gate (the rail's servo node)
+    # between the rail (the shunt's drain) and vdd
+    terms = []
+    for src, node in SERVOS.values():
+        terms.append(f"min({_v(node)} - {_v(src)}, v(vdd) - {_v(node)})")
+    for dev in devs:
+        if "shunt" in dev.role:
+            terms.append(f"min({_v(dev.g)} - {_v(dev.d)}, v(vdd) - {_v(dev.g)})")
+    lines.append(f"Bp_servo_min p_servo_min 0 v = {_nested('min', terms)}")
+    nets = {n for dev in devs for n in (dev.d, dev.g, dev.s)}
+    unknown = sorted(set(circuit.nodeset) - nets)
+    if unknown:
+        raise ConloopError(f"{kit.name}: the circuit file's nodeset names nets the netlist lacks: {unknown}")
+    if circuit.nodeset:
+        lines.append("* Newton's start (the circuit file's nodeset): the op bench's check refuses a false point")
+        lines.append(".nodeset " + " ".join(f"{_v(net)}={volts!r}" for net, volts in sorted(circuit.nodeset.items())))
+    return "\n".join(lines) + "\n"
 
 
 def read_bias(kit: str, root: Path = Path(".")) -> dict[str, float]:
@@ -452,27 +678,24 @@ def read_bias(kit: str, root: Path = Path(".")) -> dict[str, float]:
 
 def write_netlist(design_path: str | Path, kit_name: str, out: str | Path,
                   circuit_path: str | Path = Path("filters/loglpf_circuit.toml")) -> Path:
-    """Netlist the filter for a kit into `out` and its loads beside it; on any error nothing is written."""
+    """Netlist the filter for a kit into `out`, with its loads and the benches' include beside it; on any
+    error nothing is written."""
     kit = get_kit(kit_name)
     design = load_design(design_path, kit.name)
     circuit = load_circuit(circuit_path, kit.name)
-    text = netlist_text(design, circuit, kit, f"{design_path} and {circuit_path}")
+    sources = f"{design_path} and {circuit_path}"
+    text = netlist_text(design, circuit, kit, sources)
     load_text = dumps(loads(design, circuit), header=[
         f"loglpf on {kit.name}: each node's load (gates, drains, MIM), generated by conloop.generate from",
-        f"  {design_path} and {circuit_path}; do not edit. The prediction reads it (design review R14)."])
+        f"  {sources}; do not edit. The prediction reads it (design review R14)."])
+    bench = bench_text(design, circuit, kit, sources)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    loads_out = out.with_name(out.stem + "_loads.toml")
-    budget_out = out.with_name(out.stem + "_budget.spice")
-    units = sum(n for _, n in supply_units(design))
-    budget_text = (f"* loglpf on {kit.name}: the supply budget over I_o for the benches, generated by conloop.generate from\n"
-                   f"* {design_path}; do not edit. {units} pmos units of I_o / {design.counts['Pd']} each "
-                   f"(python -m conloop.loglpf budget {kit.name})\n"
-                   f".param idd_over_io = {units / design.counts['Pd']!r}\n")
-    for path, body in ((out, text), (loads_out, load_text), (budget_out, budget_text)):
-        tmp = path.with_suffix(path.suffix + ".tmp")
-        tmp.write_text(body)
-    for path in (out, loads_out, budget_out):
+    targets = ((out, text), (out.with_name(out.stem + "_loads.toml"), load_text),
+               (out.with_name(out.stem + "_bench.spice"), bench))
+    for path, body in targets:
+        path.with_suffix(path.suffix + ".tmp").write_text(body)
+    for path, _ in targets:
         path.with_suffix(path.suffix + ".tmp").replace(path)
     return out
 
@@ -485,7 +708,8 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         design = load_design("designs/loglpf.toml", args[1])
-        print(budget_report(design, read_bias(args[1])))
+        circuit = load_circuit("filters/loglpf_circuit.toml", args[1])
+        print(budget_report(design, circuit, read_bias(args[1])))
     except ConloopError as err:
         print(f"conloop: {err}", file=sys.stderr)
         return 1
