@@ -1,11 +1,14 @@
 # conloop: make targets name what they make.
-#   make demo     netlist tlquad for both kits, run its loop bench at the typical corner, print err_pct
+#   make demo     the main job: the 1 kHz filter for SKY130 netlisted from the committed design and circuit
+#                 files, its ac bench at tt, the predicted cutoffs beside the simulated (conloop demo)
 #   make test     the unit tests
 #   make design   designs/tlquad.toml, the quad sized for both kits by conloop size from loops/tlquad.toml
 #   make size-time  the sizer's time for the quad (a benchmark, not a test)
-#   make netlist  cells/<kit>/tlquad.spice from designs/tlquad.toml (generated, committed)
+#   make netlist  cells/<kit>/tlquad.spice from designs/tlquad.toml, and cells/<kit>/loglpf.spice with its
+#                 loads (_loads.toml) and the benches' include (_bench.spice) from designs/loglpf.toml and
+#                 filters/loglpf_circuit.toml (generated, committed); prints each kit's supply budget
 #   make layout   build/gds/tlquad.gds and build/lef/tlquad.lef from layout/sky130/tlquad.tcl
-#   make signoff  signoff run signoff/tlquad_sky130.toml (after make layout)
+#   make signoff  signoff run signoff/tlquad_sky130.toml (after make layout), then signoff/loglpf_sky130.toml
 #   make lef      lef/tlquad.lef, the committed copy of the built LEF
 #   make png      doc/img/tlquad.png, the layout picture for doc/tlquad.md
 #   make check-pending  the missed stretch rows of each signed-off configuration against signoff/pending
@@ -17,6 +20,8 @@
 #   make caps     kits/<kit>/caps.toml, the gate and MIM capacitances the synthesis takes (commit the code first)
 #   make synth    designs/loglpf.toml, predict/loglpf_<kit>.toml and loops/loglpf_*_<kit>.toml, the filter
 #                 synthesised by conloop synth from filters/loglpf.toml for both kits
+#   make step     the filter's step and power-up benches at the five SKY130 corners (build/step/), their
+#                 figures, and doc/img/loglpf_step.png (the project's own benches; no row judges them)
 #   make kitmap-fixtures  tests/fixtures/kitmap/*, signoff's model lines for every kit, process and
 #                 mismatch state, which tests/test_kitmap.py holds the kit map to
 
@@ -26,9 +31,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KITS := sky130 sg13g2
-NETLISTS := $(foreach k,$(KITS),cells/$(k)/tlquad.spice)
+NETLISTS := $(foreach k,$(KITS),cells/$(k)/tlquad.spice cells/$(k)/loglpf.spice)
 
-.PHONY: venv demo test design size-time caps synth netlist layout signoff lef png check-pending extract check-extract plots check-size clean
+.PHONY: venv demo test design size-time caps synth netlist layout signoff lef png check-pending extract check-extract plots check-size step clean
 # a recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
 
@@ -70,6 +75,11 @@ netlist: $(NETLISTS)
 cells/%/tlquad.spice: designs/tlquad.toml src/conloop/generate.py src/conloop/kits.py | venv
 	$(PY) -m conloop.generate designs/tlquad.toml $* $@
 
+# the filter: its netlist, loads and the benches' include are written together, all or nothing
+cells/%/loglpf.spice: designs/loglpf.toml filters/loglpf_circuit.toml predict/loglpf_%.toml src/conloop/loglpf.py \
+    src/conloop/generate.py src/conloop/kits.py | venv
+	$(PY) -m conloop.generate designs/loglpf.toml $* $@
+
 demo: venv
 	$(PY) -m conloop.cli demo
 
@@ -98,9 +108,10 @@ doc/img/tlquad.png: build/gds/tlquad.gds layout/render_png.py
 
 signoff: build/gds/tlquad.gds
 	signoff run signoff/tlquad_sky130.toml
+	signoff run signoff/loglpf_sky130.toml
 
 # the configurations that CI signs off; check-pending reads each one's report
-SIGNOFF_CONFIGS := tlquad_sky130
+SIGNOFF_CONFIGS := tlquad_sky130 loglpf_sky130
 
 check-pending: venv
 	$(PY) -m conloop.pending $(SIGNOFF_CONFIGS)
@@ -125,6 +136,11 @@ check-size: venv
 plots: venv
 	$(PY) -m pip install -q -e '.[plot]'
 	$(PY) -m conloop.plots
+
+# the step and power-up benches of the filter (matplotlib, the optional `plot` dependency, draws the picture)
+step: venv
+	$(PY) -m pip install -q -e '.[plot]'
+	$(PY) -m conloop.stepbench
 
 # make kitmap-fixtures: tests/fixtures/kitmap/*.lines and *.spiceinit, the model lines and .spiceinit that
 # `signoff sim` writes for each kit, process and mismatch state (runs in build/kitmap/); tests/test_kitmap.py

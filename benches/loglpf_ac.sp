@@ -43,6 +43,13 @@ loglpf ac bench: cutoff at the three bias points, passband gain and sign, peakin
 .csparam ibias_3k_na = {ibias_3k_na}
 .csparam idd_over_io = {idd_over_io}
 
+* ngspice's last way to an operating point, a transient from the bench's start (optran), run long enough
+* for the block to power up (the power-up bench: 3.5 to 5.2 ms): with its default 10 us it returned a false
+* point at ss_cold with the 1 kHz bias at 0.63 times the prediction's (a run by hand, 2026-12-20)
+.param optran_step = 20u
+.param optran_stop = 10m
+.csparam optran_step = {optran_step}
+.csparam optran_stop = {optran_stop}
 .option reltol=1e-5 abstol=1e-13 gminsteps=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -55,12 +62,21 @@ Vmid mid 0 {vdd/2}
 Xdut vdd vss ibias iin iout loglpf
 
 .control
+optran 1 0 1 $&optran_step $&optran_stop 0
 * the supply current against its budget at the bias now set, %; kept as a shell variable before the ac
 * analysis makes its own plot current
 define budget_err(idd, io) 100*(idd/(idd_over_io*io) - 1)
 
 * the 1 kHz bias: every figure but the two other cutoffs
+* after ngspice's transient op the source currents read were the transient's (the supply up to 38
+* times off its budget, a run by hand, while the nodes were the dc point's): a supply off its budget
+* gets one more op, from that point, and the check below judges what it finds
 op
+let io_try = ibias_1k_na*1e-9*(v(tc) + t0_k)/t_ref_k
+let err_try = 100*(-i(vdd)/(idd_over_io*io_try) - 1)
+if abs(err_try) gt idd_tol_pct
+  op
+end
 let io = ibias_1k_na*1e-9*(v(tc) + t0_k)/t_ref_k
 let e1k = budget_err(-i(vdd), io)
 set e1k_s = "$&e1k"
@@ -80,6 +96,11 @@ set g20_s = "$&g20" re20_s = "$&re20" fc_s = "$&fc" peak_s = "$&peak" atten_s = 
 * the 300 Hz bias
 alter vsel dc = $&ibias_300_na
 op
+let io_try = ibias_300_na*1e-9*(v(tc) + t0_k)/t_ref_k
+let err_try = 100*(-i(vdd)/(idd_over_io*io_try) - 1)
+if abs(err_try) gt idd_tol_pct
+  op
+end
 let io = ibias_300_na*1e-9*(v(tc) + t0_k)/t_ref_k
 let e300 = budget_err(-i(vdd), io)
 set e300_s = "$&e300"
@@ -93,6 +114,11 @@ set fc300_s = "$&fc"
 * the 3 kHz bias
 alter vsel dc = $&ibias_3k_na
 op
+let io_try = ibias_3k_na*1e-9*(v(tc) + t0_k)/t_ref_k
+let err_try = 100*(-i(vdd)/(idd_over_io*io_try) - 1)
+if abs(err_try) gt idd_tol_pct
+  op
+end
 let io = ibias_3k_na*1e-9*(v(tc) + t0_k)/t_ref_k
 let e3k = budget_err(-i(vdd), io)
 set e3k_s = "$&e3k"

@@ -52,6 +52,13 @@ loglpf op bench: output offset, supply current at the 1 kHz and 3 kHz bias, and 
 .csparam iq_over_io = {iq_over_io}
 .csparam idd_over_io = {idd_over_io}
 
+* ngspice's last way to an operating point, a transient from the bench's start (optran), run long enough
+* for the block to power up (the power-up bench: 3.5 to 5.2 ms): with its default 10 us it returned a false
+* point at ss_cold with the 1 kHz bias at 0.63 times the prediction's (a run by hand, 2026-12-20)
+.param optran_step = 20u
+.param optran_stop = 10m
+.csparam optran_step = {optran_step}
+.csparam optran_stop = {optran_stop}
 .option reltol=1e-5 abstol=1e-13 gminsteps=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -68,11 +75,20 @@ Vmid mid 0 {vdd/2}
 Xdut vdd vss ibias iin iout loglpf
 
 .control
+optran 1 0 1 $&optran_step $&optran_stop 0
 define lesser(a, b) a lt b ? a : b
 define greater(a, b) a gt b ? a : b
 
 * the checks at one bias point, kept as shell variables with the suffix given
+* after ngspice's transient op the source currents read were the transient's (the supply up to 38
+* times off its budget, a run by hand, while the nodes were the dc point's): a supply off its budget
+* gets one more op, from that point, and the check below judges what it finds
 op
+let io_try = ibias_1k_na*1e-9*(v(tc) + t0_k)/t_ref_k
+let err_try = 100*(-i(vdd)/(idd_over_io*io_try) - 1)
+if abs(err_try) gt idd_tol_pct
+  op
+end
 let ut = kb_q*(v(tc) + t0_k)
 let vt4 = 4*ut
 * V_DS of every matched device (nmos drain - source, pmos source - drain), from the generator's probes
@@ -128,6 +144,11 @@ set r15_sum_n = "$&sum_n" r15_sum_p = "$&sum_p"
 * the 3 kHz bias
 alter vsel dc = $&ibias_3k_na
 op
+let io_try = ibias_3k_na*1e-9*(v(tc) + t0_k)/t_ref_k
+let err_try = 100*(-i(vdd)/(idd_over_io*io_try) - 1)
+if abs(err_try) gt idd_tol_pct
+  op
+end
 let ut = kb_q*(v(tc) + t0_k)
 let vt4 = 4*ut
 let d_min = v(p_vds_min)

@@ -1,8 +1,10 @@
 loglpf power-up bench: the filter starts from a dead supply to its true state at the 1 kHz bias
 * Shows that the log-domain Butterworth low-pass (cell loglpf) starts: vdd ramps from 0 to its corner's
 * value in t_ramp with ibias ramped alongside (ibias at the 1 kHz bias, ibias(T) = ibias_1k_na T / 300.15 K),
-* no input current, every node from 0 V (uic), run to t_end. The block once latched at power-up (a
-* low-voltage cascode's capacity); a latched or oscillating filter ends in a false state. Figures:
+* no input current, every node from 0 V (the transient's dc point at t = 0, where vdd and ibias are 0; not
+* uic, under which ngspice starts each node of the benches' include's nodeset at its voltage), run to
+* t_end. The block once latched at power-up (a low-voltage cascode's capacity); a latched or oscillating
+* filter ends in a false state. Figures:
 *   startup_us          the time after which the output current stays within startup_band_pct of Iq
 *                       (Iq = iq_over_io ibias(T)) of its value at t_end, us
 *   startup_offset_pct  100 I(iout) / Iq at t_end: the output's offset, as the op bench's offset_pct
@@ -17,7 +19,7 @@ loglpf power-up bench: the filter starts from a dead supply to its true state at
 * The output port is held at half the supply as it ramps (Bmid), as the other benches hold it at vdd / 2.
 * The waveforms are written to powerup.txt (wrdata: time and value pairs of v(vdd), i(vo), v(xdut.sa),
 * v(xdut.sb), v(xdut.sc), v(xdut.vl), v(xdut.x), v(xdut.y) in that order) for conloop.stepbench.
-* Tolerances as in benches/loglpf_op.sp.
+* Tolerances as in benches/loglpf_op.sp, the integration a little damped (below).
 
 .param t_ramp = 100u          $ the supply's and the bias's ramp from 0, s
 .param t_end = 8m             $ ss_cold takes about 3 ms to settle
@@ -26,7 +28,8 @@ loglpf power-up bench: the filter starts from a dead supply to its true state at
 .param xy_max_mv = 50
 .param offset_max_pct = 10
 .param settle_band_mv = 0.1
-.param tail_frac = 0.1
+.param tail_frac = 0.1        $ the share of the run at its end held to settle_band_mv peak-to-peak
+.param t_eps = 1p             $ a time point at an edge may land a rounding error either side
 .param idd_tol_pct = 5
 .param t0_k = 273.15
 .param t_ref_k = 300.15
@@ -41,6 +44,7 @@ loglpf power-up bench: the filter starts from a dead supply to its true state at
 .csparam offset_max_pct = {offset_max_pct}
 .csparam settle_band_mv = {settle_band_mv}
 .csparam tail_frac = {tail_frac}
+.csparam t_eps = {t_eps}
 .csparam idd_tol_pct = {idd_tol_pct}
 .csparam t0_k = {t0_k}
 .csparam t_ref_k = {t_ref_k}
@@ -52,7 +56,10 @@ loglpf power-up bench: the filter starts from a dead supply to its true state at
 .csparam iq_over_io = {iq_over_io}
 .csparam idd_over_io = {idd_over_io}
 
-.option reltol=1e-5 abstol=1e-13 gminsteps=0 method=gear
+* xmu = 0.49 (trapezoidal integration, damped a little): the port held by ideal sources while they ramp leaves
+* the plain trapezoidal rule's undamped ringing of i(vo) from sample to sample, about 1 % of Iq at t_end at
+* tt; gear integration would damp it too, but it damps a true ring of a few time steps' period as well.
+.option reltol=1e-5 abstol=1e-13 gminsteps=0 xmu=0.49
 Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 Vss vss 0 0
 * the bias: ibias at 27 C (nA, from vsel) times T / 300.15 K, ramped with the supply
@@ -67,7 +74,7 @@ Bmid mid 0 v = v(vdd) / 2
 Xdut vdd vss ibias iin iout loglpf
 
 .control
-tran $&t_max_step $&t_end 0 $&t_max_step uic
+tran $&t_max_step $&t_end 0 $&t_max_step
 wrdata powerup.txt v(vdd) i(vo) v(xdut.sa) v(xdut.sb) v(xdut.sc) v(xdut.vl) v(xdut.x) v(xdut.y)
 
 let t = time
@@ -95,7 +102,7 @@ end
 let xy = (v(xdut.x)[n_end] - v(xdut.y)[n_end])/mv
 
 * the servos' sources and the rail at t_end, and their swing over the run's tail
-let tail = t ge (1 - tail_frac)*t_end
+let tail = t ge (1 - tail_frac)*t_end - t_eps
 let node_lo = top
 let node_hi = 0
 let tail_pp = 0

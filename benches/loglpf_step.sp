@@ -30,8 +30,8 @@ loglpf step bench: the output's and the servos' settling after a step of the inp
 * peak-to-peak over the last tail_frac of a window (an oscillation, or a servo not settled by the next
 * event), or when the supply current at the operating point is more than idd_tol_pct off its budget (a
 * false operating point).
-* settle_band_mv: 0.1 mV is 0.4 % of U_T at 27 C, so a pair's currents within about 0.3 % of their final
-* ratio. ring_hyst_mv: 10 uV, five times the solver's noise on these nodes (reltol 1e-5 of 0.2 V).
+* settle_band_mv: 0.1 mV is 0.4 % of U_T at 27 C: a device on that source within about 0.3 % of its final
+* current (0.1 mV / n U_T, n about 1.3). ring_hyst_mv: 10 uV, five times the solver's noise on these nodes (reltol 1e-5 of 0.2 V).
 * Every settling time is interpolated linearly between the last sample outside the band and the next one.
 * The waveforms are written to step.txt (wrdata: time and value pairs of i(vo), v(xdut.sa), v(xdut.sb),
 * v(xdut.sc), v(xdut.vl), v(xdut.x), v(xdut.y) in that order); conloop.stepbench recomputes the
@@ -51,6 +51,7 @@ loglpf step bench: the output's and the servos' settling after a step of the inp
 .param ring_skip = 5u         $ the start of each window left out of the ring count, s
 .param ring_hyst_mv = 0.01
 .param tail_frac = 0.1        $ the share of each window at its end held to settle_band_mv peak-to-peak
+.param t_eps = 1p             $ a time point at an edge (a breakpoint) may land a rounding error either side
 .param idd_tol_pct = 5
 .param t0_k = 273.15
 .param t_ref_k = 300.15
@@ -69,6 +70,7 @@ loglpf step bench: the output's and the servos' settling after a step of the inp
 .csparam ring_skip = {ring_skip}
 .csparam ring_hyst_mv = {ring_hyst_mv}
 .csparam tail_frac = {tail_frac}
+.csparam t_eps = {t_eps}
 .csparam idd_tol_pct = {idd_tol_pct}
 .csparam t0_k = {t0_k}
 .csparam t_ref_k = {t_ref_k}
@@ -128,13 +130,14 @@ let w = 0
 while w lt 2
   let ta = w eq 0 ? t_iin : t_bias
   let tb = w eq 0 ? t_bias : t_end
-  let win = (t ge ta)*(t le tb)
-  let ib = vecmax(idx*(t le tb))
-  let tail = (t ge tb - tail_frac*(tb - ta))*(t le tb)
+  * each edge widened by t_eps, so that the time point ngspice puts at a breakpoint falls inside
+  let win = (t ge ta - t_eps)*(t le tb + t_eps)
+  let ib = vecmax(idx*(t le tb + t_eps))
+  let tail = (t ge tb - tail_frac*(tb - ta) - t_eps)*(t le tb + t_eps)
 
   * the output: its step, overshoot and settling (the last sample outside the band, then interpolated)
   let y = i(vo)
-  let ia = vecmin(idx + (t lt ta)*length(t))
+  let ia = vecmin(idx + (t lt ta - t_eps)*length(t))
   let yf = y[ib]
   let y0 = y[ia]
   if w eq 0
@@ -177,7 +180,7 @@ while w lt 2
   * the rail's ring: crossings of v(vl) - final with hysteresis, after the first ring_skip
   let vl = v(xdut.vl)
   let d = vl - vl[ib]
-  let i = vecmin(idx + (t lt ta + ring_skip)*length(t))
+  let i = vecmin(idx + (t lt ta + ring_skip - t_eps)*length(t))
   let count = 0
   let side = 0
   while i le ib

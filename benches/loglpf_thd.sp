@@ -47,10 +47,20 @@ loglpf thd bench: total harmonic distortion at 100 Hz with an output amplitude o
 .csparam iq_over_io = {iq_over_io}
 .csparam idd_over_io = {idd_over_io}
 
+* ngspice's last way to an operating point, a transient from the bench's start (optran), run long enough
+* for the block to power up (the power-up bench: 3.5 to 5.2 ms): with its default 10 us it returned a false
+* point at ss_cold with the 1 kHz bias at 0.63 times the prediction's (a run by hand, 2026-12-20)
+.param optran_step = 20u
+.param optran_stop = 10m
+.csparam optran_step = {optran_step}
+.csparam optran_stop = {optran_stop}
 .option reltol=1e-5 abstol=1e-13 gminsteps=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Bib 0 ibias i = {ibias_1k_na} * {na} * (temper + {t0_k}) / {t_ref_k}
+* the bias through a voltage source, so that source stepping ramps it with the supply (a B-source of
+* constants alone stays at full value while the supply steps up, and at ss_cold that path failed)
+Vsel sel 0 {ibias_1k_na}
+Bib 0 ibias i = v(sel) * {na} * (temper + {t0_k}) / {t_ref_k}
 Btemp tc 0 v = temper
 Iin 0 iin dc 0 ac 1 sin(0 1n {f_thd})
 Vo iout mid 0
@@ -58,7 +68,16 @@ Vmid mid 0 {vdd/2}
 Xdut vdd vss ibias iin iout loglpf
 
 .control
+optran 1 0 1 $&optran_step $&optran_stop 0
+* after ngspice's transient op the source currents read were the transient's (the supply up to 38
+* times off its budget, a run by hand, while the nodes were the dc point's): a supply off its budget
+* gets one more op, from that point, and the check below judges what it finds
 op
+let io_try = ibias_1k_na*1e-9*(v(tc) + t0_k)/t_ref_k
+let err_try = 100*(-i(vdd)/(idd_over_io*io_try) - 1)
+if abs(err_try) gt idd_tol_pct
+  op
+end
 let io = ibias_1k_na*1e-9*(v(tc) + t0_k)/t_ref_k
 let iq = iq_over_io*io
 let ierr = 100*(-i(vdd)/(idd_over_io*io) - 1)

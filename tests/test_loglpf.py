@@ -3,9 +3,9 @@ its loads file and its supply budget.
 
 The emitted text is parsed as tests/test_generate.py parses the quad's (continuation lines joined, each
 instance's nodes, model and quoted parameters), and held against each Hdl21 7.0.0 pitfall of
-architecture section 3, (a) to (d), and the module docstring's (e). Only SKY130 is held for now: the
-SG13G2 section of the circuit file is being written. Every helper takes the kit, so SG13G2 joins by
-adding its name to KITS.
+architecture section 3, (a) to (d), and the module docstring's (e), for both kits. The op bench's budget
+test runs SKY130's five corners and SG13G2's tt alone: SG13G2's circuit is a first one, checked at tt
+(doc/loglpf.md, "SG13G2"; its corners are the SG13G2 schematic issue's).
 """
 
 import re
@@ -28,8 +28,13 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "designs/loglpf.toml"
 CIRCUIT = "filters/loglpf_circuit.toml"
 SOURCES = f"{DESIGN} and {CIRCUIT}"      # as write_netlist names its inputs when run from the root
-KITS = ("sky130",)                       # SG13G2 joins when its section of the circuit file is written
-OUTPUTS = ("loglpf.spice", "loglpf_loads.toml", "loglpf_budget.spice")
+KITS = ("sky130", "sg13g2")
+# the corners at which the op bench must hold each kit's budget: SG13G2's circuit is checked at tt only
+BUDGET_CORNERS = {"sky130": ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"), "sg13g2": ("tt",)}
+# the kits' thick-oxide models (SG13G2's lifts use them; SKY130's map has none)
+HV_MODELS = {"sg13g2": {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}}
+# what write_netlist writes: the netlist, its loads, the benches' include (idd_over_io and the probes)
+OUTPUTS = ("loglpf.spice", "loglpf_loads.toml", "loglpf_bench.spice")
 IDEAL_ELEMENTS = tuple("rcvlkiefghb")     # SPICE's first letters of ideal elements (and L, K)
 BUDGET_TOL_PCT = 5.0                     # the issue's tolerance of the op bench against the budget
 MIM_TOL_PCT = 0.5
@@ -119,7 +124,8 @@ def spice_param(path, name):
 
 def gated(nodes_params, node):
     """{instance: m} of the transistors whose gate (second node) is `node`."""
-    return {name: int(p["m"]) for name, (nodes, _, p) in nodes_params.items() if len(nodes) == 4 and nodes[1] == node}
+    return {name: int(p["m"]) for name, (nodes, _, p) in nodes_params.items()
+            if len(nodes) == 4 and nodes[1] == node}
 
 
 # --- 1. the emitted text ------------------------------------------------------------------------------
@@ -133,10 +139,12 @@ def test_only_kit_devices_inside_the_block(kit, text, design, circuit):
         assert not line.lower().startswith(IDEAL_ELEMENTS), line
         assert line.lower().startswith("x"), line
     inst = instances(text)
-    model_of = {"nmos": kit.nmos, "pmos": kit.pmos, "mim": kit.cap}
+    # the core (lv) devices, and the thick-oxide ones of a kit whose circuit uses them (SG13G2's lifts)
+    model_of = {("nmos", "lv"): kit.nmos, ("pmos", "lv"): kit.pmos, ("mim", "lv"): kit.cap}
+    model_of |= {(kind, "hv"): model for kind, model in HV_MODELS.get(kit.name, {}).items()}
     assert len(inst) == len(body)
     assert {name: model for name, (_, model, _) in inst.items()} == {
-        dev.name: model_of[dev.kind] for dev in devices(design, circuit)}
+        dev.name: model_of[dev.kind, dev.flavor] for dev in devices(design, circuit)}
 
 
 def test_matched_devices_take_the_designs_counts_and_unit(kit, text, design):
@@ -250,8 +258,9 @@ def test_header_names_generator_inputs_and_digest(text, design, kit):
 
 
 def test_committed_cell_files_are_the_generators(kit, tmp_path, monkeypatch):
-    """cells/KIT/loglpf.spice, its loads and its budget file are what write_netlist makes of the committed
-    design and circuit files today: the benches below and the prediction read the committed ones."""
+    """cells/KIT/loglpf.spice, its loads and the benches' include (the budget idd_over_io and the op bench's
+    probes) are what write_netlist makes of the committed design and circuit files today: the benches
+    below and the prediction read the committed ones."""
     monkeypatch.chdir(ROOT)                # write_netlist names its inputs as given: relative, as make does
     write_netlist(DESIGN, kit.name, tmp_path / "loglpf.spice", CIRCUIT)
     for name in OUTPUTS:
@@ -259,9 +268,9 @@ def test_committed_cell_files_are_the_generators(kit, tmp_path, monkeypatch):
 
 
 def test_generate_cli_writes_the_three_files(kit, tmp_path, monkeypatch, capsys):
-    """`python -m conloop.generate designs/loglpf.toml KIT OUT.spice` writes the netlist, its loads and its
-    budget beside it, and prints the budget (architecture, section 4.1: the generator prints the budget
-    line by line)."""
+    """`python -m conloop.generate designs/loglpf.toml KIT OUT.spice` writes the netlist, its loads and the
+    benches' include beside it, and prints the budget (architecture, section 4.1: the generator prints
+    the budget line by line)."""
     monkeypatch.chdir(ROOT)
     assert generate_main([DESIGN, kit.name, str(tmp_path / "loglpf.spice")]) == 0
     assert sorted(p.name for p in tmp_path.iterdir()) == sorted(OUTPUTS)
@@ -419,10 +428,10 @@ def test_capacitor_nodes_gates_are_the_designs(loads_file, design, circuit):
 def test_mim_on_x_is_c2_and_on_y_is_c1(loads_file, design):
     """The MIM on X is C2 and the one on Y is C1, each with the design's units and side."""
     side = design.mim_side_um
-    assert loads_file["x"]["mim"] == [{"device": "C2", "kind": "mim", "w_um": side, "l_um": side,
-                                       "count": design.c2_units}]
-    assert loads_file["y"]["mim"] == [{"device": "C1", "kind": "mim", "w_um": side, "l_um": side,
-                                       "count": design.c1_units}]
+    keys = ("device", "kind", "w_um", "l_um", "count")
+    for node, name, units in (("x", "C2", design.c2_units), ("y", "C1", design.c1_units)):
+        assert [{k: e[k] for k in keys} for e in loads_file[node]["mim"]] == [
+            {"device": name, "kind": "mim", "w_um": side, "l_um": side, "count": units}], node
     for node in set(LOAD_NODES) - {"x", "y"}:
         assert loads_file[node]["mim"] == [], node
 
@@ -430,30 +439,38 @@ def test_mim_on_x_is_c2_and_on_y_is_c1(loads_file, design):
 # --- 5. the supply budget ------------------------------------------------------------------------------
 
 def idd_over_io(kit):
-    return spice_param(ROOT / "cells" / kit.name / "loglpf_budget.spice", "idd_over_io")
+    """The budget over I_o that the benches' include (cells/KIT/loglpf_bench.spice) gives the benches."""
+    return spice_param(ROOT / "cells" / kit.name / "loglpf_bench.spice", "idd_over_io")
 
 
-def test_supply_units_sum_to_the_budget_file(kit, design):
-    """supply_units sums to the idd_over_io that cells/KIT/loglpf_budget.spice gives the benches, times
-    Pd's count (every pmos unit carries I_o / Pd's units)."""
-    assert sum(n for _, n in supply_units(design)) == idd_over_io(kit) * design.counts["Pd"]
+def test_supply_units_sum_to_the_budget_file(kit, design, circuit):
+    """supply_units (each branch's current over I_o) sums to the idd_over_io the benches' include gives
+    the benches; in pmos units (I_o / Pd's count each) that is idd_over_io times Pd's count, and every
+    pmos branch is a whole number of them."""
+    pd = design.counts["Pd"]
+    units = [share * pd for _, share in supply_units(design, circuit)]
+    assert all(u == pytest.approx(round(u)) for u in units)
+    assert sum(round(u) for u in units) == pytest.approx(idd_over_io(kit) * pd)
 
 
-def test_supply_units_are_the_netlists_branches_from_vdd(kit, text, design):
-    """Every instance with a drain, gate or source on vdd is a pmos listed by supply_units with its units,
-    and every listed branch is one: the budget misses no branch the circuit adds (architecture, section
-    4.1, "Supply")."""
+def test_supply_units_are_the_netlists_branches_from_vdd(kit, text, design, circuit):
+    """Every instance with a drain, gate or source on vdd is a branch supply_units lists, and every listed
+    branch is one: the budget misses no branch the circuit adds (architecture, section 4.1, "Supply");
+    a pmos branch draws its m units of I_o / Pd's count."""
+    shares = dict(supply_units(design, circuit))
     on_vdd = {name: (model, int(p["m"])) for name, (nodes, model, p) in instances(text).items()
               if "vdd" in nodes[:3]}
-    assert {name: m for name, (_, m) in on_vdd.items()} == dict(supply_units(design))
-    assert {model for model, _ in on_vdd.values()} == {kit.pmos}
+    assert set(on_vdd) == set(shares)
+    for name, (model, m) in on_vdd.items():
+        if model == kit.pmos:
+            assert shares[name] == pytest.approx(m / design.counts["Pd"]), name
 
 
-def test_budget_report_at_85c(kit, design):
+def test_budget_report_at_85c(kit, design, circuit):
     """budget_report prints the 1 kHz and 3 kHz budgets at 85 C with I_o = ibias_27C (273.15 + 85) /
     300.15, each total idd_over_io I_o."""
     bias = read_bias(kit.name, ROOT)
-    report = budget_report(design, bias)
+    report = budget_report(design, circuit, bias)
     for key in ("1k", "3k"):
         io_na = bias[key] * (T0_K + 85) / T_REF_K
         assert f"supply budget at the {key} bias, 85 C (I_o = {io_na:.4g} nA" in report
@@ -466,7 +483,8 @@ def test_budget_report_sky130_by_hand():
     at 27 C is 12.061159 x 358.15 / 300.15 = 14.3918 nA at 85 C; Pq has 6 units of I_o / 2 (Pd has 2),
     3 x 14.3918 = 43.175 nA; 19 I_o in all is 0.27344 uA."""
     design = load_design(ROOT / DESIGN, "sky130")
-    report = budget_report(design, read_bias("sky130", ROOT)).splitlines()
+    circuit = load_circuit(ROOT / CIRCUIT, "sky130")
+    report = budget_report(design, circuit, read_bias("sky130", ROOT)).splitlines()
     first = report.index(next(ln for ln in report if ln.startswith("supply budget at the 1k bias")))
     assert "I_o = 14.39 nA" in report[first]
     pq = next(ln for ln in report[first:] if ln.split()[0] == "Pq")
@@ -475,18 +493,19 @@ def test_budget_report_sky130_by_hand():
 
 
 def test_op_bench_supply_within_5pct_of_the_budget(kit, runs):
-    """The op bench (benches/loglpf_op.sp) on the committed cell at each of the kit's five corners, run in
-    parallel, one folder a corner: idd_ua (1 kHz bias) and idd_3k_ua (3 kHz bias) each within 5 % of the
+    """The op bench (benches/loglpf_op.sp) on the committed cell at each of the kit's corners of
+    BUDGET_CORNERS (SKY130's five, SG13G2's tt), run in parallel, one folder a corner: idd_ua (1 kHz bias) and idd_3k_ua (3 kHz bias) each within 5 % of the
     budget idd_over_io I_o at the corner's temperature, I_o = ibias_27C (T + 273.15) / 300.15 (the issue's
     tolerance; the budget is the sum of the block's forced pmos currents)."""
     cells = [ROOT / "cells" / kit.name / "loglpf.spice", ROOT / f"predict/loglpf_{kit.name}.spice",
-             ROOT / "cells" / kit.name / "loglpf_budget.spice"]
+             ROOT / "cells" / kit.name / "loglpf_bench.spice"]
+    corners = [c for c in kit.corners if c.name in BUDGET_CORNERS[kit.name]]
     jobs = [bench_job(ROOT / "benches/loglpf_op.sp", kit, cells, corner, runs / corner.name,
-                      ("idd_ua", "idd_3k_ua"), seed=1) for corner in kit.corners]
-    assert len(jobs) == 5
+                      ("idd_ua", "idd_3k_ua"), seed=1) for corner in corners]
+    assert len(jobs) == len(BUDGET_CORNERS[kit.name])
     bias = read_bias(kit.name, ROOT)
     deviations = {}
-    for corner, got in zip(kit.corners, run_many(jobs)):
+    for corner, got in zip(corners, run_many(jobs)):
         scale = (corner.temp + T0_K) / T_REF_K
         for figure, key in (("idd_ua", "1k"), ("idd_3k_ua", "3k")):
             budget_ua = idd_over_io(kit) * bias[key] * 1e-3 * scale
@@ -495,3 +514,36 @@ def test_op_bench_supply_within_5pct_of_the_budget(kit, runs):
     # kept beside the runs for the record: the largest deviation seen
     (runs / "deviations.txt").write_text("".join(f"{k} {v:+.3f} %\n" for k, v in deviations.items()))
     assert abs(deviations[worst]) <= BUDGET_TOL_PCT, (worst, deviations)
+
+
+# the bias at which ngspice's source stepping fails at SKY130's ss_cold, as a fraction of the prediction's:
+# 1000 / 1448.3 (the cutoff's ratio at tt) times sqrt(60 / 73) (C1 at 60 units), a bias the prediction's
+# repair may land near (doc/loglpf.md, "Attempts on the cutoff and peaking rows")
+SRCSTEP_FAIL_SCALE = 0.62597
+
+
+def test_op_bench_finds_the_point_where_source_stepping_fails(runs, tmp_path):
+    """The op bench on the committed SKY130 cell at ss_cold with the prediction's bias times
+    SRCSTEP_FAIL_SCALE: ngspice's source stepping fails there, and with ngspice's default transient op
+    (10 us) the bench found a false point (its check refused it). With the benches' optran of 10 ms and
+    one more op when the supply then reads off its budget, the run must print its figures with the supply
+    within 5 % of the budget and the least V_DS - 4 U_T at 0 or over (the bench's own check); the run's
+    output must show that source stepping did fail, or the case does not test what it says."""
+    kit = get_kit("sky130")
+    bias = read_bias("sky130", ROOT)
+    pred = tmp_path / "pred_scaled.spice"
+    pred.write_text("* the prediction's bias scaled for this test\n"
+                    + "".join(f".param ibias_{k}_na = {bias[k] * SRCSTEP_FAIL_SCALE:.6f}\n"
+                              for k in ("300", "1k", "3k"))
+                    + f".param iq_over_io = {spice_param(ROOT / 'predict/loglpf_sky130.spice', 'iq_over_io'):g}\n")
+    cells = [ROOT / "cells/sky130/loglpf.spice", pred, ROOT / "cells/sky130/loglpf_bench.spice"]
+    corner = next(c for c in kit.corners if c.name == "ss_cold")
+    job = bench_job(ROOT / "benches/loglpf_op.sp", kit, cells, corner, runs / "srcstep",
+                    ("idd_ua", "idd_err_pct", "vds_margin_v"), seed=1)
+    got = run(job)
+    assert "source stepping failed" in (runs / "srcstep" / "run.out").read_text()
+    assert abs(got["idd_err_pct"]) <= BUDGET_TOL_PCT
+    assert got["vds_margin_v"] >= 0
+    scale = (corner.temp + T0_K) / T_REF_K
+    budget_ua = idd_over_io(kit) * bias["1k"] * SRCSTEP_FAIL_SCALE * 1e-3 * scale
+    assert got["idd_ua"] == pytest.approx(budget_ua, rel=BUDGET_TOL_PCT / 100)

@@ -1,12 +1,17 @@
 """The loglpf bench decks (benches/loglpf_op.sp, loglpf_ac.sp, loglpf_thd.sp).
 
-The op bench's operating-point check and the ac bench's sign and supply rules are run on fake `loglpf`
-cells of ideal elements (tests/fixtures/loglpf_fake/), whose inner nodes and currents each test places
-just past and just within a limit; the THD bench's own computation, cut from the deck, is run on a
-made signal with known harmonics; and the op bench runs once on the real cell at tt.
+The op bench reads the operating point through the probe nodes p_* of the per-kit include that the
+generator writes (cells/<kit>/loglpf_bench.spice, conloop.loglpf.bench_text). Its check is run on a fake
+include (tests/fixtures/loglpf_fake/loglpf_fake_bench.spice) that drives each probe from .params, at each
+bias point apart, and a fake cell of ideal elements for the supply current and the offset; each test
+places one quantity just past and just within its limit. The ac bench's sign and supply rules are run on
+a fake first-order cell; the THD bench's own computation, cut from the deck, is run on a made signal with
+known harmonics. What the fakes cannot show, that the generator's probes read the right nets of the real
+netlists, is shown by one op run a kit at tt that prints each probe beside the nets it should read; and
+the op bench runs on each kit's real cell at tt.
 
 The fake cells have no transistor, so their decks are composed as signoff composes them (conloop.bench)
-and then the kit's model lines are taken out again: a run takes about 0.06 s instead of 0.6 s, and
+and then the kit's model lines are taken out again, which makes each run several times quicker;
 `test_op_fake_alike_with_and_without_the_kit_models` shows that the figures do not change.
 U_T = k T / q is computed here from the SI constants, not read from the decks.
 """
@@ -25,18 +30,22 @@ from conloop.spice import Job, SpiceError, run, set_params
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-FAKE_OP = ROOT / "tests/fixtures/loglpf_fake/loglpf_fake_op.spice"
-FAKE_AC = ROOT / "tests/fixtures/loglpf_fake/loglpf_fake_ac.spice"
-CELL = ROOT / "cells/sky130/loglpf.spice"
-PREDICT = ROOT / "predict/loglpf_sky130.spice"
-BUDGET = ROOT / "cells/sky130/loglpf_budget.spice"
+FIXTURES = ROOT / "tests/fixtures/loglpf_fake"
+FAKE_OP = FIXTURES / "loglpf_fake_op.spice"
+FAKE_AC = FIXTURES / "loglpf_fake_ac.spice"
+FAKE_BENCH = FIXTURES / "loglpf_fake_bench.spice"
+KITS = ("sky130", "sg13g2")
+CELL = {kit: ROOT / f"cells/{kit}/loglpf.spice" for kit in KITS}
+PREDICT = {kit: ROOT / f"predict/loglpf_{kit}.spice" for kit in KITS}
+INCLUDE = {kit: ROOT / f"cells/{kit}/loglpf_bench.spice" for kit in KITS}
+PORTS = ("vdd", "vss", "ibias", "iin", "iout")
 
 K_B = 1.380649e-23       # J/K, exact in the SI
 Q_E = 1.602176634e-19    # C, exact in the SI
 T_TT = 273.15 + 27       # the tt corner, K
 UT = K_B * T_TT / Q_E
 VT4 = 4 * UT
-VDD = 1.8                # the tt corner's supply
+VDD = {"sky130": 1.8, "sg13g2": 1.2}   # each kit's tt supply
 NODE_TOL_V = 1e-3        # the op bench's node_tol_v
 IDD_TOL_PCT = 5.0        # the benches' idd_tol_pct
 
@@ -48,41 +57,50 @@ OFFSET_SIGN = {"mout": 1, "mb1": 1, "moc": 1, "np": 1, "min": -1, "mob": -1, "mb
 R15_FIGURES = tuple(f"vds_{dev}_v" for dev in OFFSET_SIGN) + ("vds_sum_n_mv", "vds_sum_p_mv")
 AC_FIGURES = ("gain_db", "fc_hz", "fc_300_hz", "fc_3k_hz", "peak_db", "atten_10fc_db", "re_20hz",
               "idd_err_pct")
-# every matched device of benches/loglpf_op.sp and the fake's parameter that sets its V_DS (V_SD)
+# every matched device of benches/loglpf_op.sp, and the op bench's probe nodes (without their p_ prefix)
 NMOS = ("min", "mout", "ma", "moa", "mb1", "mob", "mb2", "moc", "nd", "np", "nq", "n2o")
 PMOS = ("pd", "poa", "pob", "poc", "pq", "pad", "pac", "pb1d", "pb1c", "pod", "pout")
-VDS_PARAM = {**{d: f"f_vds_{d}" for d in NMOS}, **{d: f"f_vsd_{d}" for d in PMOS}}
+PROBES = tuple(f"vds_{dev}" for dev in NMOS + PMOS) + ("held_min", "node_min", "node_max", "servo_min")
 
 
 def spice_params(path):
-    """The `.param name = value` lines of a parameter file (plain numbers; SPICE suffixes m, p, meg)."""
+    """The `.param name = value` lines of a parameter file that hold plain numbers (SPICE suffixes m, p,
+    meg and the like); a line whose value is an expression in braces is left out."""
     scale = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
     found = {}
     for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", Path(path).read_text(), re.M):
         m = re.fullmatch(r"([-+0-9.eE]+)(meg|k|m|u|n|p)?", value.lower())
-        found[name.lower()] = float(m.group(1)) * scale.get(m.group(2), 1.0)
+        if m:
+            found[name.lower()] = float(m.group(1)) * scale.get(m.group(2), 1.0)
     return found
 
 
-PRED = spice_params(PREDICT)
-IDD_OVER_IO = spice_params(BUDGET)["idd_over_io"]
+def param_names(path):
+    """Every `.param` name of a file, numbers and expressions alike."""
+    return {n.lower() for n in re.findall(r"^\.param\s+(\w+)\s*=", Path(path).read_text(), re.M)}
+
+
+PRED = spice_params(PREDICT["sky130"])
+# the fake tests run SKY130's tt corner with its bias and its supply budget
+IDD_OVER_IO = spice_params(INCLUDE["sky130"])["idd_over_io"]
 I_1K = PRED["ibias_1k_na"] * 1e-9    # the bias at 27 C is the prediction's value (T / 300.15 K = 1)
 I_3K = PRED["ibias_3k_na"] * 1e-9
 I_300 = PRED["ibias_300_na"] * 1e-9
-FAKE = spice_params(FAKE_OP)         # the op fake's defaults: its nominal operating point
+FAKE = spice_params(FAKE_BENCH)      # the fake include's defaults: the nominal operating point
+FAKE_BENCH_PARAMS = param_names(FAKE_BENCH)
 
 
-def tt():
-    """SKY130 and its first corner, tt: 27 C, where T / 300.15 K = 1, and 1.8 V."""
-    kit = get_kit("sky130")
+def tt(name="sky130"):
+    """A kit and its first corner, tt: 27 C, where T / 300.15 K = 1, at the kit's supply."""
+    kit = get_kit(name)
     corner = kit.corners[0]
-    assert (corner.name, corner.temp, corner.vdd) == ("tt", 27, VDD)
+    assert (corner.name, corner.temp, corner.vdd) == ("tt", 27, VDD[name])
     return kit, corner
 
 
 def fake_job(bench, cells, folder, figures, models=False):
-    """A bench composed for tt with the cells given; the kit's model lines are dropped unless `models`
-    (the fake cells hold no transistor). The kit's init lines (HSPICE mode) stay in either case."""
+    """A bench composed for SKY130 at tt with the cells given; the kit's model lines are dropped unless
+    `models` (the fake cells hold no transistor). The kit's init lines (HSPICE mode) stay in either case."""
     kit, corner = tt()
     deck = compose((BENCHES / bench).read_text(), kit, cells, corner)
     if not models:
@@ -93,51 +111,51 @@ def fake_job(bench, cells, folder, figures, models=False):
     return Job(deck, tuple(figures), folder, init=tuple(kit.init_lines()))
 
 
-def fake_cell(fixture, path, **values):
+def fake_file(fixture, path, **values):
     """The fixture with its `.param` defaults overridden, written beside the run folders (run() empties
     a run's own folder)."""
     path.write_text(set_params(fixture.read_text(), **values))
     return path
 
 
-def at_3k(text, values):
-    """The fake's text with each named source's value moved at the 3 kHz bias: its voltage source
-    `V... {param}` becomes a B source worth {param} at the 1 kHz bias and the value given at the 3 kHz
-    one (through the fake's node sel, 0 and 1 at those bias points)."""
-    for param, value in values.items():
-        pattern = re.compile(rf"^V(\w+) (\w+) (\w+) \{{{param}\}}$", re.M)
-        text, n = pattern.subn(
-            lambda m: f"B{m[1]} {m[2]} {m[3]} v = {{{param}}} + ({value!r} - {{{param}}}) * v(sel)", text)
-        assert n == 1, param
-    return text
+def fake_include(folder, **values):
+    """The fake include for a run, with SKY130's idd_over_io and the probe parameters `values`."""
+    return fake_file(FAKE_BENCH, folder.parent / f"{folder.name}_bench.spice", idd_over_io=IDD_OVER_IO, **values)
 
 
-def op_job(folder, figures=OP_FIGURES, models=False, shift_3k=None, **values):
-    """The op bench on the op fake with its parameters `values` (at both bias points) and `shift_3k`
-    (parameter: value at the 3 kHz bias alone)."""
-    cell = fake_cell(FAKE_OP, folder.parent / f"{folder.name}_cell.spice", f_i_1k=I_1K, f_i_3k=I_3K, **values)
-    cell.write_text(at_3k(cell.read_text(), shift_3k or {}))
-    return fake_job("loglpf_op.sp", [cell, PREDICT, BUDGET], folder, figures, models)
+def op_job(folder, figures=OP_FIGURES, models=False, **values):
+    """The op bench on the op fake and the fake include, each `values` entry going to whichever of the
+    two has that parameter (f_<probe>, f_<probe>_3k: the include; f_idd_*, f_iout: the cell)."""
+    probes = {k: v for k, v in values.items() if k in FAKE_BENCH_PARAMS}
+    cell = fake_file(FAKE_OP, folder.parent / f"{folder.name}_cell.spice",
+                     **{k: v for k, v in values.items() if k not in probes})
+    return fake_job("loglpf_op.sp", [cell, PREDICT["sky130"], fake_include(folder, **probes)],
+                    folder, figures, models)
 
 
 # Where a test places a value: at both bias points, or at one alone with the other at the nominal
-# default. The op deck holds the check's code twice, once for each bias point (lines 70-138, 153-215).
+# default. The op deck holds the check's code twice, once for each bias point.
 WHERE = ("both", "1k_alone", "3k_alone")
 
 
 def placed(where, **values):
-    """op_job's keyword arguments that put each named parameter at its value where asked."""
-    if where == "both":
-        return dict(values)
-    if where == "1k_alone":
-        return {**values, "shift_3k": {p: FAKE[p] for p in values}}
-    return {"shift_3k": dict(values)}
+    """op_job's keyword arguments that put each named probe (vds_min, held_min, ...) at its value where
+    asked: f_<probe> sets both bias points (f_<probe>_3k follows it), f_<probe>_3k the 3 kHz one alone."""
+    out = {}
+    for probe, value in values.items():
+        if where in ("both", "1k_alone"):
+            out[f"f_{probe}"] = value
+        if where == "1k_alone":
+            out[f"f_{probe}_3k"] = FAKE[f"f_{probe}"]
+        if where == "3k_alone":
+            out[f"f_{probe}_3k"] = value
+    return out
 
 
 def ac_job(folder, figures=AC_FIGURES, **values):
-    """The ac bench on the ac fake with its parameters `values`."""
-    cell = fake_cell(FAKE_AC, folder.parent / f"{folder.name}_cell.spice", **values)
-    return fake_job("loglpf_ac.sp", [cell, PREDICT, BUDGET], folder, figures)
+    """The ac bench on the ac fake with its parameters `values`, and the fake include for idd_over_io."""
+    cell = fake_file(FAKE_AC, folder.parent / f"{folder.name}_cell.spice", **values)
+    return fake_job("loglpf_ac.sp", [cell, PREDICT["sky130"], fake_include(folder)], folder, figures)
 
 
 def outcome(job):
@@ -173,15 +191,16 @@ def op_failure(result):
     return q, past
 
 
-# --- the decks' texts ---
+# --- the decks' and the includes' texts ---
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("bench", ["loglpf_op.sp", "loglpf_ac.sp", "loglpf_thd.sp"])
-def test_bench_instantiates_the_cell_by_its_ports(bench):
+def test_bench_instantiates_the_cell_by_its_ports(bench, kit):
     """The fakes stand in for the cell through its pins alone: each deck must instantiate `loglpf` with
-    the port order of cells/sky130/loglpf.spice and read the composer's {vdd}."""
+    the port order of each kit's netlist and read the composer's {vdd}."""
     text = (BENCHES / bench).read_text()
     assert re.search(r"^Xdut vdd vss ibias iin iout loglpf$", text, re.M)
-    assert re.search(r"^\.SUBCKT loglpf\n\+ vdd vss ibias iin iout\s*$", CELL.read_text(), re.M)
+    assert re.search(r"^\.SUBCKT loglpf\n\+ vdd vss ibias iin iout\s*$", CELL[kit].read_text(), re.M)
     assert re.search(r"^Vdd vdd 0 \{vdd\}$", text, re.M)
 
 
@@ -194,10 +213,11 @@ def test_bench_tolerances_are_the_ones_tested_here():
         assert re.search(r"^\.param idd_tol_pct = 5$", text, re.M)
 
 
-def test_every_limits_figure_is_printed_by_its_deck():
-    """Every op., ac. and thd. figure that signoff/loglpf_sky130.limits.toml judges is echoed by the
+@pytest.mark.parametrize("kit", KITS)
+def test_every_limits_figure_is_printed_by_its_deck(kit):
+    """Every op., ac. and thd. figure that signoff/loglpf_<kit>.limits.toml judges is echoed by the
     deck of that name as `NAME = value` (a text check; signoff reads those lines)."""
-    limits = tomllib.loads((ROOT / "signoff/loglpf_sky130.limits.toml").read_text())
+    limits = tomllib.loads((ROOT / f"signoff/loglpf_{kit}.limits.toml").read_text())
     wanted = {s["figure"] for s in limits["spec"] if s["figure"].split(".")[0] in ("op", "ac", "thd")}
     assert {f.split(".")[0] for f in wanted} == {"op", "ac", "thd"}
     for figure in sorted(wanted):
@@ -213,13 +233,44 @@ def test_op_deck_echoes_the_figures_its_comment_lists():
     assert set(printed) == set(OP_FIGURES + R15_FIGURES)
 
 
-# --- the op bench on the fake cell ---
+def test_op_deck_reads_every_probe_once_at_each_bias_point():
+    """The op deck reads each of the 27 probe nodes once in the check at the 1 kHz bias and once in the
+    one at the 3 kHz bias (split at the deck's `alter vsel`), and no other node: a probe skipped at one
+    bias point would leave that point's check blind to it."""
+    control = (BENCHES / "loglpf_op.sp").read_text().split("\n.control\n")[1]
+    first, second = control.split("alter vsel dc = ")
+    for part in (first, second):
+        read = re.findall(r"v\((p_\w+)\)", part)
+        assert sorted(read) == sorted(f"p_{p}" for p in PROBES)
+
+
+@pytest.mark.parametrize("include", [*INCLUDE.values(), FAKE_BENCH], ids=[*KITS, "fake"])
+def test_include_drives_each_probe_and_the_budget(include):
+    """Each real include (generated) and the fake one define idd_over_io once and drive the same 27
+    probe nodes, each by one B source between the probe and ground: the fake tests of the deck's logic
+    hold for the real includes only if the two agree on the nodes."""
+    text = include.read_text()
+    assert len(re.findall(r"^\.param idd_over_io = \S+$", text, re.M)) == 1
+    driven = re.findall(r"^B\w+ (p_\w+) 0 v = ", text, re.M)
+    assert sorted(driven) == sorted(f"p_{p}" for p in PROBES)
+
+
+def test_fake_include_tells_the_bias_points_apart():
+    """The fake include takes a probe's 1 kHz value while the bench's node sel (ibias at 27 C, nA) is
+    under f_sel_mid_na and its 3 kHz value above: that threshold must lie between the prediction's
+    1 kHz and 3 kHz bias, the two values the op bench gives sel."""
+    assert PRED["ibias_1k_na"] < FAKE["f_sel_mid_na"] < PRED["ibias_3k_na"]
+    assert re.search(r"^Vsel sel 0 \{ibias_1k_na\}$", (BENCHES / "loglpf_op.sp").read_text(), re.M)
+    assert "alter vsel dc = $&ibias_3k_na" in (BENCHES / "loglpf_op.sp").read_text()
+
+
+# --- the op bench's logic, on the fake cell and the fake include ---
 
 def test_op_fake_nominal_passes_with_hand_figures(runs):
-    """The nominal fake (every V_DS 0.3 V, gates 1 V, supply on its budget) passes and prints every
-    figure: the margins are the least V_DS (0.3 V) and the least cascode V_DS (0.4 V) less 4 U_T, the
-    nodes span 0.3 to 1.5 V, the servo's least distance is MoA's 0.3 V, and the supply is the budget's
-    idd_over_io ibias at both bias points, with no offset."""
+    """The nominal fake (every matched V_DS 0.3 V, the held devices' least 0.4 V, nodes 0.3 to 1.5 V,
+    servo margin 0.3 V, supply on its budget) passes and prints every figure: the margins are the
+    least V_DS and the held least less 4 U_T, the servo's probe less 4 U_T, the node extremes as
+    placed, and the supply is idd_over_io ibias at both bias points, with no offset."""
     fig = run(op_job(runs / "nominal", OP_FIGURES + R15_FIGURES))
     assert fig["vds_margin_v"] == pytest.approx(0.3 - VT4, abs=1e-6)
     assert fig["cascode_margin_v"] == pytest.approx(0.4 - VT4, abs=1e-6)
@@ -259,37 +310,36 @@ def test_op_offset_and_supply_by_hand(runs):
 
 
 def test_op_r15_figures_and_their_signed_sums(runs):
-    """Each vds_<dev>_v is its own device's V_DS at the 1 kHz bias (each set to a different value, and
-    all moved by 50 mV at the 3 kHz bias), and the sums are 1000 sum s_k V_DS,k in mV with the offset's
-    signs of doc/synthesis.md, over nmos and pmos apart."""
-    values = {dev: round(0.20 + 0.01 * i, 3) for i, dev in enumerate(OFFSET_SIGN)}
-    fig = run(op_job(runs / "r15", OP_FIGURES + R15_FIGURES,
-                     shift_3k={VDS_PARAM[d]: v + 0.05 for d, v in values.items()},
-                     **{VDS_PARAM[d]: v for d, v in values.items()}))
+    """Each vds_<dev>_v is its own device's probe at the 1 kHz bias (every matched device set to a
+    different value, and all moved by 50 mV at the 3 kHz bias), and the sums are 1000 sum s_k V_DS,k in
+    mV with the offset's signs of doc/synthesis.md, over nmos and pmos apart; the seven devices outside
+    the R15 list carry values of their own too, so a sum that took one of them in would show."""
+    values = {dev: round(0.20 + 0.01 * i, 3) for i, dev in enumerate(NMOS + PMOS)}
+    params = {}
     for dev, v in values.items():
-        assert fig[f"vds_{dev}_v"] == pytest.approx(v, abs=1e-9), dev
+        params[f"f_vds_{dev}"] = v
+        params[f"f_vds_{dev}_3k"] = round(v + 0.05, 3)
+    fig = run(op_job(runs / "r15", OP_FIGURES + R15_FIGURES, **params))
+    for dev in OFFSET_SIGN:
+        assert fig[f"vds_{dev}_v"] == pytest.approx(values[dev], abs=1e-9), dev
     for figure, pmos in (("vds_sum_n_mv", False), ("vds_sum_p_mv", True)):
         devs = [d for d in OFFSET_SIGN if (d in PMOS) == pmos]
         assert len(devs) == 8
         assert fig[figure] == pytest.approx(1000 * sum(OFFSET_SIGN[d] * values[d] for d in devs), abs=1e-6)
 
 
-# MoA, MoB and MoC drain into the servo nodes da, db, dc: their V_DS is also the servo's lower margin
-SERVO_DRAIN = {"moa", "mob", "moc"}
-
-
 @pytest.mark.parametrize("where", WHERE)
 @pytest.mark.parametrize("dev", NMOS + PMOS)
 def test_op_matched_vds_just_under_4ut_fails(runs, dev, where):
     """Architecture 4.1: a matched device under 4 U_T is out of saturation and the run must fail. Each
-    device in turn sits 0.5 mV under 4 U_T (every other at 0.3 V), at both bias points or at one alone:
-    the run fails by the V_DS margin alone (read back from its Error line, -0.5 mV); 0.5 mV over, it
-    passes with vds_margin_v = +0.5 mV, which shows the device is in the bench's pick of the least V_DS
-    at that bias point."""
-    under, over = run_all([op_job(runs / "under", **placed(where, **{VDS_PARAM[dev]: VT4 - 5e-4})),
-                           op_job(runs / "over", **placed(where, **{VDS_PARAM[dev]: VT4 + 5e-4}))])
+    device's probe in turn sits 0.5 mV under 4 U_T (every other at 0.3 V), at both bias points or at one
+    alone: the run fails by the V_DS margin alone (read back from its Error line, -0.5 mV); 0.5 mV over,
+    it passes with vds_margin_v = +0.5 mV, which shows the device is in the bench's pick of the least
+    V_DS at that bias point."""
+    under, over = run_all([op_job(runs / "under", **placed(where, **{f"vds_{dev}": VT4 - 5e-4})),
+                           op_job(runs / "over", **placed(where, **{f"vds_{dev}": VT4 + 5e-4}))])
     q, past = op_failure(under)
-    assert past == ({"vds", "servo"} if dev in SERVO_DRAIN else {"vds"})
+    assert past == {"vds"}
     assert q["vds"] == pytest.approx(-5e-4, abs=1e-6)
     assert isinstance(over, dict), over
     assert over["vds_margin_v"] == pytest.approx(5e-4, abs=1e-6)
@@ -301,46 +351,18 @@ def test_op_matched_vds_just_under_4ut_fails(runs, dev, where):
 ])
 def test_op_least_vds_in_both_orders(runs, least, other, value, pick):
     """vds_margin_v is the least V_DS over nmos and pmos alike, less 4 U_T, whichever polarity holds it."""
-    fig = run(op_job(runs / "pick", **{VDS_PARAM[least]: value[0], VDS_PARAM[other]: value[1]}))
+    fig = run(op_job(runs / "pick", **{f"f_vds_{least}": value[0], f"f_vds_{other}": value[1]}))
     assert fig["vds_margin_v"] == pytest.approx(pick - VT4, abs=1e-6)
 
 
-# Each cascode and each pmos self-cascode's top (cells/sky130/loglpf.spice), and the fake's parameter
-# that sets its V_DS to m: a gate or drain node moved, every matched V_DS kept at 0.3 V.
-N_DRAIN = FAKE["f_vl"] + FAKE["f_vds_min"]        # min_d, mout_d, ma_d, mb1_d, mb2_d: 0.6 V
-P_DRAIN = VDD - FAKE["f_vsd_pd"]                  # every pmos drain <dev>_x: 1.5 V
-V_IOUT = VDD / 2                                  # the bench holds iout at mid-supply
-CASCODES = {
-    "min_c": ("f_v_iin", lambda m: N_DRAIN + m),
-    "mout_c": ("f_v_pod_g", lambda m: N_DRAIN + m),
-    "ma_c": ("f_v_pad_g", lambda m: N_DRAIN + m),
-    "mb1_c": ("f_v_pb1d_g", lambda m: N_DRAIN + m),
-    "mb2_c": ("f_v_x", lambda m: N_DRAIN + m),
-    "np_c": ("f_v_pd_g", lambda m: FAKE["f_vds_np"] + m),
-    "nq_c": ("f_vds_nq", lambda m: V_IOUT - m),
-    "n2o_c": ("f_v_y", lambda m: FAKE["f_vds_n2o"] + m),
-    "pd_t": ("f_v_pd_g", lambda m: P_DRAIN - m),
-    "poa_t": ("f_vsd_poa", lambda m: VDD - (FAKE["f_sa"] + FAKE["f_vds_moa"]) - m),    # drain da
-    "pob_t": ("f_vsd_pob", lambda m: VDD - (FAKE["f_sb"] + FAKE["f_vds_mob"]) - m),    # drain db
-    "poc_t": ("f_vsd_poc", lambda m: VDD - (FAKE["f_sc"] + FAKE["f_vds_moc"]) - m),    # drain dc
-    "pq_t": ("f_v_iin", lambda m: P_DRAIN - m),
-    "pad_t": ("f_v_pad_g", lambda m: P_DRAIN - m),
-    "pac_t": ("f_v_y", lambda m: P_DRAIN - m),
-    "pb1d_t": ("f_v_pb1d_g", lambda m: P_DRAIN - m),
-    "pb1c_t": ("f_v_x", lambda m: P_DRAIN - m),
-    "pod_t": ("f_v_pod_g", lambda m: P_DRAIN - m),
-    "pout_t": ("f_vsd_pout", lambda m: VDD - V_IOUT - m),
-}
 @pytest.mark.parametrize("where", WHERE)
-@pytest.mark.parametrize("name", list(CASCODES))
-def test_op_cascode_vds_just_under_4ut_fails(runs, name, where):
-    """A cascode or a self-cascode's top under 4 U_T no longer holds its matched drain, so the run must
-    fail. Each in turn sits 0.5 mV under 4 U_T, at both bias points or at one alone: the run fails by
-    cascode_margin_v alone (-0.5 mV in its Error line); 0.5 mV over, it passes with
-    cascode_margin_v = +0.5 mV."""
-    param, value = CASCODES[name]
-    under, over = run_all([op_job(runs / "under", **placed(where, **{param: value(VT4 - 5e-4)})),
-                           op_job(runs / "over", **placed(where, **{param: value(VT4 + 5e-4)}))])
+def test_op_held_vds_just_under_4ut_fails(runs, where):
+    """A device the circuit adds to hold a drain (a cascode, a self-cascode's top, a follower, a mirror)
+    under 4 U_T no longer holds it, so the run must fail. The held least (p_held_min) sits 0.5 mV under
+    4 U_T, at both bias points or at one alone: the run fails by cascode_margin_v alone (-0.5 mV in its
+    Error line); 0.5 mV over, it passes with cascode_margin_v = +0.5 mV."""
+    under, over = run_all([op_job(runs / "under", **placed(where, held_min=VT4 - 5e-4)),
+                           op_job(runs / "over", **placed(where, held_min=VT4 + 5e-4))])
     q, past = op_failure(under)
     assert past == {"cascode"}
     assert q["cascode"] == pytest.approx(-5e-4, abs=1e-6)
@@ -348,87 +370,83 @@ def test_op_cascode_vds_just_under_4ut_fails(runs, name, where):
     assert over["cascode_margin_v"] == pytest.approx(5e-4, abs=1e-6)
 
 
-# ibias is the one listed node that no V_DS binds (in both node lists); vl is a pair's source, free below
-@pytest.mark.parametrize("param,value,past,figure", [
-    ("f_v_ibias", VDD + 2e-3, "node_high", None),
-    ("f_v_ibias", VDD + 5e-4, None, ("node_max_v", VDD + 5e-4)),
-    ("f_v_ibias", -2e-3, "node_low", None),
-    ("f_v_ibias", -5e-4, None, ("node_min_v", -5e-4)),
-    ("f_vl", -2e-3, "node_low", None),
-    ("f_vl", -5e-4, None, ("node_min_v", -5e-4)),
-], ids=["ibias_2mv_over_vdd", "ibias_0p5mv_over_vdd", "ibias_2mv_under_0", "ibias_0p5mv_under_0",
-        "vl_2mv_under_0", "vl_0p5mv_under_0"])
+@pytest.mark.parametrize("probe,value,past,figure", [
+    ("node_max", VDD["sky130"] + 2e-3, "node_high", None),
+    ("node_max", VDD["sky130"] + 5e-4, None, ("node_max_v", VDD["sky130"] + 5e-4)),
+    ("node_min", -2e-3, "node_low", None),
+    ("node_min", -5e-4, None, ("node_min_v", -5e-4)),
+], ids=["2mv_over_vdd", "0p5mv_over_vdd", "2mv_under_0", "0p5mv_under_0"])
 @pytest.mark.parametrize("where", WHERE)
-def test_op_listed_node_outside_the_supply(runs, param, value, past, figure, where):
-    """A listed node more than node_tol_v = 1 mV outside [0, vdd], at either bias point, is a false
-    point: 2 mV outside fails by that node alone, 0.5 mV outside passes and is printed as the extreme
-    node."""
-    result = outcome(op_job(runs / "node", **placed(where, **{param: value})))
+def test_op_inner_node_outside_the_supply(runs, probe, value, past, figure, where):
+    """An inner node more than node_tol_v = 1 mV outside [0, vdd], at either bias point, is a false
+    point: the greatest node 2 mV over vdd or the least 2 mV under 0 fails by that alone; 0.5 mV outside
+    passes and is printed as the extreme node."""
+    result = outcome(op_job(runs / "node", **placed(where, **{probe: value})))
     if past:
         assert op_failure(result)[1] == {past}
     else:
         assert isinstance(result, dict), result
-        # 1 uV: at the 3 kHz bias a B source's value rests on the solved bias current
-        assert result[figure[0]] == pytest.approx(figure[1], abs=1e-6)
+        assert result[figure[0]] == pytest.approx(figure[1], abs=1e-9)
 
 
-@pytest.mark.parametrize("param,value,past", [
-    ("f_vds_moa", VT4 - 5e-4, {"servo", "vds"}),                       # da against sa
-    ("f_vds_mob", VT4 - 5e-4, {"servo", "vds"}),                       # db against sb
-    ("f_vds_moc", VT4 - 5e-4, {"servo", "vds"}),                       # dc against sc
-    ("f_v_dl", FAKE["f_vl"] + VT4 - 5e-4, {"servo"}),                  # the rail's dl against vl
-    ("f_v_dl", VDD - VT4 + 5e-4, {"servo"}),                           # dl against vdd
-], ids=["da_low", "db_low", "dc_low", "dl_low", "dl_high"])
 @pytest.mark.parametrize("where", WHERE)
-def test_op_servo_node_within_4ut_of_its_limit_fails(runs, param, value, past, where):
-    """A servo node within 4 U_T of its pair's source (or of vdd), at either bias point, has run out of
-    range: the run fails, with the servo margin at -0.5 mV in its Error line (da, db, dc are MoA's,
-    MoB's and MoC's drains, so their V_DS margin goes with it)."""
-    q, found = op_failure(outcome(op_job(runs / "servo", **placed(where, **{param: value}))))
-    assert found == past
+def test_op_servo_margin_just_under_4ut_fails(runs, where):
+    """A servo node within 4 U_T of its pair's source or of vdd (each rail's alike), at either bias
+    point, has run out of range, so its bias device no longer carries I_o: with the least servo margin
+    (p_servo_min) 0.5 mV under 4 U_T the run fails by it alone (-0.5 mV in its Error line); 0.5 mV over,
+    it passes with servo_margin_v = +0.5 mV."""
+    under, over = run_all([op_job(runs / "under", **placed(where, servo_min=VT4 - 5e-4)),
+                           op_job(runs / "over", **placed(where, servo_min=VT4 + 5e-4))])
+    q, past = op_failure(under)
+    assert past == {"servo"}
     assert q["servo"] == pytest.approx(-5e-4, abs=1e-6)
+    assert isinstance(over, dict), over
+    assert over["servo_margin_v"] == pytest.approx(5e-4, abs=1e-6)
+
+
+def idd_shape(e1_pct, e3_pct):
+    """The op fake's supply parameters that put its current e1 % off idd_over_io I at the 1 kHz bias
+    and e3 % off at the 3 kHz one: idd = g I (1 + s I), with g (1 + s I_1k) = idd_over_io (1 + e1) and
+    g (1 + s I_3k) = idd_over_io (1 + e3)."""
+    r = (1 + e3_pct / 100) / (1 + e1_pct / 100)
+    s = (r - 1) / (I_3K - r * I_1K)
+    return {"f_idd_gain": IDD_OVER_IO * (1 + e1_pct / 100) / (1 + s * I_1K), "f_idd_sq": s}
 
 
 @pytest.mark.parametrize("where", WHERE)
-@pytest.mark.parametrize("value", [FAKE["f_vl"] + VT4 + 5e-4, VDD - VT4 - 5e-4], ids=["dl_low", "dl_high"])
-def test_op_servo_node_just_within_passes(runs, value, where):
-    """The rail's servo node 0.5 mV inside either of its limits passes, with servo_margin_v = 0.5 mV."""
-    fig = run(op_job(runs / "servo", **placed(where, f_v_dl=value)))
-    assert fig["servo_margin_v"] == pytest.approx(5e-4, abs=1e-6)
-
-
 @pytest.mark.parametrize("e_pct,fails", [(5.1, True), (-5.1, True), (4.9, False), (-4.9, False)])
-def test_op_supply_current_against_its_budget(runs, e_pct, fails):
-    """The supply current idd_over_io ibias (1 + e) with |e| past idd_tol_pct = 5 % marks a false point
-    and the run fails by it alone; at 4.9 % it passes with idd_err_pct = e."""
-    result = outcome(op_job(runs / "idd", f_idd_gain=IDD_OVER_IO * (1 + e_pct / 100)))
+def test_op_supply_current_against_its_budget(runs, e_pct, fails, where):
+    """The supply current off idd_over_io ibias by |e| past idd_tol_pct = 5 %, at both bias points or at
+    one alone (the other on budget), marks a false point and the run fails by it alone, with each bias
+    point's e in its Error line; at 4.9 % it passes, with idd_err_pct the 1 kHz bias's e and idd_ua,
+    idd_3k_ua the placed currents."""
+    e1 = e_pct if where in ("both", "1k_alone") else 0.0
+    e3 = e_pct if where in ("both", "3k_alone") else 0.0
+    result = outcome(op_job(runs / "idd", **idd_shape(e1, e3)))
     if fails:
         q, past = op_failure(result)
-        assert past == {"supply"} and q["idd_err"] == pytest.approx(e_pct, abs=1e-4)
+        assert past == {"supply"}
+        assert q["idd_err"] == pytest.approx(e1, abs=1e-4)
+        assert q["idd_err_3k"] == pytest.approx(e3, abs=1e-4)
     else:
         assert isinstance(result, dict), result
-        assert result["idd_err_pct"] == pytest.approx(e_pct, abs=1e-4)
-
-
-def test_op_supply_current_off_its_budget_at_the_3k_bias_alone_fails(runs):
-    """The check holds at either bias point (the deck's comment): a supply current 2 % over budget at
-    the 1 kHz bias and 6.5 % over at the 3 kHz bias (idd = idd_over_io I (1 + c I)) must fail."""
-    c = 0.02 / I_1K
-    assert c * I_3K * 100 > 6.4
-    with pytest.raises(SpiceError, match="false operating point"):
-        run(op_job(runs / "idd3k", f_idd_sq=c))
+        assert result["idd_err_pct"] == pytest.approx(e1, abs=1e-4)
+        assert result["idd_ua"] == pytest.approx(IDD_OVER_IO * I_1K * (1 + e1 / 100) * 1e6, rel=1e-5)
+        assert result["idd_3k_ua"] == pytest.approx(IDD_OVER_IO * I_3K * (1 + e3 / 100) * 1e6, rel=1e-5)
 
 
 @pytest.mark.parametrize("bench", ["loglpf_op.sp", "loglpf_ac.sp", "loglpf_thd.sp"])
-@pytest.mark.parametrize("missing", ["budget", "predict"])
+@pytest.mark.parametrize("missing", ["include", "predict"])
 def test_deck_without_an_input_file_fails(runs, bench, missing):
-    """A deck composed without the budget (idd_over_io) or the prediction (the bias) fails: ngspice
-    names the undefined parameter and no figure is printed; nothing defaults it to zero."""
-    cells = [FAKE_OP, BUDGET] if missing == "predict" else [FAKE_OP, PREDICT]
+    """A deck composed without the per-kit include (idd_over_io, and the op bench's probes) or without
+    the prediction (the bias) fails: ngspice names the undefined parameter and no figure is printed;
+    nothing defaults it to zero."""
+    include = fake_include(runs / "missing")
+    cells = [FAKE_OP, include] if missing == "predict" else [FAKE_OP, PREDICT["sky130"]]
     with pytest.raises(SpiceError):
         run(fake_job(bench, cells, runs / "missing", ("idd_err_pct",)))
     out = (runs / "missing/run.out").read_text()
-    name = "idd_over_io" if missing == "budget" else r"ibias_\w+_na"
+    name = "idd_over_io" if missing == "include" else r"ibias_\w+_na"
     assert re.search(rf"Undefined parameter \[{name}\]", out)
     assert not re.search(r"^\s*idd_err_pct = ", out, re.M)
 
@@ -541,15 +559,154 @@ def test_thd_computation_hand_case(runs, case):
     assert fig["a1"] == pytest.approx(amp[1], rel=1e-3)
 
 
-# --- the op bench on the real cell ---
+# --- the generator's probes and the op bench on the real cells ---
+
+def netlist_devices(kit):
+    """Each transistor of a kit's netlist: lower-case instance name (without the x) -> (nmos or pmos,
+    drain, gate, source) as the netlist's instance lines give them (MIMs are left out)."""
+    text = CELL[kit].read_text()
+    out = {}
+    for name, nets, model in re.findall(r"^x(\w+)\n\+ ([^\n]+)\n\+ (\S+)", text, re.M):
+        if re.search(r"nfet|nmos", model):
+            kind = "nmos"
+        elif re.search(r"pfet|pmos", model):
+            kind = "pmos"
+        else:
+            assert "cap" in model, model
+            continue
+        d, g, s, _ = nets.split()
+        out[name.lower()] = (kind, d, g, s)
+    return out
+
+
+def inner_nets(kit):
+    """The nets the netlist's transistors touch, less vdd, vss and iout (iout the bench holds)."""
+    return {n for _, *nets in netlist_devices(kit).values() for n in nets} - {"vdd", "vss", "iout"}
+
+
+# the devices the circuit adds to hold drains (conloop.loglpf's module docstring and device roles):
+# SKY130's cascodes (_c) and self-cascode tops (_t); SG13G2's followers (Fd, Fin), bias cascodes, I_b2's
+# mirror (Pb2d, Pb2c, Nb2d, Nb2c) and the pmos feeds of its two rails (Pv, Pr, Pvm, Prm)
+HELD = {
+    "sky130": lambda name: name.endswith(("_c", "_t")),
+    "sg13g2": lambda name: name in {"fd", "fin", "np_c", "nq_c", "pb2d", "pb2c", "nb2d", "nb2c",
+                                    "pv", "pr", "pvm", "prm"},
+}
+HELD_COUNT = {"sky130": 21, "sg13g2": 12}
+# each servo's (pair's source, servo node), and each rail's (rail, its shunt's gate)
+SERVO_NODES = {
+    "sky130": [("sa", "da"), ("sb", "db"), ("sc", "dc"), ("vl", "dl")],
+    "sg13g2": [("sa", "da"), ("sb", "db"), ("sc", "dc"), ("vl", "dl"), ("vm", "dlm")],
+}
+# a few probes against the nets written out by hand (the netlist parse above is checked with them):
+# SKY130's cascoded drains, SG13G2's lifted diodes (conloop.loglpf.MATCHED_BY_STYLE)
+BY_HAND = {
+    "sky130": {"vds_min": ("xdut.min_d", "xdut.vl"), "vds_pd": ("vdd", "xdut.pd_x"),
+               "vds_nd": ("xdut.nb", "vss")},
+    "sg13g2": {"vds_min": ("iin", "xdut.vl"), "vds_nd": ("ibias", "xdut.vm"), "vds_pd": ("vdd", "xdut.pd_g"),
+               "vds_mout": ("xdut.pod_g", "xdut.vl")},
+}
+# one held device a kit, by hand: SKY130's input cascode (drain iin, source min_d), SG13G2's follower
+# Fd (drain vdd, source nb)
+HELD_BY_HAND = {"sky130": ("iin", "xdut.min_d"), "sg13g2": ("vdd", "xdut.nb")}
+
+
+def probe_run(kit, folder):
+    """The op bench's own lines before its .control (parameters, tolerances, bias at the 1 kHz point,
+    the cell's instance) with a control that runs `op` and prints every vector, composed for the kit at
+    tt with its real cell, prediction and include; returns every printed value by its name."""
+    kit_obj, corner = tt(kit)
+    bench = (BENCHES / "loglpf_op.sp").read_text()
+    _, _, rest = bench.partition("\n")
+    prelude = rest[:rest.index("\n.control\n")]
+    deck = (f"loglpf probe check: the include's probes beside the nets, {kit} at tt, 1 kHz bias\n"
+            + prelude + "\n.control\nop\nprint all\n.endc\n.end\n")
+    deck = compose(deck, kit_obj, [CELL[kit], PREDICT[kit], INCLUDE[kit]], corner)
+    run(Job(deck, (), folder, init=tuple(kit_obj.init_lines())))
+    values = dict(re.findall(r"^(\S+) = (\S+)$", (folder / "run.out").read_text(), re.M))
+    return {name: float(v) for name, v in values.items()}
+
+
+def at(values, net):
+    """A netlist net's voltage in the probe run: ports by name, inner nets through Xdut."""
+    return values[net if net in PORTS else f"xdut.{net}"]
+
+
+def device_vds(values, kind, d, s):
+    """V_DS of an nmos, V_SD of a pmos."""
+    return at(values, d) - at(values, s) if kind == "nmos" else at(values, s) - at(values, d)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_node_probes_list_every_inner_net(kit):
+    """p_node_min and p_node_max take in every net the netlist's transistors touch but vdd, vss and
+    iout, and no other: a net left out could leave the supply unseen (a text check of the include)."""
+    text = INCLUDE[kit].read_text()
+    for probe in ("p_node_min", "p_node_max"):
+        line = re.search(rf"^B{probe} {probe} 0 v = (.*)$", text, re.M).group(1)
+        nets = {m[0] or m[1] for m in re.findall(r"v\(xdut\.(\w+)\)|v\((\w+)\)", line)}
+        assert nets == inner_nets(kit), probe
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_generator_probes_read_the_real_netlist(runs, kit):
+    """On each kit's real cell at tt and the 1 kHz bias, every probe of the generated include equals,
+    within 1 uV, what it stands for, computed here from the same run's node voltages: each matched
+    device's V_DS (V_SD for a pmos) from its own instance's drain and source in the netlist (and a few
+    of them from nets written by hand); p_held_min the least over the devices that hold drains (and not
+    above one written by hand); p_node_min and p_node_max the least and greatest of the cell's own nets
+    (the device models' inner nodes are not the cell's); p_servo_min the least distance of each servo
+    node from its pair's source and from vdd (each rail's alike), which is never above the bias devices'
+    V_DS, their drains being the servo nodes."""
+    values = probe_run(kit, runs / "probe")
+    probe = {p: values[f"p_{p}"] for p in PROBES}
+    devs = netlist_devices(kit)
+    for dev in NMOS + PMOS:
+        kind, d, _, s = devs[dev]
+        assert kind == ("nmos" if dev in NMOS else "pmos"), dev
+        assert probe[f"vds_{dev}"] == pytest.approx(device_vds(values, kind, d, s), abs=1e-6), dev
+    for name, (hi, lo) in BY_HAND[kit].items():
+        assert probe[name] == pytest.approx(values[hi] - values[lo], abs=1e-6), name
+    held = [device_vds(values, kind, d, s) for name, (kind, d, _, s) in devs.items() if HELD[kit](name)]
+    assert len(held) == HELD_COUNT[kit]
+    assert probe["held_min"] == pytest.approx(min(held), abs=1e-6)
+    hi, lo = HELD_BY_HAND[kit]
+    assert probe["held_min"] <= values[hi] - values[lo] + 1e-6
+    nodes = {name: v for name, v in values.items() if name in ("ibias", "iin") or re.fullmatch(r"xdut\.\w+", name)}
+    assert set(nodes) == {n if n in PORTS else f"xdut.{n}" for n in inner_nets(kit)}
+    assert probe["node_min"] == pytest.approx(min(nodes.values()), abs=1e-6)
+    assert probe["node_max"] == pytest.approx(max(nodes.values()), abs=1e-6)
+    servo = [min(at(values, node) - at(values, src), values["vdd"] - at(values, node))
+             for src, node in SERVO_NODES[kit]]
+    assert probe["servo_min"] == pytest.approx(min(servo), abs=1e-6)
+    assert probe["servo_min"] <= min(probe["vds_moa"], probe["vds_mob"], probe["vds_moc"]) + 1e-6
+
+
+def real_op_job(kit, folder):
+    """The op bench on a kit's real cell at tt, composed as signoff composes it."""
+    kit_obj, corner = tt(kit)
+    deck = compose((BENCHES / "loglpf_op.sp").read_text(), kit_obj, [CELL[kit], PREDICT[kit], INCLUDE[kit]],
+                   corner)
+    return Job(deck, OP_FIGURES + R15_FIGURES, folder, init=tuple(kit_obj.init_lines()))
+
 
 def test_real_op_bench_passes_at_tt_with_matched_drains(runs):
     """The op bench on cells/sky130/loglpf.spice at tt finds a true operating point (it passes) and the
     drains of the offset's +-1 devices are matched (design review R15): the signed V_DS sums over the
     nmos and over the pmos each within +-20 mV."""
-    kit, corner = tt()
-    deck = compose((BENCHES / "loglpf_op.sp").read_text(), kit, [CELL, PREDICT, BUDGET], corner)
-    fig = run(Job(deck, OP_FIGURES + R15_FIGURES, runs / "tt", init=tuple(kit.init_lines())))
+    fig = run(real_op_job("sky130", runs / "tt"))
     assert abs(fig["vds_sum_n_mv"]) <= 20
     assert abs(fig["vds_sum_p_mv"]) <= 20
     assert fig["vds_margin_v"] >= 0 and fig["cascode_margin_v"] >= 0 and fig["servo_margin_v"] >= 0
+
+
+def test_real_op_bench_passes_at_tt_on_sg13g2(runs):
+    """The op bench on cells/sg13g2/loglpf.spice at tt (with its include's nodeset) finds a true
+    operating point: the run passes its check and prints every figure, the R15 list among them. The
+    SG13G2 drains are not matched yet (its lifted style leaves each device's drain where its load puts
+    it), so the signed V_DS sums are printed but not bounded here."""
+    fig = run(real_op_job("sg13g2", runs / "tt"))
+    assert set(fig) == set(OP_FIGURES + R15_FIGURES)
+    assert fig["vds_margin_v"] >= 0 and fig["cascode_margin_v"] >= 0 and fig["servo_margin_v"] >= 0
+    assert -NODE_TOL_V <= fig["node_min_v"] and fig["node_max_v"] <= VDD["sg13g2"] + NODE_TOL_V
+    assert abs(fig["idd_err_pct"]) <= IDD_TOL_PCT

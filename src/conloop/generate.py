@@ -99,6 +99,19 @@ def write_netlist(design_path: str | Path, kit_name: str, out: str | Path) -> Pa
     return out
 
 
+def write_cell(design_path: str | Path, kit_name: str, out: str | Path) -> Path:
+    """Netlist the cell a design file is named after (designs/tlquad.toml: the quad; designs/loglpf.toml:
+    the filter, with filters/loglpf_circuit.toml); on any error nothing is written."""
+    cell = Path(design_path).stem
+    if cell == "loglpf":
+        from .loglpf import write_netlist as write_loglpf
+
+        return write_loglpf(design_path, kit_name, out)
+    if cell == "tlquad":
+        return write_netlist(design_path, kit_name, out)
+    raise ConloopError(f"{design_path}: the generator makes tlquad and loglpf, named by their design file")
+
+
 def main(argv: list[str] | None = None) -> int:
     """python -m conloop.generate DESIGN.toml KIT OUT.spice: the cell the design file is named after
     (designs/tlquad.toml: the quad; designs/loglpf.toml: the filter, with filters/loglpf_circuit.toml)."""
@@ -107,18 +120,17 @@ def main(argv: list[str] | None = None) -> int:
         print("usage: python -m conloop.generate DESIGN.toml KIT OUT.spice", file=sys.stderr)
         return 2
     try:
-        cell = Path(args[0]).stem
-        if cell == "loglpf":
+        report = ""
+        get_kit(args[1])                                  # an unknown kit is refused first, by name
+        if Path(args[0]).stem == "loglpf":
+            # the budget is read before anything is written, so a missing prediction writes nothing
             from .loglpf import budget_report, load_circuit, load_design, read_bias
-            from .loglpf import write_netlist as write_loglpf
 
-            write_loglpf(*args)
-            print(budget_report(load_design(args[0], args[1]), load_circuit("filters/loglpf_circuit.toml", args[1]),
-                                read_bias(args[1])))
-        elif cell == "tlquad":
-            write_netlist(*args)
-        else:
-            raise ConloopError(f"{args[0]}: the generator makes tlquad and loglpf, named by their design file")
+            report = budget_report(load_design(args[0], args[1]), load_circuit("filters/loglpf_circuit.toml", args[1]),
+                                   read_bias(args[1]))
+        write_cell(*args)
+        if report:
+            print(report)
     except ConloopError as err:
         print(f"conloop: {err}", file=sys.stderr)
         return 1

@@ -3,17 +3,25 @@
 conloop sizes weak-inversion MOS translinear loops for accuracy on real 130 nm kits (SKY130 and
 SG13G2) and netlists them from one Hdl21 generator. Theory: *Static and Dynamic Translinear Circuits*
 (the thesis), cited by section. Its first cell is the matched loop quad `tlquad`, drawn in Magic and
-signed off after extraction on SKY130 (`doc/tlquad.md`).
+signed off after extraction on SKY130 (`doc/tlquad.md`). Its proof, the log-domain Butterworth
+low-pass `loglpf`, is a transistor circuit for both kits, judged on the SKY130 schematic at every
+corner and over 40 samples (`doc/loglpf.md`); its cutoff and peaking rows are not met yet and stand
+on `signoff/pending`.
 
 ## Commands
 
-    make demo    # netlist tlquad for both kits, run its loop bench at the typical corner, print err_pct
+    make demo    # the filter: netlist loglpf for SKY130 from the committed files, run its ac bench at tt,
+                 # print each simulated cutoff beside the predicted one (conloop demo --cell tlquad: the quad)
     make test    # the unit tests
     make extract # kits/<kit>/<device>.toml for the four devices (about a minute on 2 cores)
     make design  # designs/tlquad.toml: conloop size loops/tlquad.toml --kit sky130, then --kit sg13g2
     make caps    # kits/<kit>/caps.toml: gate and MIM capacitance a kit (seconds)
     make synth   # the filter: conloop synth filters/loglpf.toml --kit sky130, then --kit sg13g2
-                 # (loops/loglpf_*, designs/loglpf.toml, predict/loglpf_<kit>.toml; doc/synthesis.md)
+                 # (loops/loglpf_*, designs/loglpf.toml, predict/loglpf_<kit>.{toml,spice}; doc/synthesis.md)
+    make netlist # cells/<kit>/tlquad.spice and cells/<kit>/loglpf.spice with its loads and the benches'
+                 # include, from the one generator; prints each kit's supply budget line by line
+    make signoff # signoff run signoff/tlquad_sky130.toml (after make layout), then signoff/loglpf_sky130.toml
+    make step    # the filter's step and power-up benches at the five corners, doc/img/loglpf_step.png
     .venv/bin/conloop theory   # the thesis's tanh-stage figures beside the project's (doc/theory.md)
 
 Each makes the project's own virtual environment (`.venv`, pinned hdl21 7.0.0, sky130-hdl21 7.0.0,
@@ -22,7 +30,8 @@ ihp-hdl21 7.0.0) on first use. They need `ngspice` on PATH and the kits under `$
 ## Tools the project needs
 
 - ngspice (45), Magic (8.3) and the SKY130 and SG13G2 kits under `$PDK_ROOT`.
-- `signoff`, the sign-off command: `make layout` then `signoff run signoff/tlquad_sky130.toml`.
+- `signoff`, the sign-off command: `make layout` then `signoff run signoff/tlquad_sky130.toml`, and
+  `signoff run signoff/loglpf_sky130.toml` (the filter at schematic level, no layout yet).
   Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the
   pending list `signoff/pending`, which lists every row, cell and fault not met or not built yet.
 
@@ -36,15 +45,15 @@ ihp-hdl21 7.0.0) on first use. They need `ngspice` on PATH and the kits under `$
 | `designs/` | sized designs (unit device and counts a kit, layout hints; `make design`, `make synth`, generated, committed) |
 | `predict/` | the synthesis's predictions a kit: the bias the benches read, cutoff, sigma(gain), sigma(offset), faults (`make synth`) |
 | `src/conloop/` | kit map, ngspice runner, extraction, generator, layout parameters, review runs, own checks |
-| `cells/<kit>/` | generated netlists (`make netlist`), committed |
+| `cells/<kit>/` | generated netlists (`make netlist`), committed: `tlquad.spice`, `loglpf.spice`, the filter's node loads `loglpf_loads.toml` and the benches' include `loglpf_bench.spice` (supply budget, op probes) |
 | `layout/sky130/` | Magic Tcl generators (`make layout` writes into build/ only) |
 | `lef/` | LEF from Magic, committed, held to the build by signoff's `rebuilt` |
-| `benches/` | ngspice benches that signoff runs |
+| `benches/` | ngspice benches: the quad's loop bench and the filter's ac, op and thd benches, which signoff runs; the filter's step and power-up benches (`make step`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes (`tlquad.md`, `loglpf.md`), the review table (`review.md`), the design review's cases (`design_review.rst`), pictures (`img/`) |
 
 CI: `.ci/run` installs what it uses, runs `make test` and `make check-extract` (the committed kit
-parameters against a reduced extraction), `make layout`, `signoff run`, then `make check-pending` (every
+parameters against a reduced extraction), `make layout`, `signoff run` of the quad and of the filter, then `make check-pending` (every
 missed stretch row of the run stands on `signoff/pending` as `conloop:stretch:<config>:<row>`, and no met
 one does) and `make check-size` (the sizer's predicted sigma against 300 Monte Carlo samples on both
 kits), and prints the pending list.

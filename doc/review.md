@@ -1,8 +1,8 @@
 # The project's review table
 
-One row for each finding R1..R10 of the design review (*Design review of the architecture*, the
-shared review of 2026-12-20), naming the test or run that covers it here, or the later step that
-will. "Run" names a `signoff run` or a pytest test; the figures quoted come from the runs named.
+One row for each finding R1..R15 of the design review (*Design review of the architecture*, the
+shared review of 2026-12-20; R11 to R15 are its second round, on the filter's circuit), naming the test
+or run that covers it here, or the later step that will. "Run" names a `signoff run` or a pytest test; the figures quoted come from the runs named.
 
 | id | finding | covered by | status |
 |---|---|---|---|
@@ -16,3 +16,8 @@ will. "Run" names a `signoff run` or a pytest test; the figures quoted come from
 | R8 | SG13G2 diodes in triode at nA | the W/L for VDS = VGS >= 4 U_T at 10 nA, extracted (`kits/sg13g2/sg13_lv_nmos.toml` [weak.diode], `make extract`): a 10 nA diode of W = L = 10 um sits at 57 mV (2.2 U_T), and W/L <= 0.381 at L = 10 um keeps it at 4 U_T or more (the review expected about 0.25); the pmos stays above 4 U_T up to W/L = 1, the card's widest W. The search is tested in both orders and past its range (`tests/test_weak.py::test_search_in_both_orders_and_its_sense`, `test_search_beyond_and_below_its_range`). The sizer holds every diode's W/L under that bound scaled by its current (`src/conloop/size.py`): `tests/test_size.py::test_sg13g2_diode_binds` (a 10 nA mirror on SG13G2: W/L = 0.3806 against 0.381, the diode binding) and `test_sg13g2_diode_at_3pct_cannot_be_met_and_says_by_how_much` (at 3 % the capped diode can't meet the target: the sizer refuses, 285 % over; doc/sizing.md) The filter's diodes (`conloop synth`, doc/synthesis.md): on SKY130 the input diode Min is held to the bound, which the sizer now carries past the extraction's search where the diode still sat above 4 U_T (46 times on the nfet; `tests/test_size.py::test_diode_bound_beyond_the_search_is_carried_by_the_weak_inversion_law`); on SG13G2 every diode of the filter is under 4 U_T at its nA (the pmos mirror's diode bound falls under its IC_max bound), so the filter file asks lifted diodes there (`lifted_diodes = true`) and the sizer holds no diode bound: the generator must lift them, and the benches will show the diodes' V_DS. | extraction and sizer: done; the filter's diodes: sized, SG13G2's lifting pending (conloop:generator) |
 | R9 | moderate inversion at the top of the range | the sizer's IC_max at the largest current, and the prediction at three bias points: later (`conloop:size`, `conloop:predict:cutoff`). The specific current a square is extracted (`make extract`, doc/extraction.md): 1097 nA for nfet_01v8 at W = L = 10 um (769 to 1150 over its 48 bins), with the table of n against IC from 0.001 to 0.3 that shows the drift the sizer must bound. The quad's units (16 x 20 um, W/L = 0.8) run at 1.67 nA, IC = 1.67 / (0.8 x 1097) = 0.0019, and 2.5 nA at the top of the +-0.5 swing, IC = 0.0028. The sizer holds IC <= IC_max at each device's largest current over the signal range and at the coldest and hottest corner, with I_spec scaled by the extracted temperature table (`kits/*/*.toml` [weak.temperature]): `tests/test_size.py::test_ic_max_binds_at_100_times_the_currents` (the quad at 100 times the currents: W/L = 2.36 bound, IC = 0.1000 at M1, m = +0.5, -40 C), `test_ic_max_just_under_a_devices_worst_fails`, `test_ic_worst_picks_the_temperature_in_both_orders`. The prediction at three bias points: later (`conloop:predict:cutoff`). The filter (`conloop synth`): its loop files carry the bias over the tuning range with the PTAT scale (t = 0.22 to 3.89 times the 1 kHz currents on SKY130) and the sized input (0.9 Iq over frequency and phase, cos and sin in the loop expressions), so each loop's IC_max holds at the 3 kHz bias, 85 C and the signal's peak (`loops/loglpf_*_<kit>.toml`); the prediction takes n at each bias point's IC from the extracted table (SKY130: 1.411, 1.439, 1.486 at 300 Hz, 1 kHz, 3 kHz; the 3 kHz bias is 3.23 times the 1 kHz one, not 3), held against the loops' own -3 dB point at all three points (`tests/test_synth.py::test_predicted_bias_meets_the_cutoffs_and_the_rows`). Held against the filter's Monte Carlo: later (`conloop:predict:cutoff`). | extraction, sizer and prediction: done; against simulation: pending |
 | R10 | a loop's quiescent error from unequal current densities | the quad's rows are judged at loop B's currents (10, 20 and 5 nA) with the drawn ratio lambda = 1/4, units in counts 6:12:1:2: `loop_error_corners` within 5e-6 % at all five corners on the extracted netlist (`signoff run signoff/tlquad_sky130.toml`, 2026-12-20). The drift that makes unequal densities err is extracted: nfet_01v8's n from 1.47 at IC 0.001 to 1.68 at IC 0.1 (`kits/sky130/nfet_01v8.toml` [weak.reference], doc/extraction.md). The bench can fail: `tests/test_bench.py::test_bench_can_fail_with_equal_devices` (four equal devices, lambda = 1: +4.49%, past the 1% row). The +-0.9 swing is a stretch row (-1.77 to -4.89 % over corners, on `signoff/pending` as `conloop:stretch:tlquad_sky130:loop_swing_full`), the binding +-0.5 swing is met (-0.49 to -0.81 %). | done |
+| R11 | SG13G2: Mb2's drain on X has no V_DS | the SG13G2 netlist (`cells/sg13g2/loglpf.spice`, the generator's `lifted` style): Mb2 feeds a pmos diode Pb2d, whose copy Pb2c drives a dense nmos pair on vss (Nb2d, Nb2c) that sinks I_b2 from X; N2o stands on a second rail V_M. The op bench's check at tt holds every matched device's V_DS at 4 U_T or over, Mb2's among them (least V_DS - 4 U_T 0.052 V, doc/loglpf.md, "SG13G2"; `tests/test_loglpf_benches.py::test_real_op_bench_passes_at_tt_on_sg13g2`); the branch is in the supply budget (19.6 I_o, `tests/test_loglpf.py::test_supply_units_are_the_netlists_branches_from_vdd`). Its devices in the offset, its corners: the SG13G2 schematic issue. | tt: done; corners and offset: pending (`loglpf_sg13g2:*`) |
+| R12 | SG13G2: a low-voltage-cascode lift lowers a diode's V_DS | no low-voltage-cascode lift on SG13G2: Nd's and Min's gates are driven by thick-oxide followers (Fd, Fin, W 30 L 1) from their drains, each loaded by a sink copied from the V_M reference, so each drain sits a follower's V_GS (about 0.37 V at tt) over its gate; the pmos diodes are plain (V_SG about 0.2 V at tt). Held at tt by the op bench's check (above). At ff_hot the pmos diodes' 0.08 V will need lifts too; the SG13G2 schematic issue. | tt: done; corners: pending (`loglpf_sg13g2:*`) |
+| R13 | SG13G2: lifts that work break supply_3k | the budget with every lift, printed line by line by the generator (`python -m conloop.loglpf budget sg13g2`, `make netlist`): 19.6 I_o, 0.884 uA at the 3 kHz bias and 85 C (followers 0.1 I_o each, the I_b2 mirror I_o, four rail branches 0.1 I_o each), held to the op bench's idd at tt within 5 % (`tests/test_loglpf.py::test_op_bench_supply_within_5pct_of_the_budget`, +0.96 %). The followers' poles against their currents (the review's 2.6 I_o for poles at 8 f_c) are not yet in a prediction: the SG13G2 schematic issue and the prediction issue. | budget: done; poles: pending (`conloop:predict:cutoff`, `loglpf_sg13g2:*`) |
+| R14 | mirror and input poles missing from the prediction | the generator writes each capacitor node's and each mirror diode node's gates and drains to `cells/<kit>/loglpf_loads.toml` (`tests/test_loglpf.py::test_loads_gates_are_the_devices_gated_there`, `test_capacitor_nodes_gates_are_the_designs`, `test_mim_on_x_is_c2_and_on_y_is_c1`). The simulated cutoffs sit 31.6 to 57.3 % over the prediction at tt (`make demo`; `signoff run signoff/loglpf_sky130.toml`, 2026-12-20): the mirrors' poles, and more, C_gs bootstrapped by the servos and two gates coupling X to Y (doc/loglpf.md, "Findings"); four attempts by hand show where the repair lands (doc/loglpf.md, "Attempts on the cutoff and peaking rows"). The prediction's repair and its check against the simulation: the prediction issue. | loads file: done; prediction: pending (`conloop:predict:cutoff`; the fc and peaking rows on signoff/pending) |
+| R15 | the offset budget has no room for the drain-induced mean | the op bench prints each +-1 device's V_DS beside its partner's and their sums with the offset's signs (`vds_<device>_v`, `vds_sum_n_mv`, `vds_sum_p_mv`; `tests/test_loglpf_benches.py` on stand-in cells): on SKY130 every nmos loop drain sits under a cascode and every pmos unit is a self-cascode, so the sums are -3.9 to 11.8 mV (nmos) and -2.9 to 9.8 mV (pmos) over the corners, against about 0.49 V by hand for the same circuit with no cascodes (doc/loglpf.md, "Drains"); offset_corners -0.258 to 0.463 % and offset 3 sigma -3.34 to 3.64 % (`signoff run signoff/loglpf_sky130.toml`, 2026-12-20). The synthesis's mean from the extracted DIBL at those voltages, and its budget: the prediction issue (`conloop:predict:offset`). SG13G2's drains differ by up to 0.5 V (doc/loglpf.md, "SG13G2"): its schematic issue. | SKY130 drains: done; the mean in the synthesis: pending |
