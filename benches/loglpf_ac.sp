@@ -70,7 +70,8 @@ define budget_err(idd, io) 100*(idd/(idd_over_io*io) - 1)
 * the 1 kHz bias: every figure but the two other cutoffs
 * after ngspice's transient op the source currents read were the transient's (the supply up to 38
 * times off its budget, a run by hand, while the nodes were the dc point's): a supply off its budget
-* gets one more op, from that point, and the check below judges what it finds
+* gets one more op, from that point, and the check below judges what it finds (every vector is made
+* after the retry: its op opens a new plot, where the first one's vectors are not)
 op
 let io_try = ibias_1k_na*1e-9*(v(tc) + t0_k)/t_ref_k
 let err_try = 100*(-i(vdd)/(idd_over_io*io_try) - 1)

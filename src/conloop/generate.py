@@ -124,10 +124,9 @@ def main(argv: list[str] | None = None) -> int:
         get_kit(args[1])                                  # an unknown kit is refused first, by name
         if Path(args[0]).stem == "loglpf":
             # the budget is read before anything is written, so a missing prediction writes nothing
-            from .loglpf import budget_report, load_circuit, load_design, read_bias
+            from .loglpf import budget_of
 
-            report = budget_report(load_design(args[0], args[1]), load_circuit("filters/loglpf_circuit.toml", args[1]),
-                                   read_bias(args[1]))
+            report = budget_of(args[0], args[1])
         write_cell(*args)
         if report:
             print(report)

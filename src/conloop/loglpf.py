@@ -45,6 +45,8 @@ from .tomlout import dumps
 
 PORTS = ("vdd", "vss", "ibias", "iin", "iout")
 T0_K = 273.15
+# the hand-written circuit file, the generator's input beside the design
+CIRCUIT_PATH = Path("filters/loglpf_circuit.toml")
 
 # The matched devices, as conloop synth names them (designs/loglpf.toml), with their terminals in each kit's
 # circuit style (the circuit file's `diodes`): name -> (polarity, drain net, gate net, source net). The drain
@@ -676,8 +678,15 @@ def read_bias(kit: str, root: Path = Path(".")) -> dict[str, float]:
         raise ConloopError(f"{path}: garbled [bias]: {err}") from None
 
 
+def budget_of(design_path: str | Path, kit_name: str, circuit_path: str | Path = CIRCUIT_PATH,
+              root: Path = Path(".")) -> str:
+    """budget_report for a kit from the design, circuit and prediction files."""
+    return budget_report(load_design(design_path, kit_name), load_circuit(circuit_path, kit_name),
+                         read_bias(kit_name, root))
+
+
 def write_netlist(design_path: str | Path, kit_name: str, out: str | Path,
-                  circuit_path: str | Path = Path("filters/loglpf_circuit.toml")) -> Path:
+                  circuit_path: str | Path = CIRCUIT_PATH) -> Path:
     """Netlist the filter for a kit into `out`, with its loads and the benches' include beside it; on any
     error nothing is written."""
     kit = get_kit(kit_name)
@@ -707,9 +716,7 @@ def main(argv: list[str] | None = None) -> int:
         print("usage: python -m conloop.loglpf budget KIT", file=sys.stderr)
         return 2
     try:
-        design = load_design("designs/loglpf.toml", args[1])
-        circuit = load_circuit("filters/loglpf_circuit.toml", args[1])
-        print(budget_report(design, circuit, read_bias(args[1])))
+        print(budget_of("designs/loglpf.toml", args[1]))
     except ConloopError as err:
         print(f"conloop: {err}", file=sys.stderr)
         return 1

@@ -290,8 +290,10 @@ The servos' sources follow the states (a few mV) and settle with the filter; the
 tens of us; the rail rings for 20 to 30 us. The overshoot of 13 to 20 % is the high Q the peaking row
 misses (`tests/test_stepbench.py::test_input_step_overshoot_is_near_a_butterworths` is a listed miss,
 strict xfail). The power-up takes 3.5 to 5.2 ms: the pmos bias node, about 19 pF of pmos gates, falls
-from vdd at I_o / 19 pF, about 0.5 V/ms at ss_cold, before the loops start; it lands on the operating
-point at every corner (power-up offset equal to the op bench's).
+from vdd at I_o / 19 pF, about 0.5 V/ms at ss_cold, before the loops start (the power-up deck at ss_cold
+with v(xdut.pd_g) written out, a run by hand on 2026-12-20: 1.58 V at 1 ms, 0.63 V at 3 ms, X and Y under
+2 mV until then and at 0.88 V by 3.5 ms); it lands on the operating point at every corner (power-up
+offset equal to the op bench's).
 
 ## SG13G2
 
