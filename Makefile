@@ -5,8 +5,9 @@
 #   make design   designs/tlquad.toml, the quad sized for both kits by conloop size from loops/tlquad.toml
 #   make size-time  the sizer's time for the quad (a benchmark, not a test)
 #   make netlist  cells/<kit>/tlquad.spice from designs/tlquad.toml, and cells/<kit>/loglpf.spice with its
-#                 loads (_loads.toml) and the benches' include (_bench.spice) from designs/loglpf.toml and
-#                 filters/loglpf_circuit.toml (generated, committed); prints each kit's supply budget
+#                 loads (_loads.toml), the benches' include (_bench.spice) and its local loops (_loops.toml)
+#                 from designs/loglpf.toml and filters/loglpf_circuit.toml (generated, committed); prints each
+#                 kit's supply budget
 #   make layout   build/gds/tlquad.gds and build/lef/tlquad.lef from layout/sky130/tlquad.tcl
 #   make signoff  signoff run signoff/tlquad_sky130.toml (after make layout), then signoff/loglpf_sky130.toml
 #   make lef      lef/tlquad.lef, the committed copy of the built LEF
@@ -20,8 +21,9 @@
 #   make caps     kits/<kit>/caps.toml, the gate and MIM capacitances the synthesis takes (commit the code first)
 #   make synth    designs/loglpf.toml, predict/loglpf_<kit>.toml and loops/loglpf_*_<kit>.toml, the filter
 #                 synthesised by conloop synth from filters/loglpf.toml for both kits
-#   make step     the filter's step and power-up benches at the five SKY130 corners (build/step/), their
-#                 figures, and doc/img/loglpf_step.png (the project's own benches; no row judges them)
+#   make step     the filter's step, power-up and supply-coupling benches at the five SKY130 corners
+#                 (build/step/), their figures, and doc/img/loglpf_step.png (the project's own benches; no row
+#                 judges them)
 #   make kitmap-fixtures  tests/fixtures/kitmap/*, signoff's model lines for every kit, process and
 #                 mismatch state, which tests/test_kitmap.py holds the kit map to
 
@@ -137,7 +139,8 @@ plots: venv
 	$(PY) -m pip install -q -e '.[plot]'
 	$(PY) -m conloop.plots
 
-# the step and power-up benches of the filter (matplotlib, the optional `plot` dependency, draws the picture)
+# the step, power-up and supply-coupling benches of the filter (matplotlib, the optional `plot` dependency,
+# draws the picture)
 step: venv
 	$(PY) -m pip install -q -e '.[plot]'
 	$(PY) -m conloop.stepbench

@@ -1,4 +1,4 @@
-loglpf ac bench: cutoff at the three bias points, passband gain and sign, peaking, attenuation at 10 f_c
+loglpf ac bench: cutoff and attenuation at 10 f_c at the three bias points, passband gain and sign, peaking
 * Measures the small-signal current gain H = i(iout) / i(iin) of the log-domain Butterworth low-pass (cell
 * loglpf): an ac current into iin, the output current out of iout into the bench's mid-supply node.
 *   gain_db        20 log |H| at 20 Hz, the 1 kHz bias (rows gain, gain_corners)
@@ -8,6 +8,9 @@ loglpf ac bench: cutoff at the three bias points, passband gain and sign, peakin
 *   peak_db        the largest |H| over the sweep above the 20 Hz gain, 1 kHz bias (row peaking)
 *   atten_10fc_db  the 20 Hz gain less |H| at ten times fc_hz, 1 kHz bias (row rolloff); the rail's feedthrough
 *                  (architecture, section 4.1) shows here
+*   atten_10fc_300_db, atten_10fc_3k_db  the same at the 300 Hz and the 3 kHz bias: each bias point's 20 Hz
+*                  gain less its |H| at ten times its own cutoff (fc_300_hz, fc_3k_hz): the roll-off over the
+*                  tuning range (the project's rows beside rolloff)
 *   re_20hz        the real part of H at 20 Hz, 1 kHz bias: the sign rule (doc/loglpf.md, "Ports and sign")
 *   idd_err_pct    the supply current against the generator's budget at the 1 kHz bias, %
 * The sign rule: a current into iin gives a current out of iout, H(0) = +1. A run whose 20 Hz gain has a
@@ -15,7 +18,8 @@ loglpf ac bench: cutoff at the three bias points, passband gain and sign, peakin
 * than idd_tol_pct off its budget at any bias point (a false operating point).
 * The bias is the prediction's (predict/loglpf_<kit>.spice, included by the sign-off configuration), ibias
 * at 27 C for each cutoff, fed at the corner's temperature T as that value times T / 300.15 K.
-* The sweep: points_per_decade from f_start to f_stop; the -3 dB point is interpolated between points.
+* The sweep: points_per_decade from f_start to f_stop; the -3 dB point and |H| at ten times it are
+* interpolated between points; a cutoff or its tenfold outside the sweep fails the measure and the run.
 * Tolerances and the operating point's start as in benches/loglpf_op.sp (gmin stepping off: from the
 * bench's start it found a point with X near vdd at the hot corners, which source stepping does not).
 
@@ -67,7 +71,7 @@ optran 1 0 1 $&optran_step $&optran_stop 0
 * analysis makes its own plot current
 define budget_err(idd, io) 100*(idd/(idd_over_io*io) - 1)
 
-* the 1 kHz bias: every figure but the two other cutoffs
+* the 1 kHz bias: every figure but the other two bias points' cutoffs and attenuations
 * after ngspice's transient op the source currents read were the transient's (the supply up to 38
 * times off its budget, a run by hand, while the nodes were the dc point's): a supply off its budget
 * gets one more op, from that point, and the check below judges what it finds (every vector is made
@@ -94,7 +98,7 @@ let peak = vecmax(hdb) - g20
 let atten = g20 - h10
 set g20_s = "$&g20" re20_s = "$&re20" fc_s = "$&fc" peak_s = "$&peak" atten_s = "$&atten"
 
-* the 300 Hz bias
+* the 300 Hz bias: its cutoff, and its attenuation at ten times that cutoff, as at the 1 kHz bias
 alter vsel dc = $&ibias_300_na
 op
 let io_try = ibias_300_na*1e-9*(v(tc) + t0_k)/t_ref_k
@@ -110,9 +114,12 @@ let hdb = db(i(vo))
 meas ac g20 find hdb at=$&f_gain
 let target = g20 - db_3
 meas ac fc when hdb=$&target fall=1
-set fc300_s = "$&fc"
+let f10 = atten_ratio*fc
+meas ac h10 find hdb at=$&f10
+let atten = g20 - h10
+set fc300_s = "$&fc" atten300_s = "$&atten"
 
-* the 3 kHz bias
+* the 3 kHz bias: likewise
 alter vsel dc = $&ibias_3k_na
 op
 let io_try = ibias_3k_na*1e-9*(v(tc) + t0_k)/t_ref_k
@@ -128,7 +135,10 @@ let hdb = db(i(vo))
 meas ac g20 find hdb at=$&f_gain
 let target = g20 - db_3
 meas ac fc when hdb=$&target fall=1
-set fc3k_s = "$&fc"
+let f10 = atten_ratio*fc
+meas ac h10 find hdb at=$&f10
+let atten = g20 - h10
+set fc3k_s = "$&fc" atten3k_s = "$&atten"
 
 let worst = abs($e1k_s)
 let worst = abs($e300_s) gt worst ? abs($e300_s) : worst
@@ -147,6 +157,8 @@ echo "fc_300_hz = $fc300_s"
 echo "fc_3k_hz = $fc3k_s"
 echo "peak_db = $peak_s"
 echo "atten_10fc_db = $atten_s"
+echo "atten_10fc_300_db = $atten300_s"
+echo "atten_10fc_3k_db = $atten3k_s"
 echo "re_20hz = $re20_s"
 echo "idd_err_pct = $e1k_s"
 .endc

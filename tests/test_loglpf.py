@@ -33,8 +33,9 @@ KITS = ("sky130", "sg13g2")
 BUDGET_CORNERS = {"sky130": ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"), "sg13g2": ("tt",)}
 # the kits' thick-oxide models (SG13G2's lifts use them; SKY130's map has none)
 HV_MODELS = {"sg13g2": {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}}
-# what write_netlist writes: the netlist, its loads, the benches' include (idd_over_io and the probes)
-OUTPUTS = ("loglpf.spice", "loglpf_loads.toml", "loglpf_bench.spice")
+# what write_netlist writes: the netlist, its loads, the benches' include (idd_over_io and the probes) and
+# the local loops that the loop-gain bench breaks
+OUTPUTS = ("loglpf.spice", "loglpf_loads.toml", "loglpf_bench.spice", "loglpf_loops.toml")
 IDEAL_ELEMENTS = tuple("rcvlkiefghb")     # SPICE's first letters of ideal elements (and L, K)
 BUDGET_TOL_PCT = 5.0                     # the issue's tolerance of the op bench against the budget
 MIM_TOL_PCT = 0.5
@@ -238,7 +239,8 @@ def test_pitfall_e_mim_multiplier_is_m_and_mult(kit, text):
     `mult` on a kit whose mismatch follows it)."""
     assert not re.search(r"\bmf\s*=", text, re.I)
     mims = {name: p for name, (_, model, p) in instances(text).items() if model == kit.cap}
-    assert set(mims) == {"CsA", "CsB", "CsC", "C1", "C2"}
+    # SKY130's rail has its zero's MIM besides (doc/loglpf.md, "The rail's loop")
+    assert set(mims) == {"CsA", "CsB", "CsC", "C1", "C2"} | ({"Crz"} if kit.name == "sky130" else set())
     for name, p in mims.items():
         assert "mf" not in p and "m" in p, name
         assert ("mult" in p) == kit.mult_with_m, name
@@ -267,9 +269,9 @@ def test_committed_cell_files_are_the_generators(kit, tmp_path, monkeypatch):
         assert (tmp_path / name).read_text() == (ROOT / "cells" / kit.name / name).read_text(), name
 
 
-def test_generate_cli_writes_the_three_files(kit, tmp_path, monkeypatch, capsys):
-    """`python -m conloop.generate designs/loglpf.toml KIT OUT.spice` writes the netlist, its loads and the
-    benches' include beside it, and prints the budget (architecture, section 4.1: the generator prints
+def test_generate_cli_writes_the_four_files(kit, tmp_path, monkeypatch, capsys):
+    """`python -m conloop.generate designs/loglpf.toml KIT OUT.spice` writes the netlist, its loads, the
+    benches' include and the local loops beside it, and prints the budget (architecture, section 4.1: the generator prints
     the budget line by line)."""
     monkeypatch.chdir(ROOT)
     assert generate_main([DESIGN, kit.name, str(tmp_path / "loglpf.spice")]) == 0
@@ -368,8 +370,8 @@ def copies(tmp_path):
     return paths
 
 
-def test_ungarbled_copies_write_the_three_files(kit, tmp_path):
-    """The control of the cases below: the copies as they are netlist, and write all three files."""
+def test_ungarbled_copies_write_the_four_files(kit, tmp_path):
+    """The control of the cases below: the copies as they are netlist, and write all four files."""
     paths = copies(tmp_path)
     write_netlist(paths["design"], kit.name, tmp_path / "out" / "loglpf.spice", paths["circuit"])
     assert sorted(p.name for p in (tmp_path / "out").iterdir()) == sorted(OUTPUTS)
@@ -446,24 +448,31 @@ def idd_over_io(kit):
 def test_supply_units_sum_to_the_budget_file(kit, design, circuit):
     """supply_units (each branch's current over I_o) sums to the idd_over_io the benches' include gives
     the benches; in pmos units (I_o / Pd's count each) that is idd_over_io times Pd's count, and every
-    pmos branch is a whole number of them."""
+    pmos branch is a whole number of them but SKY130's rail-zero feed Prz, a pmos of zero_feed_frac of the
+    unit's width at its length, which draws that fraction of a unit."""
     pd = design.counts["Pd"]
-    units = [share * pd for _, share in supply_units(design, circuit)]
-    assert all(u == pytest.approx(round(u)) for u in units)
-    assert sum(round(u) for u in units) == pytest.approx(idd_over_io(kit) * pd)
+    shares = dict(supply_units(design, circuit))
+    units = {name: share * pd for name, share in shares.items()}
+    fractional = {"Prz": circuit.zero_feed_frac} if kit.name == "sky130" else {}
+    for name, u in units.items():
+        assert u == pytest.approx(fractional.get(name, round(u))), name
+    assert sum(units.values()) == pytest.approx(idd_over_io(kit) * pd)
 
 
 def test_supply_units_are_the_netlists_branches_from_vdd(kit, text, design, circuit):
     """Every instance with a drain, gate or source on vdd is a branch supply_units lists, and every listed
     branch is one: the budget misses no branch the circuit adds (architecture, section 4.1, "Supply");
-    a pmos branch draws its m units of I_o / Pd's count."""
+    a pmos branch draws its m units of I_o / Pd's count, each in proportion to its width against the pmos
+    unit's (all at the unit's length: SKY130's Prz is a quarter of a unit's width)."""
     shares = dict(supply_units(design, circuit))
-    on_vdd = {name: (model, int(p["m"])) for name, (nodes, model, p) in instances(text).items()
+    on_vdd = {name: (model, int(p["m"]), p) for name, (nodes, model, p) in instances(text).items()
               if "vdd" in nodes[:3]}
     assert set(on_vdd) == set(shares)
-    for name, (model, m) in on_vdd.items():
+    for name, (model, m, p) in on_vdd.items():
         if model == kit.pmos:
-            assert shares[name] == pytest.approx(m / design.counts["Pd"]), name
+            assert length_um(kit, p["l"]) == pytest.approx(design.unit_p.l_um), name
+            width = length_um(kit, p["w"]) / design.unit_p.w_um
+            assert shares[name] == pytest.approx(m * width / design.counts["Pd"]), name
 
 
 def test_budget_report_at_85c(kit, design, circuit):
@@ -481,7 +490,8 @@ def test_budget_report_at_85c(kit, design, circuit):
 def test_budget_report_sky130_by_hand():
     """One line of the SKY130 report by hand, from predict/loglpf_sky130.toml: ibias_1k_na = 12.061159 nA
     at 27 C is 12.061159 x 358.15 / 300.15 = 14.3918 nA at 85 C; Pq has 6 units of I_o / 2 (Pd has 2),
-    3 x 14.3918 = 43.175 nA; 19 I_o in all is 0.27344 uA."""
+    3 x 14.3918 = 43.175 nA; the loops' 18 I_o, the rail's feed Pr (2 units, I_o), the cascode bias Pn
+    (I_o / 2) and the rail zero's feed Prz (a quarter unit, I_o / 8): 19.625 I_o in all, 0.28244 uA."""
     design = load_design(ROOT / DESIGN, "sky130")
     circuit = load_circuit(ROOT / CIRCUIT, "sky130")
     report = budget_report(design, circuit, read_bias("sky130", ROOT)).splitlines()
@@ -489,7 +499,7 @@ def test_budget_report_sky130_by_hand():
     assert "I_o = 14.39 nA" in report[first]
     pq = next(ln for ln in report[first:] if ln.split()[0] == "Pq")
     assert float(pq.split()[1]) == pytest.approx(43.175, abs=1e-3)
-    assert "  idd_1k_ua = 0.2734   (19 I_o)" in report
+    assert "  idd_1k_ua = 0.2824   (19.62 I_o)" in report
 
 
 def test_op_bench_supply_within_5pct_of_the_budget(kit, runs):

@@ -5,10 +5,11 @@ generator writes (cells/<kit>/loglpf_bench.spice, conloop.loglpf.bench_text). It
 include (tests/fixtures/loglpf_fake/loglpf_fake_bench.spice) that drives each probe from .params, at each
 bias point apart, and a fake cell of ideal elements for the supply current and the offset; each test
 places one quantity just past and just within its limit. The ac bench's sign and supply rules are run on
-a fake first-order cell; the THD bench's own computation, cut from the deck, is run on a made signal with
-known harmonics. What the fakes cannot show, that the generator's probes read the right nets of the real
-netlists, is shown by one op run a kit at tt that prints each probe beside the nets it should read; and
-the op bench runs on each kit's real cell at tt.
+a fake first-order cell, its cutoffs and attenuations at ten times them against hand values on the same
+fake with its pole following the bias and a second pole that stays put; the THD bench's own computation,
+cut from the deck, is run on a made signal with known harmonics. What the fakes cannot show, that the
+generator's probes read the right nets of the real netlists, is shown by one op run a kit at tt that
+prints each probe beside the nets it should read; and the op bench runs on each kit's real cell at tt.
 
 The fake cells have no transistor, so their decks are composed as signoff composes them (conloop.bench)
 and then the kit's model lines are taken out again, which makes each run several times quicker;
@@ -55,8 +56,8 @@ OP_FIGURES = ("offset_pct", "idd_ua", "idd_3k_ua", "idd_err_pct", "vds_margin_v"
 OFFSET_SIGN = {"mout": 1, "mb1": 1, "moc": 1, "np": 1, "min": -1, "mob": -1, "mb2": -1, "nq": -1,
                "pob": 1, "pb1c": 1, "pout": 1, "pq": 1, "poc": -1, "pb1d": -1, "pod": -1, "pd": -1}
 R15_FIGURES = tuple(f"vds_{dev}_v" for dev in OFFSET_SIGN) + ("vds_sum_n_mv", "vds_sum_p_mv")
-AC_FIGURES = ("gain_db", "fc_hz", "fc_300_hz", "fc_3k_hz", "peak_db", "atten_10fc_db", "re_20hz",
-              "idd_err_pct")
+AC_FIGURES = ("gain_db", "fc_hz", "fc_300_hz", "fc_3k_hz", "peak_db", "atten_10fc_db", "atten_10fc_300_db",
+              "atten_10fc_3k_db", "re_20hz", "idd_err_pct")
 # every matched device of benches/loglpf_op.sp, and the op bench's probe nodes (without their p_ prefix)
 NMOS = ("min", "mout", "ma", "moa", "mb1", "mob", "mb2", "moc", "nd", "np", "nq", "n2o")
 PMOS = ("pd", "poa", "pob", "poc", "pq", "pad", "pac", "pb1d", "pb1c", "pod", "pout")
@@ -127,8 +128,9 @@ def op_job(folder, figures=OP_FIGURES, models=False, **values):
     """The op bench on the op fake and the fake include, each `values` entry going to whichever of the
     two has that parameter (f_<probe>, f_<probe>_3k: the include; f_idd_*, f_iout: the cell)."""
     probes = {k: v for k, v in values.items() if k in FAKE_BENCH_PARAMS}
-    cell = fake_file(FAKE_OP, folder.parent / f"{folder.name}_cell.spice",
-                     **{k: v for k, v in values.items() if k not in probes})
+    # the fake's supply on the include's budget unless a test puts it off (the generated budget moves)
+    cell_values = {"f_idd_gain": IDD_OVER_IO, **{k: v for k, v in values.items() if k not in probes}}
+    cell = fake_file(FAKE_OP, folder.parent / f"{folder.name}_cell.spice", **cell_values)
     return fake_job("loglpf_op.sp", [cell, PREDICT["sky130"], fake_include(folder, **probes)],
                     folder, figures, models)
 
@@ -153,8 +155,10 @@ def placed(where, **values):
 
 
 def ac_job(folder, figures=AC_FIGURES, **values):
-    """The ac bench on the ac fake with its parameters `values`, and the fake include for idd_over_io."""
-    cell = fake_file(FAKE_AC, folder.parent / f"{folder.name}_cell.spice", **values)
+    """The ac bench on the ac fake with its parameters `values`, and the fake include for idd_over_io; the
+    fake's supply is on that budget unless `values` put it off."""
+    cell = fake_file(FAKE_AC, folder.parent / f"{folder.name}_cell.spice",
+                     **{"f_idd_gain": IDD_OVER_IO, **values})
     return fake_job("loglpf_ac.sp", [cell, PREDICT["sky130"], fake_include(folder)], folder, figures)
 
 
@@ -465,16 +469,132 @@ def db_first_order(f):
 def test_ac_fake_non_inverting_passes_at_the_hand_cutoff(runs):
     """A non-inverting first-order fake, i_out / i_in = 1 / (1 + s R C), passes the sign rule and prints
     every figure: fc_hz (and the two other cutoffs, the fake not depending on the bias) within 1 % of
-    1 / (2 pi R C), gain_db within 0.01 dB of 0, re_20hz = 1 / (1 + (20 / f_c)^2), atten_10fc_db the
-    first-order fall from 20 Hz to ten times fc_hz."""
+    1 / (2 pi R C), gain_db within 0.01 dB of 0, re_20hz = 1 / (1 + (20 / f_c)^2), atten_10fc_db (and
+    atten_10fc_300_db, atten_10fc_3k_db at the other bias points) the first-order fall from 20 Hz to ten
+    times that bias point's cutoff."""
     assert FC_HAND == pytest.approx(1061.03, abs=0.01)
     fig = run(ac_job(runs / "plus", f_sign=1, f_r=R_AC, f_c=C_AC))
     for name in ("fc_hz", "fc_300_hz", "fc_3k_hz"):
         assert fig[name] == pytest.approx(FC_HAND, rel=0.01), name
     assert abs(fig["gain_db"]) < 0.01
     assert fig["re_20hz"] == pytest.approx(1 / (1 + (20 / FC_HAND) ** 2), rel=1e-5)
-    assert fig["atten_10fc_db"] == pytest.approx(db_first_order(20) - db_first_order(10 * fig["fc_hz"]), abs=0.01)
+    for atten, fc in (("atten_10fc_db", "fc_hz"), ("atten_10fc_300_db", "fc_300_hz"),
+                      ("atten_10fc_3k_db", "fc_3k_hz")):
+        assert fig[atten] == pytest.approx(db_first_order(20) - db_first_order(10 * fig[fc]), abs=0.01), atten
     assert abs(fig["idd_err_pct"]) < 1e-6
+
+
+# The ac fake with its first pole following the bias, f_1 = FC_HAND (I / I_1K)^track (f_track), and a
+# second pole that stays put, F2_AC = 1 / (2 pi R C2): a first-order fake's attenuation at ten times
+# its own cutoff is about 20.04 dB whatever the cutoff, so only the fixed pole lets a figure taken at the
+# wrong bias point show (the three bias points' attenuations then lie 0.39 dB or more apart).
+C2_AC = 5e-12
+F2_AC = 1 / (2 * math.pi * R_AC * C2_AC)     # 31.83 kHz
+BIAS = {"1k": I_1K, "300": I_300, "3k": I_3K}
+AC_AT = {"1k": ("fc_hz", "atten_10fc_db"), "300": ("fc_300_hz", "atten_10fc_300_db"),
+         "3k": ("fc_3k_hz", "atten_10fc_3k_db")}
+ATTEN_TOL_DB = 0.01
+
+
+def db_two_poles(f, f1, f2=None):
+    """|H| in dB of 1 / ((1 + j f / f1)(1 + j f / f2)); f2 None: the first pole alone."""
+    second = 1 + (f / f2) ** 2 if f2 else 1.0
+    return -10 * math.log10((1 + (f / f1) ** 2) * second)
+
+
+def hand_cutoff(f1, f2=None):
+    """By hand, the frequency where |H| of db_two_poles falls 3.0103 dB (a factor 2 in |H|^2, the deck's
+    db_3) under its 20 Hz value: with x = f^2, (1 + x / f1^2)(1 + x / f2^2) = K, K = 2 (1 + 20^2 / f1^2)
+    (1 + 20^2 / f2^2), a quadratic in x (linear with no second pole)."""
+    k = 10 ** (3.0103 / 10) * 10 ** (-db_two_poles(20, f1, f2) / 10)
+    a = f1 ** 2
+    if f2 is None:
+        return math.sqrt(a * (k - 1))
+    b = f2 ** 2
+    u, v = 1 / a + 1 / b, 1 / (a * b)
+    return math.sqrt((-u + math.sqrt(u * u + 4 * v * (k - 1))) / (2 * v))
+
+
+def hand_atten(f1, f2=None, ratio=10):
+    """By hand, the 20 Hz gain less |H| at `ratio` times the hand cutoff, dB."""
+    return db_two_poles(20, f1, f2) - db_two_poles(ratio * hand_cutoff(f1, f2), f1, f2)
+
+
+def test_hand_cutoff_of_a_first_order_low_pass():
+    """The hand cutoff's own check: with no second pole, (1 + x / f1^2) = 2 (1 + 20^2 / f1^2) gives
+    sqrt(f1^2 + 2 20^2), 1061.41 Hz for the fake's f1 = 1061.03 Hz; its attenuation at ten times that is
+    10 lg(1 + (10614.1 / 1061.03)^2) - 10 lg(1 + (20 / 1061.03)^2) = 20.0462 - 0.0015 = 20.0447 dB."""
+    assert hand_cutoff(FC_HAND) == pytest.approx(math.sqrt(FC_HAND ** 2 + 800), rel=1e-5)
+    assert hand_cutoff(FC_HAND) == pytest.approx(1061.41, abs=0.01)
+    assert hand_atten(FC_HAND) == pytest.approx(20.0447, abs=1e-4)
+
+
+@pytest.mark.parametrize("track", [1, -1], ids=["cutoff_rises_with_bias", "cutoff_falls_with_bias"])
+def test_ac_attenuation_at_each_bias_point_by_hand(runs, track):
+    """At each bias point the deck's cutoff and its attenuation at ten times that cutoff equal the hand
+    values of the two-pole fake at that bias point (fc within 0.01 %, the attenuation within 0.01 dB).
+    The first pole follows the bias (track 1) or falls with it (track -1), so the 300 Hz and the 3 kHz
+    bias points trade places between the two cases: a figure taken at another bias point, at another
+    bias point's cutoff, or at 5 or 20 times the cutoff is more than 30 times the tolerance off, which
+    the test shows on the hand values first."""
+    fig = run(ac_job(runs / "track", f_track=track, f_i_ref=I_1K, f_c2=C2_AC))
+    f1 = {b: FC_HAND * (i / I_1K) ** track for b, i in BIAS.items()}
+    want = {b: hand_atten(f1[b], F2_AC) for b in BIAS}
+    for b, (fc, atten) in AC_AT.items():
+        for other in BIAS:
+            if other != b:
+                assert abs(want[other] - want[b]) > 30 * ATTEN_TOL_DB, (b, other)
+                # |H| read at ten times another bias point's cutoff
+                f_wrong = 10 * hand_cutoff(f1[other], F2_AC)
+                wrong = db_two_poles(20, f1[b], F2_AC) - db_two_poles(f_wrong, f1[b], F2_AC)
+                assert abs(wrong - want[b]) > 30 * ATTEN_TOL_DB, (b, other)
+        for ratio in (5, 20):
+            assert abs(hand_atten(f1[b], F2_AC, ratio) - want[b]) > 30 * ATTEN_TOL_DB
+        assert fig[fc] == pytest.approx(hand_cutoff(f1[b], F2_AC), rel=1e-4), fc
+        assert fig[atten] == pytest.approx(want[b], abs=ATTEN_TOL_DB), atten
+
+
+F_STOP = 1e6    # the deck's sweep end, f_stop
+
+
+@pytest.mark.parametrize("where,track", [("300", -1), ("3k", 1), ("every", 0)])
+@pytest.mark.parametrize("tenfold,fails", [(1.005, True), (0.995, False)], ids=["past_f_stop", "within"])
+def test_ac_tenfold_cutoff_past_the_sweep_fails(runs, where, track, tenfold, fails):
+    """A cutoff whose tenfold lies past the sweep's end has no |H| to read there: the run fails by that
+    measure (h10 out of interval) and that bias point's attenuation is printed with no value, nothing is
+    extrapolated and no other bias point's value stands in for it. The first-order fake's cutoff is
+    placed so that ten times it is 0.5 % past f_stop at the 300 Hz bias alone (its cutoff falling with
+    the bias), at the 3 kHz bias alone (rising), or at every bias point (not moving); 0.5 % within, the
+    run passes and that bias point's attenuation is the first-order hand value."""
+    ref = {"300": I_300, "3k": I_3K, "every": I_1K}[where]
+    f1 = tenfold * F_STOP / 10
+    c = 1 / (2 * math.pi * R_AC * f1)      # the fake's first pole f1 at the reference bias
+    assert spice_params(BENCHES / "loglpf_ac.sp")["f_stop"] == F_STOP
+    result = outcome(ac_job(runs / "edge", f_track=track, f_i_ref=ref, f_c=c))
+    if fails:
+        assert isinstance(result, SpiceError) and re.search(r"h10.*out of interval", str(result)), result
+        out = (runs / "edge/run.out").read_text()
+        for b in BIAS:
+            past = where in ("every", b)
+            assert bool(re.search(rf"^{AC_AT[b][1]} = \S", out, re.M)) != past, b
+    else:
+        assert isinstance(result, dict), result
+        for b in (BIAS if where == "every" else [where]):
+            assert result[AC_AT[b][1]] == pytest.approx(hand_atten(f1), abs=ATTEN_TOL_DB), b
+
+
+def test_ac_no_cutoff_in_the_sweep_at_one_bias_point_fails(runs):
+    """With no -3 dB point in the sweep at the 3 kHz bias (its first pole at 1.2 MHz, following the bias
+    cubed so that the 1 kHz and 300 Hz cutoffs, 35.7 kHz and 0.80 kHz, keep their tenfolds in the sweep),
+    the cutoff's measure fails and so does the run: fc_3k_hz and atten_10fc_3k_db are printed with no
+    value, not with another bias point's, and the other bias points' figures are printed."""
+    result = outcome(ac_job(runs / "nocut", f_track=3, f_i_ref=I_3K, f_c=1 / (2 * math.pi * R_AC * 1.2e6)))
+    assert isinstance(result, SpiceError), result
+    out = (runs / "nocut/run.out").read_text()
+    assert re.search(r"meas ac fc when .* failed", out)
+    for b, names in AC_AT.items():
+        for name in names:
+            assert bool(re.search(rf"^{name} = \S", out, re.M)) == (b != "3k"), name
 
 
 def test_ac_fake_inverting_fails_the_sign_rule(runs):

@@ -1,9 +1,11 @@
 """The loglpf step and power-up benches (benches/loglpf_step.sp, loglpf_powerup.sp) and conloop.stepbench.
 
 The second way's measurements (settling_time, crossings, peak_to_peak) are held to hand cases on made
-waveforms. Both benches run once on the real cell at tt: every figure printed, the input step's overshoot
-in 0 to 15 % (a second-order Butterworth's is 4.3 %), every settling time finite and inside its window,
-and the decks' figures equal to the ones recomputed from their waveforms. The decks' own checks (the
+waveforms. The benches, with the supply bench (benches/loglpf_supply.sp, its own tests in
+tests/test_supplybench.py), run once on the real cell at tt: every figure printed, the input step's
+overshoot in 0 to 15 % (a second-order Butterworth's is 4.3 %), every settling time finite and inside its
+window, the supply's coupling figures inside the sweep, and the decks' figures equal to the ones
+recomputed from their waveforms. `--cells` runs them on a cell named by hand. The decks' own checks (the
 power-up's false state, a servo or the rail still swinging at a window's end) and their crossing count
 run on a stand-in cell of ideal elements, written here, that puts one node just past or just within a
 limit; its decks are composed as sign-off composes them and the kit's model lines then taken out (it has
@@ -243,7 +245,7 @@ def test_step_bench_fails_on_a_swing_at_a_windows_end(runs, amplitude, passes):
 
 @pytest.fixture(scope="module")
 def tt_result():
-    """Both benches on the cell at tt, as `python -m conloop.stepbench` runs them, once for this module
+    """The three benches on the cell at tt, as `python -m conloop.stepbench` runs them, once for this module
     (its own run folder, as the `runs` fixture makes them)."""
     folder = ROOT / "build" / "test-runs" / "stepbench_tt"
     if folder.exists():
@@ -254,17 +256,57 @@ def tt_result():
 
 
 def test_benches_on_the_cell_at_tt(tt_result):
-    """Both benches on the cell at tt: every figure printed, the two ways agreeing (run_all refuses a run
-    otherwise), every settling time finite and inside its window, the power-up steady before the run's
+    """The three benches on the cell at tt: every figure printed, the two ways agreeing (run_all refuses a
+    run otherwise), every settling time finite and inside its window, the power-up steady before the run's
     end."""
     fig = tt_result.figures
-    assert set(fig) == set(stepbench.STEP_FIGURES) | set(stepbench.POWERUP_FIGURES)
+    assert set(fig) == set(stepbench.FIGURES)
+    assert set(stepbench.FIGURES) == (set(stepbench.STEP_FIGURES) | set(stepbench.POWERUP_FIGURES)
+                                      | set(stepbench.SUPPLY_FIGURES) - {"idd_err_pct"} | {"supply_idd_err_pct"})
     window_iin = (STEP_PARAMS["t_bias"] - STEP_PARAMS["t_iin"]) * 1e6
     window_bias = (STEP_PARAMS["t_end"] - STEP_PARAMS["t_bias"]) * 1e6
     for name, window in (("settle_iin_us", window_iin), ("servo_settle_us", window_iin),
                          ("settle_bias_us", window_bias), ("servo_settle_bias_us", window_bias),
                          ("startup_us", POWERUP_PARAMS["t_end"] * 1e6)):
         assert math.isfinite(fig[name]) and 0 < fig[name] < window, (name, fig[name])
+
+
+def test_supply_bench_on_the_cell_at_tt(tt_result):
+    """The supply bench on the cell at tt: its coupling figures positive, the greatest point inside the
+    sweep (f_start to f_stop), the greatest local maximum strictly inside it and not above the greatest,
+    or none (0 at 0 Hz: a coupling with no resonance), the operating point on budget, and the report
+    carrying a row for each figure."""
+    fig = tt_result.figures
+    p = stepbench.spice_params((ROOT / stepbench.SUPPLY_DECK).read_text())
+    for name in ("coupling_100k_pct", "coupling_280k_pct", "coupling_peak_pct"):
+        assert 0 < fig[name] < 100, (name, fig[name])
+    assert p["f_start"] <= fig["coupling_peak_hz"] <= p["f_stop"]
+    if fig["coupling_res_hz"] == 0:
+        assert fig["coupling_res_pct"] == 0
+    else:
+        assert p["f_start"] < fig["coupling_res_hz"] < p["f_stop"]
+        assert 0 < fig["coupling_res_pct"] <= fig["coupling_peak_pct"]
+    assert max(fig["coupling_100k_pct"], fig["coupling_280k_pct"]) <= fig["coupling_peak_pct"]
+    assert abs(fig["supply_idd_err_pct"]) <= p["idd_tol_pct"]
+    rows = {line.split()[0] for line in stepbench.report([tt_result]).splitlines()[1:]}
+    assert rows == set(stepbench.FIGURES)
+
+
+def test_cells_option_runs_a_cell_named_by_hand(runs):
+    """--cells names the cell and its includes: a cell that is not there is refused before any run, and
+    corner_runs composes every deck with the cells given (their .include lines), not sign-off's."""
+    assert stepbench.main(["--cells", str(runs / "none.spice"), "--no-picture"]) == 1
+    with pytest.raises(ConloopError, match="needs the cell"):
+        stepbench.given_cells([])
+    copy = runs / "loglpf_copy.spice"
+    copy.write_text((ROOT / "cells/sky130/loglpf.spice").read_text())
+    cells = [copy, ROOT / "predict/loglpf_sky130.spice", ROOT / "cells/sky130/loglpf_bench.spice"]
+    (plan,) = stepbench.corner_runs(ROOT, ["tt"], runs, cells)
+    for job in (plan.step, plan.powerup, plan.supply):
+        includes = [line for line in job.deck.splitlines() if line.startswith(".include")]
+        assert includes[-len(cells):] == [f".include {c.resolve()}" for c in cells]   # after the kit's
+        assert not any("cells/sky130/loglpf.spice" in line for line in includes)
+    assert plan.supply.folder == runs / "tt" / "supply"
 
 
 def test_powerup_starts_every_node_at_0_v_at_tt(tt_result):

@@ -120,7 +120,8 @@ BIAS_CASCODES = {"Np": "pd_g", "Nq": "iout", "N2o": "y"}
 PMOS_TOPS = {"Pd": "pd_g", "PoA": "da", "PoB": "db", "PoC": "dc", "Pq": "iin", "PAd": "pad_g", "PAc": "y",
              "Pb1d": "pb1d_g", "Pb1c": "x", "Pod": "pod_g", "Pout": "iout",
              "Pr": "dl", "Pn": "vcn"}
-# the pmos units the circuit adds, one each, fed from the pmos bias like the loops' sources
+# the pmos units the circuit adds, fed from the pmos bias like the loops' sources: Pr with the circuit file's
+# rail_feed_units, Pn with one
 ADDED_PMOS = {"Pr": "the rail's sense device", "Pn": "the cascode bias vcn"}
 SERVOS = {"A": ("sa", "da"), "B": ("sb", "db"), "C": ("sc", "dc")}
 # the nodes whose loads the prediction reads (issue 14, design review R14): capacitor nodes, the input
@@ -155,11 +156,12 @@ class LoglpfDesign:
 
 # the circuit file's keys in each style: device sizes, then numbers
 STYLE_SIZES = {
-    "cascode": ("ncas", "nlong", "nref", "nrs", "ncb", "nshunt", "nsink", "ptop"),
+    "cascode": ("ncas", "nlong", "nref", "nrs", "ncb", "nshunt", "nsink", "ptop", "nzero"),
     "lifted": ("nrs", "nshunt", "nsink", "vref_l", "vref_m", "nfollow", "ndense", "ncb"),
 }
 STYLE_NUMBERS = {
-    "cascode": {"ccomp_side_um": float, "nref_units": int, "ncb_units_per_io": int},
+    "cascode": {"ccomp_side_um": float, "nref_units": int, "ncb_units_per_io": int, "rail_feed_units": int,
+                "zero_feed_frac": float, "czero_side_um": float},
     "lifted": {"ccomp_side_um": float, "ksink_units": int, "ndense_units": int, "ncb_units_per_io": int},
 }
 
@@ -287,7 +289,9 @@ class Dev:
     """One instance of the block: a transistor (d, g, s, b) or a MIM (d = top plate, s = bottom plate).
     supply_io: its dc current from vdd over I_o (the budget); check: 'matched' (its V_DS is held to 4 U_T by
     the op bench and listed), 'held' (a cascode, a self-cascode top, a follower or a mirror the circuit adds:
-    its V_DS is held to 4 U_T), or '' (sinks and shunts, which may run in triode by design)."""
+    its V_DS is held to 4 U_T), or '' (sinks and shunts, which may run in triode by design).
+    loop: the local feedback loop whose gate this device is (a servo's sink, a rail's shunt): the loop-gain
+    bench breaks that loop at this device's gate."""
 
     name: str
     kind: str              # nmos, pmos or mim
@@ -302,6 +306,7 @@ class Dev:
     flavor: str = "lv"
     supply_io: float = 0.0
     check: str = ""
+    loop: str = ""
 
 
 def matched_table(circuit: Circuit) -> dict:
@@ -327,13 +332,13 @@ class _Builder:
         self.unit_p_io = 1 / design.counts["Pd"]          # a pmos unit's current over I_o
         self.unit_n_io = 1 / design.counts["Nd"]          # an nmos unit's current over I_o
 
-    def add(self, name, kind, size, count, d, g, s, role, supply_io=0.0, check=""):
+    def add(self, name, kind, size, count, d, g, s, role, supply_io=0.0, check="", loop=""):
         b = "vdd" if kind == "pmos" else "vss"
         self.out.append(Dev(name, kind, size.w_um, size.l_um, int(count), d, g, s, b, role, size.flavor,
-                            supply_io, check))
+                            supply_io, check, loop))
 
-    def mim(self, name, side, count, top, role):
-        self.out.append(Dev(name, "mim", side, side, int(count), top, "", "vss", "", role))
+    def mim(self, name, side, count, top, role, bottom="vss"):
+        self.out.append(Dev(name, "mim", side, side, int(count), top, "", bottom, "", role))
 
     def matched(self, table: dict):
         c, un, up = self.design.counts, self.design.unit_n, self.design.unit_p
@@ -345,7 +350,8 @@ class _Builder:
 
     def servos_and_caps(self, circuit: Circuit):
         for loop, (src_net, node) in SERVOS.items():
-            self.add(f"Ns{loop}", "nmos", circuit.nsink, 1, src_net, node, "vss", f"servo {loop}: sink")
+            self.add(f"Ns{loop}", "nmos", circuit.nsink, 1, src_net, node, "vss", f"servo {loop}: sink",
+                     loop=f"servo_{loop.lower()}")
         for loop, (_, node) in SERVOS.items():
             self.mim(f"Cs{loop}", circuit.ccomp_side_um, 1, node, f"servo {loop}: compensation")
         self.mim("C1", self.design.mim_side_um, self.design.c1_units, "y", "C1 on Y")
@@ -357,16 +363,20 @@ def _devices_cascode(design: LoglpfDesign, circuit: Circuit) -> list[Dev]:
     bld = _Builder(design)
     c = design.counts
     bld.matched(MATCHED_BY_STYLE["cascode"])
-    # the pmos units the circuit adds: one each, on the pmos bias
+    # the pmos units the circuit adds, on the pmos bias
     for name in ADDED_PMOS:
-        bld.add(name, "pmos", design.unit_p, 1, f"{name.lower()}_x", "pd_g", "vdd", ADDED_PMOS[name],
-                bld.unit_p_io)
-    # pmos self-cascode tops, one per unit, with their lower device's gate
+        units = circuit.rail_feed_units if name == "Pr" else 1
+        bld.add(name, "pmos", design.unit_p, units, f"{name.lower()}_x", "pd_g", "vdd", ADDED_PMOS[name],
+                units * bld.unit_p_io)
+    # pmos self-cascode tops, one per unit, with their lower device's gate; the rail's feed Pr has one top
+    # whatever its units: that top's drain is the rail's high-impedance node dl, whose capacitance the rail's
+    # loop gain at ten times the cutoff pays for (a top a unit cost 6 degrees of the rail's phase margin at
+    # tt, doc/loglpf.md, "The rail's loop"); its lower devices then sit at U_T ln(1 + S_top / (2 S_unit))
     bottoms = {dev.name: dev for dev in bld.out if dev.kind == "pmos"}
     for name, drain in PMOS_TOPS.items():
         low = bottoms[name]
-        bld.add(f"{name}_t", "pmos", circuit.ptop, low.count, drain, low.g, low.d, "self-cascode top",
-                check="held")
+        bld.add(f"{name}_t", "pmos", circuit.ptop, 1 if name == "Pr" else low.count, drain, low.g, low.d,
+                "self-cascode top", check="held")
     # nmos loop cascodes on vcn, one unit per loop-device unit
     for name, drain in LOOP_CASCODES.items():
         bld.add(f"{name}_c", "nmos", circuit.ncas, c[name], drain, "vcn", MATCHED[name][1], "cascode (vcn)",
@@ -385,7 +395,15 @@ def _devices_cascode(design: LoglpfDesign, circuit: Circuit) -> list[Dev]:
     # the rail: the reference diode on the ibias node over Nd, the sense device and the shunt
     bld.add("Nrl", "nmos", circuit.nref, circuit.nref_units, "ibias", "ibias", "nb", "rail reference: ibias over Nd")
     bld.add("Nrs", "nmos", circuit.nrs, 1, "dl", "ibias", "vl", "rail sense (fed by Pr)")
-    bld.add("Nrh", "nmos", circuit.nshunt, 1, "vl", "dl", "vss", "rail shunt")
+    bld.add("Nrh", "nmos", circuit.nshunt, 1, "vl", "dl", "vss", "rail shunt", loop="rail")
+    # the rail's zero: a MIM from the shunt's gate dl to the node rz, which a small diode holds at 1 / g_m of
+    # the feed current, zero_feed_frac of a pmos unit's width at its length (so a current in proportion to
+    # I_o at every corner): the lead's resistor n U_T / I tracks the bias as the rail's crossover does
+    feed = Size(design.unit_p.w_um * circuit.zero_feed_frac, design.unit_p.l_um)
+    bld.add("Prz", "pmos", feed, 1, "rz", "pd_g", "vdd", "rail zero: the diode's feed",
+            circuit.zero_feed_frac * bld.unit_p_io, "held")
+    bld.add("Nrz", "nmos", circuit.nzero, 1, "rz", "rz", "vss", "rail zero: the diode, its 1 / g_m the zero's resistor")
+    bld.mim("Crz", circuit.czero_side_um, 1, "dl", "rail zero: the capacitor (top plate on dl)", bottom="rz")
     # vcn: a cascode-unit diode over a long device standing on the rail, fed by Pn
     ncas_units = _cascode_units_for(design, c["Pd"])
     bld.add("Ncd", "nmos", circuit.ncas, ncas_units, "vcn", "vcn", "rb", "cascode bias: cascode-unit diode")
@@ -445,7 +463,8 @@ def _devices_lifted(design: LoglpfDesign, circuit: Circuit) -> list[Dev]:
         bld.add(f"Pr{tag}", "pmos", up, 1, f"dl{tag}", "pd_g", "vdd", f"rail {rail}: sense feed", bld.unit_p_io,
                 "held")
         bld.add(f"Nrs{tag}", "nmos", circuit.nrs, 1, f"dl{tag}", f"rg{tag}", rail, f"rail {rail}: sense")
-        bld.add(f"Nrh{tag}", "nmos", circuit.nshunt, 1, rail, f"dl{tag}", "vss", f"rail {rail}: shunt")
+        bld.add(f"Nrh{tag}", "nmos", circuit.nshunt, 1, rail, f"dl{tag}", "vss", f"rail {rail}: shunt",
+                loop=f"rail{'_' + tag if tag else ''}")
     bld.servos_and_caps(circuit)
     return bld.out
 
@@ -574,6 +593,22 @@ def loads(design: LoglpfDesign, circuit: Circuit) -> dict:
     return out
 
 
+def local_loops(design: LoglpfDesign, circuit: Circuit) -> dict:
+    """The block's local feedback loops (each servo and each rail), read off the device list: for each, the
+    device whose gate closes it (a servo's sink, a rail's shunt) with its drain, gate and source nets, by
+    which the loop-gain bench finds it in a netlist (instance names do not survive extraction) and breaks it
+    at that gate (architecture, section 4.1, "Local loops are judged")."""
+    out = []
+    for dev in devices(design, circuit):
+        if dev.loop:
+            out.append({"name": dev.loop, "device": dev.name, "drain": dev.d, "gate": dev.g, "source": dev.s,
+                        "about": dev.role})
+    names = [entry["name"] for entry in out]
+    if len(set(names)) != len(names) or not out:
+        raise ConloopError(f"{design.kit}: the local loops {names} must be named once each")
+    return {"kit": design.kit, "cell": "loglpf", "loop": out}
+
+
 def supply_units(design: LoglpfDesign, circuit: Circuit) -> list[tuple[str, float]]:
     """Every branch from vdd and its current over I_o at dc, read off the device list."""
     return [(dev.name, dev.supply_io) for dev in devices(design, circuit) if dev.supply_io]
@@ -698,10 +733,15 @@ def write_netlist(design_path: str | Path, kit_name: str, out: str | Path,
         f"loglpf on {kit.name}: each node's load (gates, drains, MIM), generated by conloop.generate from",
         f"  {sources}; do not edit. The prediction reads it (design review R14)."])
     bench = bench_text(design, circuit, kit, sources)
+    loop_text = dumps(local_loops(design, circuit), header=[
+        f"loglpf on {kit.name}: its local loops, each broken at the gate of the device named (found in a netlist by",
+        f"  its drain, gate and source nets), generated by conloop.generate from {sources}; do not edit.",
+        "  The loop-gain bench reads it (python -m conloop.loopgain, benches/loglpf_loop.sp)."])
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     targets = ((out, text), (out.with_name(out.stem + "_loads.toml"), load_text),
-               (out.with_name(out.stem + "_bench.spice"), bench))
+               (out.with_name(out.stem + "_bench.spice"), bench),
+               (out.with_name(out.stem + "_loops.toml"), loop_text))
     for path, body in targets:
         path.with_suffix(path.suffix + ".tmp").write_text(body)
     for path, _ in targets:

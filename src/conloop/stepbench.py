@@ -1,4 +1,4 @@
-"""The loglpf's step and power-up benches at the SKY130 corners, their second way, and their picture.
+"""The loglpf's step, power-up and supply benches at the SKY130 corners, their second way, and their picture.
 
 Each servo of the filter is a feedback loop at nA: its step response is shown, not assumed (architecture,
 section 4.1). A servo is a flipped voltage follower: the bias device's drain (da, db, dc) drives the gate
@@ -15,13 +15,21 @@ output's replica of Iq (Nq, on the ibias node) steps at once while the states fo
 pace: the output dips until they catch up. At power-up the block must reach its one true state; it once
 latched there (a low-voltage cascode's capacity), so the power-up run fails on a false state.
 
+The rail V_L is a follower of the same kind, and the supply reaches the loops' sources through it: a
+ripple on vdd moves V_L by the rail's closed-loop transfer, which peaks at its resonance when its phase
+margin is low, and every loop device on V_L turns that into output current (I / (n U_T) per volt). Above
+the resonance a capacitance from vdd to the output port (the output pmos's drain to its n-well) adds a
+coupling that rises at 20 dB/decade. The supply bench shows both as |i(iout)| per 10 mV of ripple.
+
 benches/loglpf_step.sp runs both steps from the operating point, benches/loglpf_powerup.sp the ramp of
-the supply and the bias from 0 V; each prints its figures as `name = value` and writes its waveforms
-(wrdata). This module runs both at the five corners in parallel (one run folder a run:
-build/step/<corner>/step and build/step/<corner>/powerup), recomputes the settling times, crossings and
-tail swings from the waveforms (a second way of the decks' own figures: the runs are refused when the two
-disagree), prints each corner's figures and draws doc/img/loglpf_step.png. The decks are composed as
-sign-off composes them: the cell, then the includes of signoff/loglpf_sky130.toml.
+the supply and the bias from 0 V, benches/loglpf_supply.sp an ac sweep with the ripple on the supply;
+each prints its figures as `name = value` and writes its waveforms (wrdata). This module runs the three
+at the five corners in parallel (one run folder a run: build/step/<corner>/step, .../powerup and
+.../supply), recomputes the settling times, crossings and tail swings, and the supply's coupling figures,
+from the waveforms (a second way of the decks' own figures: the runs are refused when the two disagree),
+prints each corner's figures and draws doc/img/loglpf_step.png. The decks are composed as sign-off
+composes them: the cell, then the includes of signoff/loglpf_sky130.toml, or a cell and includes named
+by --cells (another design, such as the one before a change).
 matplotlib is the project's optional `plot` dependency (pip install '.[plot]').
 """
 
@@ -45,6 +53,7 @@ KIT = "sky130"
 CELL = "loglpf"
 STEP_DECK = Path("benches/loglpf_step.sp")
 POWERUP_DECK = Path("benches/loglpf_powerup.sp")
+SUPPLY_DECK = Path("benches/loglpf_supply.sp")
 SIGNOFF = Path("signoff/loglpf_sky130.toml")
 RUNS = Path("build/step")
 PICTURE = Path("doc/img/loglpf_step.png")
@@ -61,13 +70,20 @@ STEP_FIGURES = (
     "tail_pp_mv", "idd_err_pct")
 POWERUP_FIGURES = ("startup_us", "startup_offset_pct", "startup_xy_mv", "startup_tail_pp_mv",
                    "startup_idd_err_pct")
+SUPPLY_FIGURES = ("coupling_100k_pct", "coupling_280k_pct", "coupling_peak_pct", "coupling_peak_hz",
+                  "coupling_res_pct", "coupling_res_hz", "idd_err_pct")
+# the supply deck's idd_err_pct is reported under this name, beside the step deck's own idd_err_pct
+SUPPLY_RENAMED = {"idd_err_pct": "supply_idd_err_pct"}
+SUPPLY_ROWS = tuple(SUPPLY_RENAMED.get(n, n) for n in SUPPLY_FIGURES)
+FIGURES = (*STEP_FIGURES, *POWERUP_FIGURES, *SUPPLY_ROWS)
 # the columns of each deck's wrdata file, in the order of its command
 STEP_COLUMNS = ("iout", "sa", "sb", "sc", "vl", "x", "y")
 POWERUP_COLUMNS = ("vdd", "iout", "sa", "sb", "sc", "vl", "x", "y")
+SUPPLY_COLUMNS = ("iout_mag",)
 SERVOS = ("sa", "sb", "sc", "vl")
 # the decks print six significant digits: the second way agrees within that, or within AGREE_ABS
 AGREE_REL = 2e-5
-AGREE_ABS = {"us": 1e-3, "mv": 1e-7, "pct": 1e-5}
+AGREE_ABS = {"us": 1e-3, "mv": 1e-7, "pct": 1e-5, "hz": 1e-6}
 
 SPICE_SCALE = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -132,6 +148,50 @@ def peak_to_peak(t, y, start: float, end: float, edge_tol: float = 0.0) -> float
     return float(np.ptp(y[first:last + 1]))
 
 
+def _spectrum(f, y) -> tuple[np.ndarray, np.ndarray]:
+    """A sweep's frequencies (rising strictly) and values, as arrays."""
+    f, y = np.asarray(f, dtype=float), np.asarray(y, dtype=float)
+    if f.ndim != 1 or f.size < 3:
+        raise ConloopError("a sweep needs at least three points")
+    if f.shape != y.shape:
+        raise ConloopError(f"{f.size} frequencies against {y.size} values")
+    if not np.all(np.diff(f) > 0):
+        raise ConloopError("the frequencies are not in rising order")
+    return f, y
+
+
+def value_at(f, y, f0: float) -> float:
+    """y at f0, interpolated linearly in frequency between the sweep's points (as ngspice's
+    `meas ac ... find ... at=` does); f0 outside the sweep is refused."""
+    f, y = _spectrum(f, y)
+    if not f[0] <= f0 <= f[-1]:
+        raise ConloopError(f"{f0:g} Hz lies outside the sweep, {f[0]:g} to {f[-1]:g} Hz")
+    return float(np.interp(f0, f, y))
+
+
+def greatest(f, y) -> tuple[float, float]:
+    """The greatest value of a sweep and the frequency of its first point that holds it."""
+    f, y = _spectrum(f, y)
+    k = int(np.argmax(y))
+    return float(y[k]), float(f[k])
+
+
+def greatest_local_max(f, y) -> tuple[float, float]:
+    """The greatest local maximum inside a sweep (a point above the one before it and not under the one
+    after it: a resonance, where the sweep's greatest value may lie at its end) and the frequency of its
+    first point; (0, 0) when there is none. The values must not be negative (a magnitude)."""
+    f, y = _spectrum(f, y)
+    if np.any(y < 0):
+        raise ConloopError("a local maximum of a magnitude: the values must not be negative")
+    inner = y[1:-1]
+    is_max = (inner > y[:-2]) & (inner >= y[2:])
+    if not np.any(is_max):
+        return 0.0, 0.0
+    best = np.max(inner[is_max])
+    k = int(np.flatnonzero(is_max & (inner == best))[0]) + 1
+    return float(y[k]), float(f[k])
+
+
 # --- the decks and their parameters ---
 
 def spice_params(text: str) -> dict[str, float]:
@@ -165,27 +225,43 @@ def bench_cells(root: Path = ROOT) -> list[Path]:
     return cells
 
 
+def given_cells(paths: list[Path | str]) -> list[Path]:
+    """A cell netlist and its includes named by hand (--cells), in the order sign-off would put them: the
+    cell first, then the prediction's bias and the benches' include of that same design."""
+    if not paths:
+        raise ConloopError("--cells needs the cell netlist and its includes")
+    cells = [Path(p).resolve() for p in paths]
+    for cell in cells:
+        if not cell.is_file():
+            raise ConloopError(f"{cell}: no such cell netlist or include")
+    return cells
+
+
 @dataclass(frozen=True)
 class CornerRun:
-    """One corner's two jobs."""
+    """One corner's three jobs."""
 
     corner: Corner
     step: Job
     powerup: Job
+    supply: Job
 
 
-def corner_runs(root: Path = ROOT, corners: list[str] | None = None, runs: Path | None = None) -> list[CornerRun]:
-    """Both benches at each corner asked (every corner of the kit by default), each in its own folder
-    under `runs` (build/step by default): <corner>/step and <corner>/powerup."""
+def corner_runs(root: Path = ROOT, corners: list[str] | None = None, runs: Path | None = None,
+                cells: list[Path] | None = None) -> list[CornerRun]:
+    """The three benches at each corner asked (every corner of the kit by default), each in its own folder
+    under `runs` (build/step by default): <corner>/step, <corner>/powerup and <corner>/supply. `cells`
+    (the cell, then its includes) replaces sign-off's cell and includes."""
     kit = get_kit(KIT)
     known = {c.name: c for c in kit.corners}
     names = corners or list(known)
     unknown = [n for n in names if n not in known]
     if unknown:
         raise ConloopError(f"unknown corner {', '.join(unknown)}: {KIT} has {', '.join(known)}")
-    cells = bench_cells(root)
+    cells = bench_cells(root) if cells is None else given_cells(cells)
     step_text = (root / STEP_DECK).read_text()
     powerup_text = (root / POWERUP_DECK).read_text()
+    supply_text = (root / SUPPLY_DECK).read_text()
     base = runs if runs is not None else root / RUNS
     init = tuple(kit.init_lines())
     out = []
@@ -194,7 +270,8 @@ def corner_runs(root: Path = ROOT, corners: list[str] | None = None, runs: Path 
         out.append(CornerRun(
             corner,
             Job(compose(step_text, kit, cells, corner), STEP_FIGURES, base / name / "step", init=init),
-            Job(compose(powerup_text, kit, cells, corner), POWERUP_FIGURES, base / name / "powerup", init=init)))
+            Job(compose(powerup_text, kit, cells, corner), POWERUP_FIGURES, base / name / "powerup", init=init),
+            Job(compose(supply_text, kit, cells, corner), SUPPLY_FIGURES, base / name / "supply", init=init)))
     return out
 
 
@@ -240,6 +317,23 @@ def recompute(step_table: dict, powerup_table: dict, step_params: dict, powerup_
     return fig
 
 
+def recompute_supply(supply_table: dict, supply_params: dict, iq_a: float) -> dict[str, float]:
+    """The supply deck's coupling figures recomputed from its sweep of |i(vo)| with Iq given here (`iq_a`,
+    A, at the 1 kHz bias and the corner's temperature): 100 |i(vo)| / Iq, scaled from the deck's ripple
+    to ripple_ref, at f_under and f_old_res, its greatest point and its greatest local maximum."""
+    p = supply_params
+    if not iq_a > 0:
+        raise ConloopError(f"Iq must be positive, not {iq_a!r}")
+    f = np.asarray(supply_table["scale"], dtype=float)
+    coupling = 100 * np.asarray(supply_table["iout_mag"], dtype=float) / iq_a * p["ripple_ref"] / p["ripple"]
+    peak, peak_hz = greatest(f, coupling)
+    res, res_hz = greatest_local_max(f, coupling)
+    return {"coupling_100k_pct": value_at(f, coupling, p["f_under"]),
+            "coupling_280k_pct": value_at(f, coupling, p["f_old_res"]),
+            "coupling_peak_pct": peak, "coupling_peak_hz": peak_hz,
+            "coupling_res_pct": res, "coupling_res_hz": res_hz}
+
+
 def _unit(name: str) -> str:
     for unit in AGREE_ABS:
         if name.endswith("_" + unit):
@@ -273,37 +367,44 @@ def iq_at(cells: list[Path], corner: Corner) -> float:
 @dataclass
 class CornerResult:
     corner: Corner
-    figures: dict[str, float]
+    figures: dict[str, float]   # every figure, the supply deck's idd_err_pct as supply_idd_err_pct
     step: dict          # the step deck's waveforms (read_table)
     powerup: dict       # the power-up deck's
+    supply: dict        # the supply deck's sweep of |i(vo)|
     iq_a: float
 
 
-def run_all(root: Path = ROOT, corners: list[str] | None = None, runs: Path | None = None) -> list[CornerResult]:
-    """Run both benches at the corners in parallel, check the second way, and return every corner's
-    figures and waveforms. A run that fails, or whose two ways disagree, raises."""
-    plan = corner_runs(root, corners, runs)
-    jobs = [job for cr in plan for job in (cr.step, cr.powerup)]
+def run_all(root: Path = ROOT, corners: list[str] | None = None, runs: Path | None = None,
+            cells: list[Path] | None = None) -> list[CornerResult]:
+    """Run the three benches at the corners in parallel, check the second way, and return every corner's
+    figures and waveforms. A run that fails, or whose two ways disagree, raises. `cells` as corner_runs."""
+    plan = corner_runs(root, corners, runs, cells)
+    jobs = [job for cr in plan for job in (cr.step, cr.powerup, cr.supply)]
     figures = run_many(jobs)
-    cells = bench_cells(root)
+    cells = bench_cells(root) if cells is None else given_cells(cells)
     step_params = spice_params((root / STEP_DECK).read_text())
     powerup_params = spice_params((root / POWERUP_DECK).read_text())
+    supply_params = spice_params((root / SUPPLY_DECK).read_text())
     results = []
     for i, cr in enumerate(plan):
-        printed = {**figures[2 * i], **figures[2 * i + 1]}
+        supply_printed = {SUPPLY_RENAMED.get(n, n): v for n, v in figures[3 * i + 2].items()}
+        printed = {**figures[3 * i], **figures[3 * i + 1], **supply_printed}
         step = read_table(cr.step.folder / "step.txt", STEP_COLUMNS)
         powerup = read_table(cr.powerup.folder / "powerup.txt", POWERUP_COLUMNS)
+        supply = read_table(cr.supply.folder / "supply.txt", SUPPLY_COLUMNS)
         iq_a = iq_at(cells, cr.corner)
-        bad = disagreements(printed, recompute(step, powerup, step_params, powerup_params, iq_a))
+        second = {**recompute(step, powerup, step_params, powerup_params, iq_a),
+                  **recompute_supply(supply, supply_params, iq_a)}
+        bad = disagreements(printed, second)
         if bad:
             raise ConloopError(f"{cr.corner.name}: the decks' figures and their waveforms disagree: " + "; ".join(bad))
-        results.append(CornerResult(cr.corner, printed, step, powerup, iq_a))
+        results.append(CornerResult(cr.corner, printed, step, powerup, supply, iq_a))
     return results
 
 
 def report(results: list[CornerResult]) -> str:
     """Every figure a row, every corner a column."""
-    names = [*STEP_FIGURES, *POWERUP_FIGURES]
+    names = list(FIGURES)
     width = max(len(n) for n in names)
     head = " " * width + "".join(f"{r.corner.name:>12}" for r in results)
     rows = [head]
@@ -390,9 +491,17 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m conloop.stepbench", description=__doc__.splitlines()[0])
     parser.add_argument("--corners", help="comma-separated corners (default: all five)")
     parser.add_argument("--no-picture", action="store_true", help="print the figures only")
+    parser.add_argument("--cells", nargs="+", metavar=("CELL", "INCLUDE"), type=Path,
+                        help="the cell netlist and its includes (the prediction's bias, the benches' include) "
+                             "to run instead of signoff/loglpf_sky130.toml's, e.g. a design before a change")
+    parser.add_argument("--runs", type=Path, help=f"the folder of the run folders (default: {RUNS})")
     args = parser.parse_args(argv)
     try:
-        results = run_all(ROOT, args.corners.split(",") if args.corners else None)
+        cells = given_cells(args.cells) if args.cells else None
+        runs = args.runs.resolve() if args.runs else None
+        results = run_all(ROOT, args.corners.split(",") if args.corners else None, runs, cells)
+        if cells:
+            print("cells: " + " ".join(str(c) for c in cells))
         print(report(results))
         if not args.no_picture:
             print(draw(results).relative_to(ROOT))

@@ -5,8 +5,8 @@ SG13G2) and netlists them from one Hdl21 generator. Theory: *Static and Dynamic 
 (the thesis), cited by section. Its first cell is the matched loop quad `tlquad`, drawn in Magic and
 signed off after extraction on SKY130 (`doc/tlquad.md`). Its proof, the log-domain Butterworth
 low-pass `loglpf`, is a transistor circuit for both kits, judged on the SKY130 schematic at every
-corner and over 40 samples (`doc/loglpf.md`); its cutoff and peaking rows are not met yet and stand
-on `signoff/pending`.
+corner and over 40 samples, its local loops (servos and rail) by a loop-gain bench at three bias points
+(`doc/loglpf.md`); its cutoff and peaking rows are not met yet and stand on `signoff/pending`.
 
 ## Commands
 
@@ -18,10 +18,11 @@ on `signoff/pending`.
     make caps    # kits/<kit>/caps.toml: gate and MIM capacitance a kit (seconds)
     make synth   # the filter: conloop synth filters/loglpf.toml --kit sky130, then --kit sg13g2
                  # (loops/loglpf_*, designs/loglpf.toml, predict/loglpf_<kit>.{toml,spice}; doc/synthesis.md)
-    make netlist # cells/<kit>/tlquad.spice and cells/<kit>/loglpf.spice with its loads and the benches'
-                 # include, from the one generator; prints each kit's supply budget line by line
+    make netlist # cells/<kit>/tlquad.spice and cells/<kit>/loglpf.spice with its loads, the benches'
+                 # include and its local loops, from the one generator; prints each kit's supply budget
     make signoff # signoff run signoff/tlquad_sky130.toml (after make layout), then signoff/loglpf_sky130.toml
-    make step    # the filter's step and power-up benches at the five corners, doc/img/loglpf_step.png
+    make step    # the filter's step, power-up and supply-coupling benches at the five corners,
+                 # doc/img/loglpf_step.png
     .venv/bin/conloop theory   # the thesis's tanh-stage figures beside the project's (doc/theory.md)
 
 Each makes the project's own virtual environment (`.venv`, pinned hdl21 7.0.0, sky130-hdl21 7.0.0,
@@ -45,10 +46,10 @@ ihp-hdl21 7.0.0) on first use. They need `ngspice` on PATH and the kits under `$
 | `designs/` | sized designs (unit device and counts a kit, layout hints; `make design`, `make synth`, generated, committed) |
 | `predict/` | the synthesis's predictions a kit: the bias the benches read, cutoff, sigma(gain), sigma(offset), faults (`make synth`) |
 | `src/conloop/` | kit map, ngspice runner, extraction, generator, layout parameters, review runs, own checks |
-| `cells/<kit>/` | generated netlists (`make netlist`), committed: `tlquad.spice`, `loglpf.spice`, the filter's node loads `loglpf_loads.toml` and the benches' include `loglpf_bench.spice` (supply budget, op probes) |
+| `cells/<kit>/` | generated netlists (`make netlist`), committed: `tlquad.spice`, `loglpf.spice`, the filter's node loads `loglpf_loads.toml`, the benches' include `loglpf_bench.spice` (supply budget, op probes) and its local loops `loglpf_loops.toml` (where the loop-gain bench breaks each) |
 | `layout/sky130/` | Magic Tcl generators (`make layout` writes into build/ only) |
 | `lef/` | LEF from Magic, committed, held to the build by signoff's `rebuilt` |
-| `benches/` | ngspice benches: the quad's loop bench and the filter's ac, op and thd benches, which signoff runs; the filter's step and power-up benches (`make step`) |
+| `benches/` | ngspice benches: the quad's loop bench and the filter's ac, op, thd and loop-gain benches, which signoff runs (the loop-gain bench through `python -m conloop.loopgain`, a command bench); the filter's step, power-up and supply-coupling benches (`make step`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes (`tlquad.md`, `loglpf.md`), the review table (`review.md`), the design review's cases (`design_review.rst`), pictures (`img/`) |
 
