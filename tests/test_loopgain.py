@@ -19,7 +19,6 @@ The hand case (loop `hand`): f1 = 1 Hz, f2 = 10 kHz, f3 = 100 kHz, A0 = sqrt(1 +
 
 import cmath
 import math
-import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,6 +28,7 @@ import pytest
 
 from conloop import ConloopError
 from conloop import loopgain as lg
+from conloop import stepbench
 from conloop.bench import compose
 from conloop.kits import get_kit
 from conloop.spice import SpiceError, parse_figures, set_params
@@ -55,15 +55,8 @@ FX_TOL = 0.01            # relative
 
 
 def spice_params(path):
-    """The `.param name = value` lines of a SPICE file that hold plain numbers (suffixes meg, k, m, u, n,
-    p); a line whose value is an expression in braces is left out."""
-    scale = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-    found = {}
-    for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", Path(path).read_text(), re.M):
-        m = re.fullmatch(r"([-+0-9.eE]+)(meg|k|m|u|n|p)?", value.lower())
-        if m:
-            found[name.lower()] = float(m.group(1)) * scale.get(m.group(2), 1.0)
-    return found
+    """The `.param name = value` lines of a SPICE file that hold plain numbers (conloop.stepbench's reader)."""
+    return stepbench.spice_params(Path(path).read_text())
 
 
 DECK_PARAMS = spice_params(DECK)
