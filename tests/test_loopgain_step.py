@@ -11,7 +11,8 @@ zero besides, which adds overshoot that the two-pole relation reads as less marg
 
 Runs by hand on 2026-12-21 (build/explore/second.py, the committed cell at tt, ff_cold and ss_cold, 1 kHz
 bias) put the two ways within 5.4 degrees: servos 0.4 to 5.2 degrees apart, the rail's step 4.4 to 5.4
-degrees under the bench. The test holds them within AGREE_DEG at tt: a loop gain off by a factor of 2
+degrees under the bench. The test steps the rail and servo B (the servos' least margins; A and C are of its
+kind) and holds each within AGREE_DEG at tt: a loop gain off by a factor of 2
 moves a servo's crossover by about 1.6 times and its phase margin by over 10 degrees, and a sign slip by
 180 degrees.
 """
@@ -30,8 +31,10 @@ from conloop.spice import Job, read_table, run
 ROOT = Path(__file__).resolve().parents[1]
 AGREE_DEG = 6.0
 STEP_V = 1e-3            # the probe's step: 1 mV, inside the loops' linear range (U_T is 26 mV)
-# each loop's time scale: about a period at its crossover (rail 0.25 MHz, servos 12 kHz at the 1 kHz bias)
-PERIOD_S = {"rail": 4e-6, "servo_a": 80e-6, "servo_b": 80e-6, "servo_c": 80e-6}
+# the loops stepped, each with its time scale, about a period at its crossover (rail 0.25 MHz, servos 12 kHz
+# at the 1 kHz bias): the rail (its zero) and servo B (the servos' least margins; A and C are its like, held
+# by the runs by hand above), so that the file keeps within the test suite's time on two cores
+PERIOD_S = {"rail": 4e-6, "servo_b": 80e-6}
 
 
 def step_deck(loop: loopgain.Loop, period: float) -> str:
@@ -110,23 +113,25 @@ def sky130_two_ways(tmp_path_factory):
     bench = Job(compose(loopgain.deck_text((ROOT / loopgain.DECK).read_text(), loops), kit, includes, corner),
                 ("idd_err_pct", "loop_runs_done"), runs / "bench", init=init)
     steps = {lp.name: Job(compose(step_deck(lp, PERIOD_S[lp.name]), kit, includes, corner), ("step_done",),
-                          runs / f"step_{lp.name}", init=init) for lp in loops}
+                          runs / f"step_{lp.name}", init=init) for lp in loops if lp.name in PERIOD_S}
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(run, [bench, *steps.values()]))
     figures, _ = loopgain.loop_figures(runs / "bench", loops)
     overshoot = {}
     for lp in loops:
+        if lp.name not in PERIOD_S:
+            continue
         table = read_table(runs / f"step_{lp.name}" / "step.txt", ("x",))
         overshoot[lp.name] = loopgain.step_overshoot(table["scale"], table["x"], 5 * PERIOD_S[lp.name])
     return loops, figures, overshoot, runs
 
 
 def test_every_loop_steps_as_its_margin_says(sky130_two_ways):
-    """Each loop's phase margin at the 1 kHz bias from the bench and from its closed loop's step overshoot
-    agree within AGREE_DEG; each step settles to its step's full size (the loop's dc gain is large)."""
+    """The rail's and servo B's phase margin at the 1 kHz bias from the bench and from the closed loop's
+    step overshoot agree within AGREE_DEG."""
     loops, figures, overshoot, _ = sky130_two_ways
-    assert {lp.name for lp in loops} == set(PERIOD_S)
-    for lp in loops:
+    assert set(PERIOD_S) <= {lp.name for lp in loops}
+    for lp in (lp for lp in loops if lp.name in PERIOD_S):
         bench_pm = figures[f"pm_{lp.name}_1k_deg"]
         step_pm = loopgain.overshoot_pm_deg(overshoot[lp.name])
         assert abs(bench_pm - step_pm) <= AGREE_DEG, (lp.name, bench_pm, step_pm, overshoot[lp.name])

@@ -216,8 +216,9 @@ the 1 kHz bias (the test, and runs by hand at ff_cold and ss_cold, 2026-12-21):
 
 The servos (two-pole loops: the MIM on the bias device's drain, then the pair's source) agree within 0.4 to
 5.2 degrees; the rail's step reads 4.4 to 5.4 degrees less than the bench, as its zero adds overshoot to
-the closed loop that the two-pole relation reads as lost margin. The test holds the two within 6 degrees
-at tt; T doubled moves servo B's margin by more than that.
+the closed loop that the two-pole relation reads as lost margin. The test steps the rail and servo B (A and
+C are of its kind) and holds each within 6 degrees of the bench at tt; T doubled moves servo B's margin by
+more than that.
 
 ### The rail's loop
 

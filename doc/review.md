@@ -22,5 +22,5 @@ test or run that covers it here, or the later step that will. "Run" names a `sig
 | R13 | SG13G2: lifts that work break supply_3k | the budget with every lift, printed line by line by the generator (`python -m conloop.loglpf budget sg13g2`, `make netlist`): 19.6 I_o, 0.884 uA at the 3 kHz bias and 85 C (followers 0.1 I_o each, the I_b2 mirror I_o, four rail branches 0.1 I_o each), held to the op bench's idd at tt within 5 % (`tests/test_loglpf.py::test_op_bench_supply_within_5pct_of_the_budget`, +0.96 %). The followers' poles against their currents (the review's 2.6 I_o for poles at 8 f_c) are not yet in a prediction: the SG13G2 schematic issue and the prediction issue. | budget: done; poles: pending (`conloop:predict:cutoff`, `loglpf_sg13g2:*`) |
 | R14 | mirror and input poles missing from the prediction | the generator writes each capacitor node's and each mirror diode node's gates and drains to `cells/<kit>/loglpf_loads.toml` (`tests/test_loglpf.py::test_loads_gates_are_the_devices_gated_there`, `test_capacitor_nodes_gates_are_the_designs`, `test_mim_on_x_is_c2_and_on_y_is_c1`). The simulated cutoffs sit 31.6 to 57.3 % over the prediction at tt (`make demo`; `signoff run signoff/loglpf_sky130.toml`, 2026-12-20): the mirrors' poles, and more, C_gs bootstrapped by the servos and two gates coupling X to Y (doc/loglpf.md, "Findings"); four attempts by hand show where the repair lands (doc/loglpf.md, "Attempts on the cutoff and peaking rows"). The prediction's repair and its check against the simulation: the prediction issue. | loads file: done; prediction: pending (`conloop:predict:cutoff`; the fc and peaking rows on signoff/pending) |
 | R15 | the offset budget has no room for the drain-induced mean | the op bench prints each +-1 device's V_DS beside its partner's and their sums with the offset's signs (`vds_<device>_v`, `vds_sum_n_mv`, `vds_sum_p_mv`; `tests/test_loglpf_benches.py` on stand-in cells): on SKY130 every nmos loop drain sits under a cascode and every pmos unit is a self-cascode, so the sums are -3.9 to 11.8 mV (nmos) and -2.9 to 9.8 mV (pmos) over the corners, against about 0.49 V by hand for the same circuit with no cascodes (doc/loglpf.md, "Drains"); offset_corners -0.258 to 0.463 % and offset 3 sigma -3.34 to 3.64 % (`signoff run signoff/loglpf_sky130.toml`, 2026-12-20). The synthesis's mean from the extracted DIBL at those voltages, and its budget: the prediction issue (`conloop:predict:offset`). SG13G2's drains differ by up to 0.5 V (doc/loglpf.md, "SG13G2"): its schematic issue. | SKY130 drains: done; the mean in the synthesis: pending |
-| R16 | stabilising the rail by lowering its crossover fails the roll-off row | the loop-gain bench (`benches/loglpf_loop.sp`, `python -m conloop.loopgain`, signoff's bench `loop`) breaks the rail at its shunt's gate and judges it by the project's rows `loop_pm_*` and `loop_gm_*` at the three bias points; the rail's phase now comes from a lead that tracks the bias (a 55 fF MIM from dl to a small diode fed I_o / 8 by a pmos of the unit's length: its 1 / g_m, 20.5 to 23.5 MOhm over the corners, puts the zero at 123 to 141 kHz against a crossover of 244 to 277 kHz at the 1 kHz bias), with the sense device's g_m doubled (Pr at two units) and the shunt drawn small, not from a lower crossover: rail PM 52.6 to 60.9 degrees and GM 28.9 dB or more at every corner and bias point against 15.0 to 20.4 degrees before; roll-off 42.2 to 45.1 dB at the 1 kHz bias and 42.8 to 45.4 / 41.2 to 44.5 dB at the 300 Hz / 3 kHz bias (the project's rows `rolloff_300`, `rolloff_3k`, the ac bench's `atten_10fc_300_db`, `atten_10fc_3k_db`), against 44.6 to 47.0 dB before (`signoff run signoff/loglpf_sky130.toml`, 2026-12-21, and the same bench on f823284's cell in a worktree, 2026-12-21). What was tried and why each failed: doc/loglpf.md, "The rail's loop". The rail's resonance in the supply's coupling (2.35 to 3.23 % of Iq per 10 mV at 245 to 275 kHz) is gone and its ringing after a step with it (`make step`, `benches/loglpf_supply.sp`, before and after, 2026-12-21). The bench's computation: a hand case through the bench (`tests/test_loopgain.py::test_hand_case_through_the_bench`, PM 39.295 degrees and GM 17.775 dB by hand) and each loop's closed-loop step overshoot on the real cell (`tests/test_loopgain_step.py`, within 6 degrees at tt). | met on the schematic; after extraction: the layout issue |
+| R16 | stabilising the rail by lowering its crossover fails the roll-off row | the loop-gain bench (`benches/loglpf_loop.sp`, `python -m conloop.loopgain`, signoff's bench `loop`) breaks the rail at its shunt's gate and judges it by the project's rows `loop_pm_*` and `loop_gm_*` at the three bias points; the rail's phase now comes from a lead that tracks the bias (a 55 fF MIM from dl to a small diode fed I_o / 8 by a pmos of the unit's length: its 1 / g_m, 20.5 to 23.5 MOhm over the corners, puts the zero at 123 to 141 kHz against a crossover of 244 to 277 kHz at the 1 kHz bias), with the sense device's g_m doubled (Pr at two units) and the shunt drawn small, not from a lower crossover: rail PM 52.6 to 60.9 degrees and GM 28.9 dB or more at every corner and bias point against 15.0 to 20.4 degrees before; roll-off 42.2 to 45.1 dB at the 1 kHz bias and 42.8 to 45.4 / 41.2 to 44.5 dB at the 300 Hz / 3 kHz bias (the project's rows `rolloff_300`, `rolloff_3k`, the ac bench's `atten_10fc_300_db`, `atten_10fc_3k_db`), against 44.6 to 47.0 dB before (`signoff run signoff/loglpf_sky130.toml`, 2026-12-21, and the same bench on f823284's cell in a worktree, 2026-12-21). What was tried and why each failed: doc/loglpf.md, "The rail's loop". The rail's resonance in the supply's coupling (2.35 to 3.23 % of Iq per 10 mV at 245 to 275 kHz) is gone and its ringing after a step with it (`make step`, `benches/loglpf_supply.sp`, before and after, 2026-12-21). The bench's computation: a hand case through the bench (`tests/test_loopgain.py::test_hand_case_through_the_bench`, PM 39.295 degrees and GM 17.775 dB by hand) and the rail's and servo B's closed-loop step overshoot on the real cell (`tests/test_loopgain_step.py`, within 6 degrees at tt). | met on the schematic; after extraction: the layout issue |
 | R17 | the servos' margins fall with the bias; the 300 Hz bias is not judged | every loop is judged at the 300 Hz, 1 kHz and 3 kHz bias at every corner (the rows `loop_pm_300/_1k/_3k`, `loop_gm_300/_1k/_3k`); the servos' least margins were at the 1 kHz bias and ff_cold (servo B 10.1 dB and 50.0 degrees, servo C 49.7 degrees; at the 300 Hz bias 11.4 dB and 54.2 degrees), so their MIMs went from 2 to 2.5 pF: at least 56.5 degrees and 12.0 dB at every corner and bias point (`signoff run signoff/loglpf_sky130.toml`, 2026-12-21; before: the same bench on f823284's cell). The bias the cutoff-model issue will set moves every crossover again: its done-when carries these rows. | met on the schematic at today's bias; at the cutoff model's bias: that issue |
