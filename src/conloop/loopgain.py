@@ -269,10 +269,11 @@ def margins(freq: list[float], t: list[complex]) -> Margins:
     The phase is continuous over the sweep and referred to the highest crossing of |T| = 1, where it is put
     in (-360, 0] degrees: a negative-feedback loop lags there by less than 360 degrees, and its margin is
     180 degrees plus that phase. The reference is taken there and not at the sweep's start, because a loop
-    of very high dc gain may have an open-loop pole at a few mHz in the right half plane (its phase at the
-    start then nears -180 degrees and rises to -90, the closed loop being stable: one counterclockwise
-    encirclement of -1 for the one open-loop pole), which looks at the crossover like a pole at dc in the
-    left half plane; a loop of the wrong sign then reads a margin 180 degrees off, negative.
+    of very high dc gain may have an open-loop pole near 10 mHz in the right half plane (its phase is then
+    -180 degrees at dc and rises to -90, -133 at the sweep's start on the circuit of 2026-12-20, the closed
+    loop being stable: one counterclockwise encirclement of -1 for the one open-loop pole), which looks at
+    the crossover like a pole at dc in the left half plane; a loop of the wrong sign then reads a margin
+    180 degrees off, negative.
     The gain margin is the least -20 log |T| where the phase so referred passes an odd multiple of -180
     degrees anywhere in the sweep: past the crossover the usual margin, below it (|T| > 1) a conditionally
     stable loop's, which reads negative."""

@@ -180,7 +180,7 @@ the loading at the break: for a driver of gain -A and output impedance Z_o into 
 A Z_i / (Z_i + Z_o) exactly (src/conloop/loopgain.py). It prints each loop's crossover, phase margin and gain
 margin at each bias point, and the least of each over the loops (`pm_<bias>_deg`, `gm_<bias>_db`). The
 phase is referred to the highest crossing of |T| = 1, where it is put in (-360, 0] degrees: the old servo B
-at ff_cold and the 3 kHz bias has 134 dB of loop gain at 0.01 Hz and an open-loop pole at about 5 mHz in the
+at ff_cold and the 3 kHz bias has 134 dB of loop gain at 0.01 Hz and an open-loop pole at about 10 mHz in the
 right half plane (its phase -180 degrees at 1e-6 Hz, rising to -90 by 1 Hz; a run by hand with f_start =
 1e-6 Hz, 2026-12-21), which a reference at the sweep's start read as a positive loop; the closed loop is
 stable (one open-loop pole in the right half plane, one counterclockwise encirclement of -1), and its
