@@ -722,8 +722,8 @@ def budget_of(design_path: str | Path, kit_name: str, circuit_path: str | Path =
 
 def write_netlist(design_path: str | Path, kit_name: str, out: str | Path,
                   circuit_path: str | Path = CIRCUIT_PATH) -> Path:
-    """Netlist the filter for a kit into `out`, with its loads and the benches' include beside it; on any
-    error nothing is written."""
+    """Netlist the filter for a kit into `out`, with its loads, the benches' include and its local loops
+    beside it; on any error nothing is written."""
     kit = get_kit(kit_name)
     design = load_design(design_path, kit.name)
     circuit = load_circuit(circuit_path, kit.name)

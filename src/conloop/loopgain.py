@@ -49,6 +49,7 @@ from pathlib import Path
 
 from . import ConloopError
 from .kits import get_kit
+from .loop import pick_smallest
 from .spice import Job, SpiceError, insert_at_marker, run
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -90,12 +91,11 @@ def read_loops(path: str | Path) -> tuple[str, str, list[Loop]]:
     for lp in loops:
         if not all(isinstance(v, str) for v in (lp.name, lp.drain, lp.gate, lp.source, lp.device)):
             raise ConloopError(f"{path}: loop {lp.name!r}: its name, device and nets must be strings")
+        if not LOOP_NAME.match(lp.name) or not all((lp.drain, lp.gate, lp.source)):
+            raise ConloopError(f"{path}: loop {lp.name!r} needs a lower-case name and its drain, gate and source nets")
     names = [lp.name for lp in loops]
     if not loops or len(set(names)) != len(names):
         raise ConloopError(f"{path}: the loops {names} must be one or more, each named once")
-    for lp in loops:
-        if not LOOP_NAME.match(lp.name) or not all(isinstance(n, str) and n for n in (lp.drain, lp.gate, lp.source)):
-            raise ConloopError(f"{path}: loop {lp.name!r} needs a lower-case name and its drain, gate and source nets")
     return kit, cell, loops
 
 
@@ -355,11 +355,10 @@ def overshoot_pm_deg(overshoot: float) -> float:
 
 
 def least(values: dict[str, float]) -> tuple[str, float]:
-    """The least value and its key (the first in order on a tie); an empty table is an error."""
-    if not values:
-        raise ConloopError("nothing to pick the least of")
-    key = min(values, key=lambda k: values[k])
-    return key, values[key]
+    """The least value and its key: conloop.loop.pick_smallest (the first in order on a tie; an empty table
+    or a value that is not finite is an error)."""
+    value, key = pick_smallest((v, k) for k, v in values.items())
+    return key, value
 
 
 def loop_figures(folder: str | Path, loops: list[Loop]) -> tuple[dict[str, float], list[str]]:

@@ -469,7 +469,8 @@ ss_cold, where it rang least, before and after). On the circuit of 2026-12-20 th
 waveforms, computed by hand); servo_settle_us is set by the servos' sources following the states over
 about a millisecond, not by the rail. The overshoot of 14 to 21 % is the high Q the peaking row misses
 (`tests/test_stepbench.py::test_input_step_overshoot_is_near_a_butterworths` is a listed miss, strict
-xfail); the servos' 2.5 pF added 0.5 to 0.7 points of it. The power-up takes 3.7 to 5.4 ms: the pmos bias
+xfail); this issue's changes added 0.5 to 0.8 points of it (not run apart: the cutoff runs by hand put most
+of the filter's change on the servos' 2.5 pF). The power-up takes 3.7 to 5.4 ms: the pmos bias
 node, about 19 pF of pmos gates, falls from vdd at I_o / 19 pF, about 0.5 V/ms at ss_cold, before the loops
 start (the power-up deck at ss_cold with v(xdut.pd_g) written out, a run by hand on 2026-12-20: 1.58 V at
 1 ms, 0.63 V at 3 ms, X and Y under 2 mV until then and at 0.88 V by 3.5 ms). It lands on the op bench's
