@@ -20,9 +20,11 @@ loglpf power-up bench: the filter starts from a dead supply to its true state at
 * The waveforms are written to powerup.txt (wrdata: time and value pairs of v(vdd), i(vo), v(xdut.sa),
 * v(xdut.sb), v(xdut.sc), v(xdut.vl), v(xdut.x), v(xdut.y) in that order) for conloop.stepbench.
 * Tolerances as in benches/loglpf_op.sp, the integration a little damped (below).
+* This deck is `make step`'s (conloop.stepbench), at the 1 kHz bias alone; the signed-off power-up, at the
+* three bias points, each run as long as its bias asks, is benches/loglpf_powerup_bias.sp (conloop.powerup).
 
 .param t_ramp = 100u          $ the supply's and the bias's ramp from 0, s
-.param t_end = 8m             $ ss_cold takes about 3 ms to settle
+.param t_end = 8m             $ ss_cold took 5.9 ms to settle (conloop.powerup, 2026-12-21)
 .param t_max_step = 1u        $ the largest time step: the rail rings at a period of about 5 us
 .param startup_band_pct = 1   $ % of Iq
 .param xy_max_mv = 50

@@ -59,8 +59,12 @@ loglpf supply bench: the supply's coupling to the output current, 10 kHz to 1 MH
 
 * ngspice's last way to an operating point, a transient from the bench's start (optran), run long enough
 * for the block to power up, as in benches/loglpf_ac.sp
-.param optran_step = 20u
-.param optran_stop = 10m
+* optran_frac of the start's length at the 300 Hz bias, the smallest it sets, as in benches/loglpf_op.sp
+.param optran_frac = 0.5
+.param optran_stop = {optran_frac * t_start_ms_na / ibias_300_na * 1m}
+* its step in proportion, optran_steps steps a run as the 20 us in 10 ms it was first given
+.param optran_steps = 500
+.param optran_step = {optran_stop / optran_steps}
 .csparam optran_step = {optran_step}
 .csparam optran_stop = {optran_stop}
 .option reltol=1e-5 abstol=1e-13 gminsteps=0

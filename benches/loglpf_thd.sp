@@ -48,10 +48,15 @@ loglpf thd bench: total harmonic distortion at 100 Hz with an output amplitude o
 .csparam idd_over_io = {idd_over_io}
 
 * ngspice's last way to an operating point, a transient from the bench's start (optran), run long enough
-* for the block to power up (the power-up bench: 3.5 to 5.2 ms): with its default 10 us it returned a false
-* point at ss_cold with the 1 kHz bias at 0.63 times the prediction's (a run by hand, 2026-12-20)
-.param optran_step = 20u
-.param optran_stop = 10m
+* for the block to power up (the power-up bench at ss_cold: 2.2, 6.0 and 16.9 ms at the 3 kHz, 1 kHz and
+* 300 Hz bias): with its default 10 us it returned a false point at ss_cold with the 1 kHz bias at 0.63
+* times the prediction's (a run by hand, 2026-12-20)
+* optran_frac of the start's length at the 300 Hz bias, the smallest it sets, as in benches/loglpf_op.sp
+.param optran_frac = 0.5
+.param optran_stop = {optran_frac * t_start_ms_na / ibias_300_na * 1m}
+* its step in proportion, optran_steps steps a run as the 20 us in 10 ms it was first given
+.param optran_steps = 500
+.param optran_step = {optran_stop / optran_steps}
 .csparam optran_step = {optran_step}
 .csparam optran_stop = {optran_stop}
 .option reltol=1e-5 abstol=1e-13 gminsteps=0

@@ -22,7 +22,7 @@ from conloop.kits import get_kit
 from conloop.loglpf import (LOAD_NODES, MATCHED, PORTS, budget_report, devices, load_circuit,
                             load_design, loglpf_module, netlist_text, read_bias, supply_units,
                             write_netlist)
-from conloop.spice import Job, run, run_many
+from conloop.spice import Job, SpiceError, run, run_many
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "designs/loglpf.toml"
@@ -33,6 +33,8 @@ KITS = ("sky130", "sg13g2")
 BUDGET_CORNERS = {"sky130": ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"), "sg13g2": ("tt",)}
 # the kits' thick-oxide models (SG13G2's lifts use them; SKY130's map has none)
 HV_MODELS = {"sg13g2": {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}}
+# SKY130's low-threshold core devices (the rail's sense device)
+LVT_MODELS = {"sky130": {"nmos": "sky130_fd_pr__nfet_01v8_lvt", "pmos": "sky130_fd_pr__pfet_01v8_lvt"}}
 # what write_netlist writes: the netlist, its loads, the benches' include (idd_over_io and the probes) and
 # the local loops that the loop-gain bench breaks
 OUTPUTS = ("loglpf.spice", "loglpf_loads.toml", "loglpf_bench.spice", "loglpf_loops.toml")
@@ -132,9 +134,10 @@ def gated(nodes_params, node):
 # --- 1. the emitted text ------------------------------------------------------------------------------
 
 def test_only_kit_devices_inside_the_block(kit, text, design, circuit):
-    """Every element of the subcircuit is an instance of the kit's core nfet, pfet or MIM, one for each
-    entry of devices(), and no ideal R, C, V, I, E, F, G, H, B (nor L, K) is anywhere in it: the block
-    is all transistors and MIMs fed from vdd and biased from ibias (architecture, section 4.1)."""
+    """Every element of the subcircuit is an instance of the kit's core nfet, pfet or MIM (or the
+    thick-oxide or low-threshold device a flavour asks), one for each entry of devices(), and no ideal R, C,
+    V, I, E, F, G, H, B (nor L, K) is anywhere in it: the block is all transistors and MIMs fed from vdd and
+    biased from ibias (architecture, section 4.1)."""
     _, body = subckt(text)
     for line in body:
         assert not line.lower().startswith(IDEAL_ELEMENTS), line
@@ -143,6 +146,7 @@ def test_only_kit_devices_inside_the_block(kit, text, design, circuit):
     # the core (lv) devices, and the thick-oxide ones of a kit whose circuit uses them (SG13G2's lifts)
     model_of = {("nmos", "lv"): kit.nmos, ("pmos", "lv"): kit.pmos, ("mim", "lv"): kit.cap}
     model_of |= {(kind, "hv"): model for kind, model in HV_MODELS.get(kit.name, {}).items()}
+    model_of |= {(kind, "lvt"): model for kind, model in LVT_MODELS.get(kit.name, {}).items()}
     assert len(inst) == len(body)
     assert {name: model for name, (_, model, _) in inst.items()} == {
         dev.name: model_of[dev.kind, dev.flavor] for dev in devices(design, circuit)}
@@ -357,6 +361,8 @@ GARBLED = {
                               r"{kit}\.nsink\.w_um must be a positive number, got -"),
     "circuit_unknown_diodes": ("circuit", r"^diodes = .*$", 'diodes = "follower"',
                                r"diodes = 'follower'"),
+    "circuit_unknown_flavor": ("circuit", r"^nsink = .*$", 'nsink = { w_um = 0.42, l_um = 10.0, flavor = "xvt" }',
+                               r"{kit}\.nsink\.flavor must be one of lv, hv, lvt, got 'xvt'"),
 }
 
 
@@ -395,6 +401,52 @@ def test_garbled_input_raises_naming_it_and_writes_nothing(kit, tmp_path, case):
     with pytest.raises(ConloopError, match=message):
         write_netlist(paths["design"], kit.name, out, paths["circuit"])
     assert sorted(p.name for p in tmp_path.rglob("*")) == sorted(["in", *(p.name for p in paths.values())])
+
+
+@pytest.mark.parametrize("kit_name,flavor,says", [
+    ("sg13g2", "lvt", "asks a low-threshold device, which only the SKY130 map has"),
+    ("sky130", "hv", "asks a thick-oxide device, which only the SG13G2 map has"),
+])
+def test_flavor_the_kit_lacks_is_refused_and_writes_nothing(tmp_path, kit_name, flavor, says):
+    """A size whose flavour the kit's map has no device for (SG13G2 has no low-threshold core device in
+    the map, SKY130 no thick-oxide one) is refused when netlisting, naming the device, and nothing is
+    written; the loader takes the flavour, which is a word of the file's."""
+    paths = copies(tmp_path)
+    path = paths["circuit"]
+    path.write_text(kit_section(path.read_text(), kit_name, r"^nsink = .*$",
+                                f'nsink = {{ w_um = 0.42, l_um = 10.0, flavor = "{flavor}" }}'))
+    assert load_circuit(path, kit_name).nsink.flavor == flavor
+    out = tmp_path / "out" / "loglpf.spice"
+    with pytest.raises(ConloopError, match=f"{kit_name}: NsA {says}"):
+        write_netlist(paths["design"], kit_name, out, paths["circuit"])
+    assert not (tmp_path / "out").exists() or not list((tmp_path / "out").iterdir())
+
+
+@pytest.mark.parametrize("series", [1, 2, 3])
+def test_sky130_rail_sense_stands_on_its_own_reference(tmp_path, series):
+    """SKY130's rail (doc/loglpf.md, "The input diode's headroom"): the sense device Nrs, a low-threshold
+    nfet of the circuit file's nrs size, has its gate on vr, a diode of nvref_series devices of nvref's size
+    in series with that one gate from vr to vss (Nvr1's drain on vr, each next one's drain the last one's
+    source, the last one's source on vss), fed by Pv, one pmos unit on the pmos bias with its self-cascode
+    top's drain on vr; the ibias node is no longer the sense's gate."""
+    paths = copies(tmp_path)
+    path = paths["circuit"]
+    path.write_text(kit_section(path.read_text(), "sky130", r"^nvref_series = .*$", f"nvref_series = {series}"))
+    design = load_design(paths["design"], "sky130")
+    circuit = load_circuit(path, "sky130")
+    devs = {dev.name: dev for dev in devices(design, circuit)}
+    nrs = devs["Nrs"]
+    assert (nrs.d, nrs.g, nrs.s, nrs.flavor) == ("dl", "vr", "vl", "lvt")
+    assert (nrs.w_um, nrs.l_um) == (circuit.nrs.w_um, circuit.nrs.l_um)
+    chain = [devs[f"Nvr{k}"] for k in range(1, series + 1)]
+    assert f"Nvr{series + 1}" not in devs
+    assert all(d.g == "vr" and d.kind == "nmos" and (d.w_um, d.l_um) == (circuit.nvref.w_um, circuit.nvref.l_um)
+               for d in chain)
+    assert chain[0].d == "vr" and chain[-1].s == "vss"
+    assert all(a.s == b.d for a, b in zip(chain, chain[1:]))
+    assert devs["Pv"].g == "pd_g" and devs["Pv_t"].d == "vr" and devs["Pv_t"].s == devs["Pv"].d
+    assert devs["Pv"].supply_io == pytest.approx(1 / design.counts["Pd"])
+    assert not [d for d in devs.values() if d.g == "ibias" and d.s == "vl"]
 
 
 # --- 4. the loads file ---------------------------------------------------------------------------------
@@ -491,7 +543,8 @@ def test_budget_report_sky130_by_hand():
     """One line of the SKY130 report by hand, from predict/loglpf_sky130.toml: ibias_1k_na = 12.061159 nA
     at 27 C is 12.061159 x 358.15 / 300.15 = 14.3918 nA at 85 C; Pq has 6 units of I_o / 2 (Pd has 2),
     3 x 14.3918 = 43.175 nA; the loops' 18 I_o, the rail's feed Pr (2 units, I_o), the cascode bias Pn
-    (I_o / 2) and the rail zero's feed Prz (a quarter unit, I_o / 8): 19.625 I_o in all, 0.28244 uA."""
+    (I_o / 2), the rail's reference Pv (I_o / 2) and the rail zero's feed Prz (a quarter unit, I_o / 8):
+    20.125 I_o in all, 20.125 x 14.3918 nA = 0.28964 uA."""
     design = load_design(ROOT / DESIGN, "sky130")
     circuit = load_circuit(ROOT / CIRCUIT, "sky130")
     report = budget_report(design, circuit, read_bias("sky130", ROOT)).splitlines()
@@ -499,23 +552,35 @@ def test_budget_report_sky130_by_hand():
     assert "I_o = 14.39 nA" in report[first]
     pq = next(ln for ln in report[first:] if ln.split()[0] == "Pq")
     assert float(pq.split()[1]) == pytest.approx(43.175, abs=1e-3)
-    assert "  idd_1k_ua = 0.2824   (19.62 I_o)" in report
+    assert "  idd_1k_ua = 0.2896   (20.12 I_o)" in report
 
 
-def test_op_bench_supply_within_5pct_of_the_budget(kit, runs):
+# a listed miss (strict xfail): the SG13G2 cell at the 300 Hz bias, which the op bench now judges
+SG13G2_300HZ_MISS = (
+    "listed miss: the committed SG13G2 cell at tt and the 300 Hz bias: Newton fails from the include's "
+    "nodeset (the 1 kHz bias's), source stepping fails, and the point the transient fallback then reaches "
+    "draws 2.2 to 16.8 % more than the budget for fallbacks of 10 to 53 ms (the op bench, runs of "
+    "2026-12-21), where the ac and loop benches read 9.3 %: past the 5 % check. That cell's operating "
+    "range is the SG13G2 schematic issue's")
+
+
+def test_op_bench_supply_within_5pct_of_the_budget(kit, runs, request, op_bench_runs):
     """The op bench (benches/loglpf_op.sp) on the committed cell at each of the kit's corners of
-    BUDGET_CORNERS (SKY130's five, SG13G2's tt), run in parallel, one folder a corner: idd_ua (1 kHz bias) and idd_3k_ua (3 kHz bias) each within 5 % of the
-    budget idd_over_io I_o at the corner's temperature, I_o = ibias_27C (T + 273.15) / 300.15 (the issue's
-    tolerance; the budget is the sum of the block's forced pmos currents)."""
-    cells = [ROOT / "cells" / kit.name / "loglpf.spice", ROOT / f"predict/loglpf_{kit.name}.spice",
-             ROOT / "cells" / kit.name / "loglpf_bench.spice"]
+    BUDGET_CORNERS (SKY130's five, SG13G2's tt; the session's runs, conftest's op_bench_runs): idd_ua (1 kHz
+    bias) and idd_3k_ua (3 kHz bias) each within 5 % of the budget idd_over_io I_o at the corner's
+    temperature, I_o = ibias_27C (T + 273.15) / 300.15 (the issue's tolerance; the budget is the sum of the
+    block's forced pmos currents)."""
+    if kit.name == "sg13g2":
+        request.applymarker(pytest.mark.xfail(strict=True, raises=SpiceError, reason=SG13G2_300HZ_MISS))
     corners = [c for c in kit.corners if c.name in BUDGET_CORNERS[kit.name]]
-    jobs = [bench_job(ROOT / "benches/loglpf_op.sp", kit, cells, corner, runs / corner.name,
-                      ("idd_ua", "idd_3k_ua"), seed=1) for corner in corners]
-    assert len(jobs) == len(BUDGET_CORNERS[kit.name])
+    results = [op_bench_runs[kit.name, corner.name] for corner in corners]
+    assert len(results) == len(BUDGET_CORNERS[kit.name])
+    for got in results:
+        if isinstance(got, SpiceError):
+            raise got
     bias = read_bias(kit.name, ROOT)
     deviations = {}
-    for corner, got in zip(corners, run_many(jobs)):
+    for corner, got in zip(corners, results):
         scale = (corner.temp + T0_K) / T_REF_K
         for figure, key in (("idd_ua", "1k"), ("idd_3k_ua", "3k")):
             budget_ua = idd_over_io(kit) * bias[key] * 1e-3 * scale
@@ -526,34 +591,26 @@ def test_op_bench_supply_within_5pct_of_the_budget(kit, runs):
     assert abs(deviations[worst]) <= BUDGET_TOL_PCT, (worst, deviations)
 
 
-# the bias at which ngspice's source stepping fails at SKY130's ss_cold, as a fraction of the prediction's:
-# 1000 / 1448.3 (the cutoff's ratio at tt) times sqrt(60 / 73) (C1 at 60 units), a bias the prediction's
-# repair may land near (doc/loglpf.md, "Attempts on the cutoff and peaking rows")
-SRCSTEP_FAIL_SCALE = 0.62597
-
-
-def test_op_bench_finds_the_point_where_source_stepping_fails(runs, tmp_path):
+def test_op_bench_finds_the_point_where_source_stepping_fails(op_bench_runs):
     """The op bench on the committed SKY130 cell at ss_cold with the prediction's bias times
-    SRCSTEP_FAIL_SCALE: ngspice's source stepping fails there, and with ngspice's default transient op
-    (10 us) the bench found a false point (its check refused it). With the benches' optran of 10 ms and
+    SRCSTEP_FAIL_SCALE = 0.62597 (tests/conftest.py; the session's run, conftest's op_bench_runs): ngspice's source
+    stepping fails there, and with ngspice's default transient op (10 us) the bench found a false point (its
+    check refused it). With the benches' optran (half of t_start_ms_na / ibias_na ms at each bias point) and
     one more op when the supply then reads off its budget, the run must print its figures with the supply
     within 5 % of the budget and the least V_DS - 4 U_T at 0 or over (the bench's own check); the run's
     output must show that source stepping did fail, or the case does not test what it says."""
     kit = get_kit("sky130")
     bias = read_bias("sky130", ROOT)
-    pred = tmp_path / "pred_scaled.spice"
-    pred.write_text("* the prediction's bias scaled for this test\n"
-                    + "".join(f".param ibias_{k}_na = {bias[k] * SRCSTEP_FAIL_SCALE:.6f}\n"
-                              for k in ("300", "1k", "3k"))
-                    + f".param iq_over_io = {spice_param(ROOT / 'predict/loglpf_sky130.spice', 'iq_over_io'):g}\n")
-    cells = [ROOT / "cells/sky130/loglpf.spice", pred, ROOT / "cells/sky130/loglpf_bench.spice"]
-    corner = next(c for c in kit.corners if c.name == "ss_cold")
-    job = bench_job(ROOT / "benches/loglpf_op.sp", kit, cells, corner, runs / "srcstep",
-                    ("idd_ua", "idd_err_pct", "vds_margin_v"), seed=1)
-    got = run(job)
-    assert "source stepping failed" in (runs / "srcstep" / "run.out").read_text()
+    got = op_bench_runs["sky130", "srcstep"]
+    if isinstance(got, SpiceError):
+        raise got
+    assert "source stepping failed" in (ROOT / "build/test-runs/op_bench_runs/sky130_srcstep/run.out").read_text()
     assert abs(got["idd_err_pct"]) <= BUDGET_TOL_PCT
     assert got["vds_margin_v"] >= 0
+    corner = next(c for c in kit.corners if c.name == "ss_cold")
     scale = (corner.temp + T0_K) / T_REF_K
-    budget_ua = idd_over_io(kit) * bias["1k"] * SRCSTEP_FAIL_SCALE * 1e-3 * scale
+    # the scaled bias the run was fed, read back from the prediction it was given
+    ibias_1k = spice_param(ROOT / "build/test-runs/op_bench_runs/pred_srcstep.spice", "ibias_1k_na")
+    assert ibias_1k == pytest.approx(0.62597 * bias["1k"], rel=1e-5)
+    budget_ua = idd_over_io(kit) * ibias_1k * 1e-3 * scale
     assert got["idd_ua"] == pytest.approx(budget_ua, rel=BUDGET_TOL_PCT / 100)

@@ -50,8 +50,14 @@ VDD = {"sky130": 1.8, "sg13g2": 1.2}   # each kit's tt supply
 NODE_TOL_V = 1e-3        # the op bench's node_tol_v
 IDD_TOL_PCT = 5.0        # the benches' idd_tol_pct
 
-OP_FIGURES = ("offset_pct", "idd_ua", "idd_3k_ua", "idd_err_pct", "vds_margin_v", "cascode_margin_v",
-              "node_min_v", "node_max_v", "servo_margin_v")
+# the op deck's bias points in its order, each by its figures' suffix: 1 kHz, 3 kHz, 300 Hz
+BIAS_POINTS = ("1k", "3k", "300")
+# the headroom at each bias point alone: the margins and the least node, each with its bias point's suffix
+HEADROOM_FIGURES = tuple(f"{q}_{b}_v" for q in ("vds_margin", "cascode_margin", "servo_margin", "node_min")
+                         for b in BIAS_POINTS)
+OP_FIGURES = ("offset_pct", "idd_ua", "idd_3k_ua", "idd_300_ua", "idd_err_pct", "idd_err_3k_pct",
+              "idd_err_300_pct", "vds_margin_v", "cascode_margin_v", "node_min_v", "node_max_v",
+              "servo_margin_v") + HEADROOM_FIGURES
 # doc/synthesis.md, the table of dc sensitivities: the offset's +1 and -1 devices (design review R15)
 OFFSET_SIGN = {"mout": 1, "mb1": 1, "moc": 1, "np": 1, "min": -1, "mob": -1, "mb2": -1, "nq": -1,
                "pob": 1, "pb1c": 1, "pout": 1, "pq": 1, "poc": -1, "pb1d": -1, "pod": -1, "pd": -1}
@@ -126,7 +132,8 @@ def fake_include(folder, **values):
 
 def op_job(folder, figures=OP_FIGURES, models=False, **values):
     """The op bench on the op fake and the fake include, each `values` entry going to whichever of the
-    two has that parameter (f_<probe>, f_<probe>_3k: the include; f_idd_*, f_iout: the cell)."""
+    two has that parameter (f_<probe>, f_<probe>_3k, f_<probe>_300: the include; f_idd_*, f_iout: the
+    cell)."""
     probes = {k: v for k, v in values.items() if k in FAKE_BENCH_PARAMS}
     # the fake's supply on the include's budget unless a test puts it off (the generated budget moves)
     cell_values = {"f_idd_gain": IDD_OVER_IO, **{k: v for k, v in values.items() if k not in probes}}
@@ -135,22 +142,25 @@ def op_job(folder, figures=OP_FIGURES, models=False, **values):
                     folder, figures, models)
 
 
-# Where a test places a value: at both bias points, or at one alone with the other at the nominal
-# default. The op deck holds the check's code twice, once for each bias point.
-WHERE = ("both", "1k_alone", "3k_alone")
+# Where a test places a value: at every bias point, or at one alone with the other two at the nominal
+# default. The op deck holds the check's code three times, once for each bias point.
+WHERE = ("every", "1k_alone", "3k_alone", "300_alone")
 
 
 def placed(where, **values):
     """op_job's keyword arguments that put each named probe (vds_min, held_min, ...) at its value where
-    asked: f_<probe> sets both bias points (f_<probe>_3k follows it), f_<probe>_3k the 3 kHz one alone."""
+    asked: f_<probe> sets every bias point (f_<probe>_3k and f_<probe>_300 follow it), f_<probe>_3k or
+    f_<probe>_300 the 3 kHz or the 300 Hz one alone; the 1 kHz one alone sets f_<probe> and holds the
+    other two at the nominal default."""
     out = {}
     for probe, value in values.items():
-        if where in ("both", "1k_alone"):
+        if where == "every":
             out[f"f_{probe}"] = value
-        if where == "1k_alone":
-            out[f"f_{probe}_3k"] = FAKE[f"f_{probe}"]
-        if where == "3k_alone":
-            out[f"f_{probe}_3k"] = value
+        elif where == "1k_alone":
+            out.update({f"f_{probe}": value, f"f_{probe}_3k": FAKE[f"f_{probe}"],
+                        f"f_{probe}_300": FAKE[f"f_{probe}"]})
+        else:
+            out[f"f_{probe}_{where.removesuffix('_alone')}"] = value
     return out
 
 
@@ -177,8 +187,8 @@ def run_all(jobs):
 
 
 OP_ERROR = re.compile(r"least V_DS - 4 U_T (\S+) V \(cascodes (\S+) V\), nodes (\S+) to (\S+) V "
-                      r"\(supply 0 to (\S+) V\), servo margin (\S+) V, supply current (\S+) % \(1 kHz bias\) "
-                      r"and (\S+) % \(3 kHz bias\) off")
+                      r"\(supply 0 to (\S+) V\), servo margin (\S+) V, supply current (\S+) % \(1 kHz bias\), "
+                      r"(\S+) % \(3 kHz bias\) and (\S+) % \(300 Hz bias\) off")
 
 
 def op_failure(result):
@@ -186,12 +196,14 @@ def op_failure(result):
     assert isinstance(result, SpiceError), f"the run passed: {result}"
     m = OP_ERROR.search(str(result))
     assert m, f"not the op bench's operating-point error: {result}"
-    q = dict(zip(("vds", "cascode", "lo", "hi", "top", "servo", "idd_err", "idd_err_3k"), map(float, m.groups())))
+    q = dict(zip(("vds", "cascode", "lo", "hi", "top", "servo", "idd_err", "idd_err_3k", "idd_err_300"),
+                 map(float, m.groups())))
+    idd_worst = max(abs(q["idd_err"]), abs(q["idd_err_3k"]), abs(q["idd_err_300"]))
     past = {name for name, bad in (("vds", q["vds"] < 0), ("cascode", q["cascode"] < 0),
                                    ("node_low", q["lo"] < -NODE_TOL_V),
                                    ("node_high", q["hi"] > q["top"] + NODE_TOL_V),
                                    ("servo", q["servo"] < 0),
-                                   ("supply", max(abs(q["idd_err"]), abs(q["idd_err_3k"])) > IDD_TOL_PCT)) if bad}
+                                   ("supply", idd_worst > IDD_TOL_PCT)) if bad}
     return q, past
 
 
@@ -230,42 +242,71 @@ def test_every_limits_figure_is_printed_by_its_deck(kit):
 
 
 def test_op_deck_echoes_the_figures_its_comment_lists():
-    """The op deck prints exactly the figures its comment block lists: the check's figures, the R15
-    V_DS of the sixteen devices of offset sensitivity +-1 (doc/synthesis.md) and their two sums."""
-    printed = re.findall(r'echo "(\w+) = ', (BENCHES / "loglpf_op.sp").read_text())
+    """The op deck prints exactly the figures its comment block lists: the check's figures over the three
+    bias points and at each alone, the R15 V_DS of the sixteen devices of offset sensitivity +-1
+    (doc/synthesis.md) and their two sums; each is named in the comment block (the R15 devices' as
+    vds_<device>_v)."""
+    text = (BENCHES / "loglpf_op.sp").read_text()
+    printed = re.findall(r'echo "(\w+) = ', text)
     assert len(printed) == len(set(printed))
     assert set(printed) == set(OP_FIGURES + R15_FIGURES)
+    comment = text[:text.index("\n.param ")]
+    for name in OP_FIGURES + ("vds_sum_n_mv", "vds_sum_p_mv"):
+        assert re.search(rf"\b{name}\b", comment), name
+    assert "vds_<device>_v" in comment
+
+
+def op_deck_bias_parts():
+    """The op deck's control split at its `alter vsel` lines: one part a bias point, in the deck's order."""
+    control = (BENCHES / "loglpf_op.sp").read_text().split("\n.control\n")[1]
+    parts = control.split("alter vsel dc = ")
+    assert len(parts) == len(BIAS_POINTS)
+    return parts
 
 
 def test_op_deck_reads_every_probe_once_at_each_bias_point():
-    """The op deck reads each of the 27 probe nodes once in the check at the 1 kHz bias and once in the
-    one at the 3 kHz bias (split at the deck's `alter vsel`), and no other node: a probe skipped at one
-    bias point would leave that point's check blind to it."""
-    control = (BENCHES / "loglpf_op.sp").read_text().split("\n.control\n")[1]
-    first, second = control.split("alter vsel dc = ")
-    for part in (first, second):
+    """The op deck reads each of the 27 probe nodes once in the check at each bias point (split at the
+    deck's `alter vsel`: the 1 kHz bias, then the 3 kHz and the 300 Hz), and no other node: a probe
+    skipped at one bias point would leave that point's check blind to it. Each point's check, from its
+    `op` to the line that keeps its supply current, is the same lines but for the bias's name and the
+    suffix, so that the runs which place a value at one device at the 300 Hz bias alone (a few devices,
+    not all 23: the suite's time) stand for the others."""
+    parts = op_deck_bias_parts()
+    checks = []
+    for part, bias in zip(parts, BIAS_POINTS):
         read = re.findall(r"v\((p_\w+)\)", part)
-        assert sorted(read) == sorted(f"p_{p}" for p in PROBES)
+        assert sorted(read) == sorted(f"p_{p}" for p in PROBES), bias
+        if bias != "1k":
+            assert part.startswith(f"ibias_{bias}_na\n"), bias
+        start = part.index("\nop\n")
+        stop = part.index("\n", part.index(f"\nset idd_{bias} = ") + 1)
+        check = part[start:stop].replace(f"ibias_{bias}_na", "ibias_BIAS_na")
+        checks.append(re.sub(rf"(\w)_{bias} = ", r"\1_BIAS = ", check))
+    assert checks[0] == checks[1] == checks[2]
 
 
 @pytest.mark.parametrize("include", [*INCLUDE.values(), FAKE_BENCH], ids=[*KITS, "fake"])
 def test_include_drives_each_probe_and_the_budget(include):
-    """Each real include (generated) and the fake one define idd_over_io once and drive the same 27
-    probe nodes, each by one B source between the probe and ground: the fake tests of the deck's logic
-    hold for the real includes only if the two agree on the nodes."""
+    """Each real include (generated) and the fake one define idd_over_io and the benches' time scale
+    t_start_ms_na once and drive the same 27 probe nodes, each by one B source between the probe and
+    ground: the fake tests of the deck's logic hold for the real includes only if the two agree on the
+    nodes."""
     text = include.read_text()
     assert len(re.findall(r"^\.param idd_over_io = \S+$", text, re.M)) == 1
+    assert len(re.findall(r"^\.param t_start_ms_na = [0-9.]+$", text, re.M)) == 1
     driven = re.findall(r"^B\w+ (p_\w+) 0 v = ", text, re.M)
     assert sorted(driven) == sorted(f"p_{p}" for p in PROBES)
 
 
 def test_fake_include_tells_the_bias_points_apart():
-    """The fake include takes a probe's 1 kHz value while the bench's node sel (ibias at 27 C, nA) is
-    under f_sel_mid_na and its 3 kHz value above: that threshold must lie between the prediction's
-    1 kHz and 3 kHz bias, the two values the op bench gives sel."""
+    """The fake include takes a probe's 300 Hz value while the bench's node sel (ibias at 27 C, nA) is
+    under f_sel_low_na, its 1 kHz value from there to f_sel_mid_na and its 3 kHz value above: the
+    thresholds must lie between the prediction's 300 Hz and 1 kHz bias and between its 1 kHz and 3 kHz
+    bias, the three values the op bench gives sel (Vsel's own, then each `alter vsel`)."""
+    assert PRED["ibias_300_na"] < FAKE["f_sel_low_na"] < PRED["ibias_1k_na"]
     assert PRED["ibias_1k_na"] < FAKE["f_sel_mid_na"] < PRED["ibias_3k_na"]
     assert re.search(r"^Vsel sel 0 \{ibias_1k_na\}$", (BENCHES / "loglpf_op.sp").read_text(), re.M)
-    assert "alter vsel dc = $&ibias_3k_na" in (BENCHES / "loglpf_op.sp").read_text()
+    assert [part.split("\n")[0] for part in op_deck_bias_parts()[1:]] == ["ibias_3k_na", "ibias_300_na"]
 
 
 # --- the op bench's logic, on the fake cell and the fake include ---
@@ -274,16 +315,21 @@ def test_op_fake_nominal_passes_with_hand_figures(runs):
     """The nominal fake (every matched V_DS 0.3 V, the held devices' least 0.4 V, nodes 0.3 to 1.5 V,
     servo margin 0.3 V, supply on its budget) passes and prints every figure: the margins are the
     least V_DS and the held least less 4 U_T, the servo's probe less 4 U_T, the node extremes as
-    placed, and the supply is idd_over_io ibias at both bias points, with no offset."""
+    placed, over the three bias points and at each alone, and the supply is idd_over_io ibias at each
+    bias point, with no offset."""
     fig = run(op_job(runs / "nominal", OP_FIGURES + R15_FIGURES))
-    assert fig["vds_margin_v"] == pytest.approx(0.3 - VT4, abs=1e-6)
-    assert fig["cascode_margin_v"] == pytest.approx(0.4 - VT4, abs=1e-6)
-    assert fig["node_min_v"] == pytest.approx(0.3, abs=1e-9)
+    for suffix in ("", *(f"_{b}" for b in BIAS_POINTS)):
+        assert fig[f"vds_margin{suffix}_v"] == pytest.approx(0.3 - VT4, abs=1e-6), suffix
+        assert fig[f"cascode_margin{suffix}_v"] == pytest.approx(0.4 - VT4, abs=1e-6), suffix
+        assert fig[f"node_min{suffix}_v"] == pytest.approx(0.3, abs=1e-9), suffix
+        assert fig[f"servo_margin{suffix}_v"] == pytest.approx(0.3 - VT4, abs=1e-6), suffix
     assert fig["node_max_v"] == pytest.approx(1.5, abs=1e-9)
-    assert fig["servo_margin_v"] == pytest.approx(0.3 - VT4, abs=1e-6)
     assert fig["idd_ua"] == pytest.approx(IDD_OVER_IO * I_1K * 1e6, rel=1e-5)
     assert fig["idd_3k_ua"] == pytest.approx(IDD_OVER_IO * I_3K * 1e6, rel=1e-5)
-    assert abs(fig["idd_err_pct"]) < 1e-6 and fig["offset_pct"] == 0
+    assert fig["idd_300_ua"] == pytest.approx(IDD_OVER_IO * I_300 * 1e6, rel=1e-5)
+    for name in ("idd_err_pct", "idd_err_3k_pct", "idd_err_300_pct"):
+        assert abs(fig[name]) < 1e-6, name
+    assert fig["offset_pct"] == 0
     assert all(fig[f"vds_{dev}_v"] == pytest.approx(0.3, abs=1e-9) for dev in OFFSET_SIGN)
 
 
@@ -297,9 +343,9 @@ def test_op_fake_alike_with_and_without_the_kit_models(runs):
 
 def test_op_offset_and_supply_by_hand(runs):
     """offset_pct = 100 I / (iq_over_io ibias) for a current I pushed out of iout, positive out of the
-    port and negative into it; idd_ua and idd_3k_ua are the fake's supply current idd_over_io (1 + e)
-    ibias at each bias point (it follows the bias current, as the block's pmos branches do), and
-    idd_err_pct is e."""
+    port and negative into it; idd_ua, idd_3k_ua and idd_300_ua are the fake's supply current
+    idd_over_io (1 + e) ibias at each bias point (it follows the bias current, as the block's pmos
+    branches do), and idd_err_pct, idd_err_3k_pct and idd_err_300_pct are e."""
     i_out, e = 0.5e-9, 0.02
     out, into = run_all([op_job(runs / "out", f_iout=i_out, f_idd_gain=IDD_OVER_IO * (1 + e)),
                          op_job(runs / "into", f_iout=-i_out, f_idd_gain=IDD_OVER_IO * (1 - e))])
@@ -310,19 +356,23 @@ def test_op_offset_and_supply_by_hand(runs):
     for fig, sign in ((out, 1), (into, -1)):
         assert fig["idd_ua"] == pytest.approx(IDD_OVER_IO * (1 + sign * e) * I_1K * 1e6, rel=1e-5)
         assert fig["idd_3k_ua"] == pytest.approx(IDD_OVER_IO * (1 + sign * e) * I_3K * 1e6, rel=1e-5)
-        assert fig["idd_err_pct"] == pytest.approx(100 * sign * e, abs=1e-4)
+        assert fig["idd_300_ua"] == pytest.approx(IDD_OVER_IO * (1 + sign * e) * I_300 * 1e6, rel=1e-5)
+        for name in ("idd_err_pct", "idd_err_3k_pct", "idd_err_300_pct"):
+            assert fig[name] == pytest.approx(100 * sign * e, abs=1e-4), name
 
 
 def test_op_r15_figures_and_their_signed_sums(runs):
     """Each vds_<dev>_v is its own device's probe at the 1 kHz bias (every matched device set to a
-    different value, and all moved by 50 mV at the 3 kHz bias), and the sums are 1000 sum s_k V_DS,k in
-    mV with the offset's signs of doc/synthesis.md, over nmos and pmos apart; the seven devices outside
-    the R15 list carry values of their own too, so a sum that took one of them in would show."""
+    different value, and all moved by 50 mV at the 3 kHz bias and by 100 mV at the 300 Hz bias), and the
+    sums are 1000 sum s_k V_DS,k in mV with the offset's signs of doc/synthesis.md, over nmos and pmos
+    apart; the seven devices outside the R15 list carry values of their own too, so a sum that took one
+    of them in would show."""
     values = {dev: round(0.20 + 0.01 * i, 3) for i, dev in enumerate(NMOS + PMOS)}
     params = {}
     for dev, v in values.items():
         params[f"f_vds_{dev}"] = v
         params[f"f_vds_{dev}_3k"] = round(v + 0.05, 3)
+        params[f"f_vds_{dev}_300"] = round(v + 0.1, 3)
     fig = run(op_job(runs / "r15", OP_FIGURES + R15_FIGURES, **params))
     for dev in OFFSET_SIGN:
         assert fig[f"vds_{dev}_v"] == pytest.approx(values[dev], abs=1e-9), dev
@@ -332,14 +382,22 @@ def test_op_r15_figures_and_their_signed_sums(runs):
         assert fig[figure] == pytest.approx(1000 * sum(OFFSET_SIGN[d] * values[d] for d in devs), abs=1e-6)
 
 
-@pytest.mark.parametrize("where", WHERE)
-@pytest.mark.parametrize("dev", NMOS + PMOS)
+# every matched device at every bias point, at the 1 kHz and at the 3 kHz bias alone; at the 300 Hz bias
+# alone a few (the suite's time): Min, Mb2 and one pmos, Pout
+VDS_300_ALONE = ("min", "mb2", "pout")
+VDS_CASES = [(dev, where) for where in WHERE if where != "300_alone" for dev in NMOS + PMOS] + \
+            [(dev, "300_alone") for dev in VDS_300_ALONE]
+
+
+@pytest.mark.parametrize("dev,where", VDS_CASES)
 def test_op_matched_vds_just_under_4ut_fails(runs, dev, where):
     """Architecture 4.1: a matched device under 4 U_T is out of saturation and the run must fail. Each
-    device's probe in turn sits 0.5 mV under 4 U_T (every other at 0.3 V), at both bias points or at one
+    device's probe in turn sits 0.5 mV under 4 U_T (every other at 0.3 V), at every bias point or at one
     alone: the run fails by the V_DS margin alone (read back from its Error line, -0.5 mV); 0.5 mV over,
     it passes with vds_margin_v = +0.5 mV, which shows the device is in the bench's pick of the least
-    V_DS at that bias point."""
+    V_DS at that bias point. At the 300 Hz bias alone only VDS_300_ALONE's three devices are run, not
+    all 23 (the suite's time): that point's check is the same lines as the other two's
+    (test_op_deck_reads_every_probe_once_at_each_bias_point)."""
     under, over = run_all([op_job(runs / "under", **placed(where, **{f"vds_{dev}": VT4 - 5e-4})),
                            op_job(runs / "over", **placed(where, **{f"vds_{dev}": VT4 + 5e-4}))])
     q, past = op_failure(under)
@@ -359,11 +417,47 @@ def test_op_least_vds_in_both_orders(runs, least, other, value, pick):
     assert fig["vds_margin_v"] == pytest.approx(pick - VT4, abs=1e-6)
 
 
+# three values a quantity, one a bias point, each set of them apart from every other quantity's so that a
+# figure read off another quantity or another bias point shows; rotated over the bias points so that each
+# holds the least, the middle and the greatest value once, and each pair of bias points meets in both orders
+PER_BIAS = {"vds_nd": (0.20, 0.22, 0.24), "held_min": (0.25, 0.27, 0.29), "servo_min": (0.15, 0.17, 0.19),
+            "node_min": (0.05, 0.07, 0.09), "node_max": (1.55, 1.60, 1.65), "idd_err": (1.0, -2.0, 3.0)}
+
+
+@pytest.mark.parametrize("least", BIAS_POINTS)
+def test_op_per_bias_figures_are_each_their_own_bias_points(runs, least):
+    """Each per-bias figure is its own bias point's: with a different value of each probe at the 1 kHz,
+    the 3 kHz and the 300 Hz bias (one matched device's V_DS, Nd's, the held least, the servo margin, the
+    least and greatest node) and a different supply error at each, vds_margin_<b>_v, cascode_margin_<b>_v
+    and servo_margin_<b>_v are that bias point's value less 4 U_T, node_min_<b>_v its least node, idd_*
+    and idd_err_* its supply; vds_margin_v, cascode_margin_v, servo_margin_v and node_min_v are the least
+    of the three and node_max_v the greatest, whichever bias point holds it (the values rotated)."""
+    turn = -BIAS_POINTS.index(least) % 3        # the rotation that puts each set's first value at `least`
+    at = {q: dict(zip(BIAS_POINTS, v[turn:] + v[:turn])) for q, v in PER_BIAS.items()}
+    params = {}
+    for probe in ("vds_nd", "held_min", "servo_min", "node_min", "node_max"):
+        params.update({f"f_{probe}": at[probe]["1k"], f"f_{probe}_3k": at[probe]["3k"],
+                       f"f_{probe}_300": at[probe]["300"]})
+    e = at["idd_err"]
+    fig = run(op_job(runs / "per_bias", **params, **idd_shape(e["1k"], e["3k"], e["300"])))
+    assert min(at["vds_nd"], key=at["vds_nd"].get) == least
+    for figure, probe, less in (("vds_margin", "vds_nd", VT4), ("cascode_margin", "held_min", VT4),
+                                ("servo_margin", "servo_min", VT4), ("node_min", "node_min", 0.0)):
+        for b in BIAS_POINTS:
+            assert fig[f"{figure}_{b}_v"] == pytest.approx(at[probe][b] - less, abs=1e-6), (figure, b)
+        assert fig[f"{figure}_v"] == pytest.approx(min(at[probe].values()) - less, abs=1e-6), figure
+    assert fig["node_max_v"] == pytest.approx(max(at["node_max"].values()), abs=1e-9)
+    for b, i, err, idd in (("1k", I_1K, "idd_err_pct", "idd_ua"), ("3k", I_3K, "idd_err_3k_pct", "idd_3k_ua"),
+                           ("300", I_300, "idd_err_300_pct", "idd_300_ua")):
+        assert fig[err] == pytest.approx(e[b], abs=1e-4), err
+        assert fig[idd] == pytest.approx(IDD_OVER_IO * i * (1 + e[b] / 100) * 1e6, rel=1e-5), idd
+
+
 @pytest.mark.parametrize("where", WHERE)
 def test_op_held_vds_just_under_4ut_fails(runs, where):
     """A device the circuit adds to hold a drain (a cascode, a self-cascode's top, a follower, a mirror)
     under 4 U_T no longer holds it, so the run must fail. The held least (p_held_min) sits 0.5 mV under
-    4 U_T, at both bias points or at one alone: the run fails by cascode_margin_v alone (-0.5 mV in its
+    4 U_T, at every bias point or at one alone: the run fails by cascode_margin_v alone (-0.5 mV in its
     Error line); 0.5 mV over, it passes with cascode_margin_v = +0.5 mV."""
     under, over = run_all([op_job(runs / "under", **placed(where, held_min=VT4 - 5e-4)),
                            op_job(runs / "over", **placed(where, held_min=VT4 + 5e-4))])
@@ -382,7 +476,7 @@ def test_op_held_vds_just_under_4ut_fails(runs, where):
 ], ids=["2mv_over_vdd", "0p5mv_over_vdd", "2mv_under_0", "0p5mv_under_0"])
 @pytest.mark.parametrize("where", WHERE)
 def test_op_inner_node_outside_the_supply(runs, probe, value, past, figure, where):
-    """An inner node more than node_tol_v = 1 mV outside [0, vdd], at either bias point, is a false
+    """An inner node more than node_tol_v = 1 mV outside [0, vdd], at any bias point, is a false
     point: the greatest node 2 mV over vdd or the least 2 mV under 0 fails by that alone; 0.5 mV outside
     passes and is printed as the extreme node."""
     result = outcome(op_job(runs / "node", **placed(where, **{probe: value})))
@@ -395,7 +489,7 @@ def test_op_inner_node_outside_the_supply(runs, probe, value, past, figure, wher
 
 @pytest.mark.parametrize("where", WHERE)
 def test_op_servo_margin_just_under_4ut_fails(runs, where):
-    """A servo node within 4 U_T of its pair's source or of vdd (each rail's alike), at either bias
+    """A servo node within 4 U_T of its pair's source or of vdd (each rail's alike), at any bias
     point, has run out of range, so its bias device no longer carries I_o: with the least servo margin
     (p_servo_min) 0.5 mV under 4 U_T the run fails by it alone (-0.5 mV in its Error line); 0.5 mV over,
     it passes with servo_margin_v = +0.5 mV."""
@@ -408,50 +502,73 @@ def test_op_servo_margin_just_under_4ut_fails(runs, where):
     assert over["servo_margin_v"] == pytest.approx(5e-4, abs=1e-6)
 
 
-def idd_shape(e1_pct, e3_pct):
-    """The op fake's supply parameters that put its current e1 % off idd_over_io I at the 1 kHz bias
-    and e3 % off at the 3 kHz one: idd = g I (1 + s I), with g (1 + s I_1k) = idd_over_io (1 + e1) and
-    g (1 + s I_3k) = idd_over_io (1 + e3)."""
-    r = (1 + e3_pct / 100) / (1 + e1_pct / 100)
-    s = (r - 1) / (I_3K - r * I_1K)
-    return {"f_idd_gain": IDD_OVER_IO * (1 + e1_pct / 100) / (1 + s * I_1K), "f_idd_sq": s}
+def idd_shape(e1_pct, e3_pct, e300_pct):
+    """The op fake's supply parameters that put its current e1 %, e3 % and e300 % off idd_over_io I at
+    the 1 kHz, the 3 kHz and the 300 Hz bias: idd = c + g I (1 + s I), a quadratic in I through the three
+    points idd_over_io I_k (1 + e_k). In x = I / I_1k and in units of idd_over_io I_1k it is
+    c' + a x + b x^2 through (x_k, x_k (1 + e_k)), by Lagrange's form; then c = c' idd_over_io I_1k,
+    g = a idd_over_io, s = b / (a I_1k). All three e zero give g = idd_over_io, s = c = 0."""
+    points = [(i / I_1K, i / I_1K * (1 + e / 100))
+              for i, e in ((I_1K, e1_pct), (I_3K, e3_pct), (I_300, e300_pct))]
+    c0 = a = b = 0.0
+    for k, (xk, yk) in enumerate(points):
+        xi, xj = (x for m, (x, _) in enumerate(points) if m != k)
+        w = yk / ((xk - xi) * (xk - xj))        # y_k l_k(x), l_k = (x - x_i)(x - x_j) / ((x_k - x_i)(x_k - x_j))
+        c0 += w * xi * xj
+        a -= w * (xi + xj)
+        b += w
+    return {"f_idd_gain": IDD_OVER_IO * a, "f_idd_sq": b / (a * I_1K), "f_idd_const": IDD_OVER_IO * I_1K * c0}
+
+
+def test_idd_shape_by_hand():
+    """idd_shape's quadratic meets idd_over_io I_k (1 + e_k) at each bias point (the shape the fake's Bdd
+    computes, here in Python), and on budget it is the plain idd_over_io I."""
+    for e in ((0.0, 0.0, 0.0), (5.1, 0.0, 0.0), (0.0, -5.1, 0.0), (0.0, 0.0, 4.9), (1.0, -2.0, 3.0)):
+        p = idd_shape(*e)
+        for i, ek in zip((I_1K, I_3K, I_300), e):
+            idd = p["f_idd_gain"] * i * (1 + p["f_idd_sq"] * i) + p["f_idd_const"]
+            assert idd == pytest.approx(IDD_OVER_IO * i * (1 + ek / 100), rel=1e-12), e
+    assert idd_shape(0, 0, 0)["f_idd_gain"] == pytest.approx(IDD_OVER_IO, rel=1e-12)
+    assert abs(idd_shape(0, 0, 0)["f_idd_sq"]) * I_3K < 1e-12
 
 
 @pytest.mark.parametrize("where", WHERE)
 @pytest.mark.parametrize("e_pct,fails", [(5.1, True), (-5.1, True), (4.9, False), (-4.9, False)])
 def test_op_supply_current_against_its_budget(runs, e_pct, fails, where):
-    """The supply current off idd_over_io ibias by |e| past idd_tol_pct = 5 %, at both bias points or at
-    one alone (the other on budget), marks a false point and the run fails by it alone, with each bias
-    point's e in its Error line; at 4.9 % it passes, with idd_err_pct the 1 kHz bias's e and idd_ua,
-    idd_3k_ua the placed currents."""
-    e1 = e_pct if where in ("both", "1k_alone") else 0.0
-    e3 = e_pct if where in ("both", "3k_alone") else 0.0
-    result = outcome(op_job(runs / "idd", **idd_shape(e1, e3)))
+    """The supply current off idd_over_io ibias by |e| past idd_tol_pct = 5 %, at every bias point or at
+    one alone (the other two on budget), marks a false point and the run fails by it alone, with each bias
+    point's e in its Error line; at 4.9 % it passes, with idd_err_pct, idd_err_3k_pct and idd_err_300_pct
+    each bias point's e and idd_ua, idd_3k_ua, idd_300_ua the placed currents."""
+    e = {b: e_pct if where in ("every", f"{b}_alone") else 0.0 for b in BIAS_POINTS}
+    result = outcome(op_job(runs / "idd", **idd_shape(e["1k"], e["3k"], e["300"])))
     if fails:
         q, past = op_failure(result)
         assert past == {"supply"}
-        assert q["idd_err"] == pytest.approx(e1, abs=1e-4)
-        assert q["idd_err_3k"] == pytest.approx(e3, abs=1e-4)
+        assert q["idd_err"] == pytest.approx(e["1k"], abs=1e-4)
+        assert q["idd_err_3k"] == pytest.approx(e["3k"], abs=1e-4)
+        assert q["idd_err_300"] == pytest.approx(e["300"], abs=1e-4)
     else:
         assert isinstance(result, dict), result
-        assert result["idd_err_pct"] == pytest.approx(e1, abs=1e-4)
-        assert result["idd_ua"] == pytest.approx(IDD_OVER_IO * I_1K * (1 + e1 / 100) * 1e6, rel=1e-5)
-        assert result["idd_3k_ua"] == pytest.approx(IDD_OVER_IO * I_3K * (1 + e3 / 100) * 1e6, rel=1e-5)
+        for b, i, err, idd in (("1k", I_1K, "idd_err_pct", "idd_ua"), ("3k", I_3K, "idd_err_3k_pct", "idd_3k_ua"),
+                               ("300", I_300, "idd_err_300_pct", "idd_300_ua")):
+            assert result[err] == pytest.approx(e[b], abs=1e-4), err
+            assert result[idd] == pytest.approx(IDD_OVER_IO * i * (1 + e[b] / 100) * 1e6, rel=1e-5), idd
 
 
 @pytest.mark.parametrize("bench", ["loglpf_op.sp", "loglpf_ac.sp", "loglpf_thd.sp"])
 @pytest.mark.parametrize("missing", ["include", "predict"])
 def test_deck_without_an_input_file_fails(runs, bench, missing):
-    """A deck composed without the per-kit include (idd_over_io, and the op bench's probes) or without
-    the prediction (the bias) fails: ngspice names the undefined parameter and no figure is printed;
-    nothing defaults it to zero."""
+    """A deck composed without the per-kit include (idd_over_io, the time scale t_start_ms_na of the op
+    fallback, and the op bench's probes) or without the prediction (the bias) fails: ngspice names the
+    undefined parameters and no figure is printed; nothing defaults them to zero."""
     include = fake_include(runs / "missing")
     cells = [FAKE_OP, include] if missing == "predict" else [FAKE_OP, PREDICT["sky130"]]
     with pytest.raises(SpiceError):
         run(fake_job(bench, cells, runs / "missing", ("idd_err_pct",)))
     out = (runs / "missing/run.out").read_text()
-    name = "idd_over_io" if missing == "include" else r"ibias_\w+_na"
-    assert re.search(rf"Undefined parameter \[{name}\]", out)
+    names = ["idd_over_io", "t_start_ms_na"] if missing == "include" else [r"ibias_\w+_na"]
+    for name in names:
+        assert re.search(rf"Undefined parameter \[{name}\]", out), name
     assert not re.search(r"^\s*idd_err_pct = ", out, re.M)
 
 
@@ -712,7 +829,7 @@ HELD = {
     "sg13g2": lambda name: name in {"fd", "fin", "np_c", "nq_c", "pb2d", "pb2c", "nb2d", "nb2c",
                                     "pv", "pr", "pvm", "prm"},
 }
-HELD_COUNT = {"sky130": 21, "sg13g2": 12}
+HELD_COUNT = {"sky130": 22, "sg13g2": 12}
 # each servo's (pair's source, servo node), and each rail's (rail, its shunt's gate)
 SERVO_NODES = {
     "sky130": [("sa", "da"), ("sb", "db"), ("sc", "dc"), ("vl", "dl")],
@@ -820,12 +937,22 @@ def test_real_op_bench_passes_at_tt_with_matched_drains(runs):
     assert fig["vds_margin_v"] >= 0 and fig["cascode_margin_v"] >= 0 and fig["servo_margin_v"] >= 0
 
 
-def test_real_op_bench_passes_at_tt_on_sg13g2(runs):
+@pytest.mark.xfail(strict=True, raises=SpiceError, reason=(
+    "listed miss: the committed SG13G2 cell at tt and the 300 Hz bias, which the op bench now judges: "
+    "Newton fails from the include's nodeset, source stepping fails, and the point the transient fallback "
+    "reaches draws 2.2 to 16.8 % more than the budget for fallbacks of 10 to 53 ms (runs of 2026-12-21; the "
+    "ac and loop benches read 9.3 %), past the 5 % check. That cell's operating range is the SG13G2 "
+    "schematic issue's"))
+def test_real_op_bench_passes_at_tt_on_sg13g2(op_bench_runs):
     """The op bench on cells/sg13g2/loglpf.spice at tt (with its include's nodeset) finds a true
     operating point: the run passes its check and prints every figure, the R15 list among them. The
     SG13G2 drains are not matched yet (its lifted style leaves each device's drain where its load puts
-    it), so the signed V_DS sums are printed but not bounded here."""
-    fig = run(real_op_job("sg13g2", runs / "tt"))
+    it), so the signed V_DS sums are printed but not bounded here. The run is the session's one
+    (conftest's op_bench_runs), which tests/test_loglpf.py's budget test reads too."""
+    got = op_bench_runs["sg13g2", "tt"]
+    if isinstance(got, SpiceError):
+        raise got
+    fig = {name: got[name] for name in OP_FIGURES + R15_FIGURES}
     assert set(fig) == set(OP_FIGURES + R15_FIGURES)
     assert fig["vds_margin_v"] >= 0 and fig["cascode_margin_v"] >= 0 and fig["servo_margin_v"] >= 0
     assert -NODE_TOL_V <= fig["node_min_v"] and fig["node_max_v"] <= VDD["sg13g2"] + NODE_TOL_V

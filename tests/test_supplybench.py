@@ -77,7 +77,8 @@ F3 iout vss Va3 {f_k3}
 .ends loglpf
 """
 
-INCLUDE = f"* the stand-in's benches' include: the supply budget alone\n.param idd_over_io = {IDD_OVER_IO}\n"
+INCLUDE = (f"* the stand-in's benches' include: the supply budget and the benches' time scale\n"
+           f".param idd_over_io = {IDD_OVER_IO}\n.param t_start_ms_na = 200\n")
 
 
 def fake_job(folder, deck_values=None, include=True, predict=True, **values):

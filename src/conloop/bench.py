@@ -7,6 +7,7 @@ demo runs the very deck that signoff judges, at one corner of one kit.
 
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 from . import ConloopError
@@ -37,3 +38,20 @@ def bench_job(bench_path: Path, kit: Kit, cells: list[Path], corner: Corner, fol
         raise ConloopError(f"{bench_path}: no such bench")
     deck = compose(Path(bench_path).read_text(), kit, cells, corner)
     return Job(deck=deck, figures=figures, folder=folder, seed=seed, init=tuple(kit.init_lines()))
+
+
+
+def signoff_inputs(bench: str) -> tuple[Path, Path, Path, int]:
+    """What signoff gives a command bench (`signoff help spec`, "Scripts"): the cell netlist, the header
+    (models, corner, seed, the configuration's includes), the run folder and the seed, from $SIGNOFF_NETLIST,
+    $SIGNOFF_HEADER, $SIGNOFF_DIR and $SIGNOFF_SEED (1 when unset). A variable not set, or a netlist or header
+    that is not a file, is a ConloopError naming the bench: it runs under signoff's command bench alone."""
+    missing = [v for v in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(v)]
+    if missing:
+        raise ConloopError(f"{', '.join(missing)} not set: the {bench} runs under signoff's command bench")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    for path in (netlist, header):
+        if not path.is_file():
+            raise ConloopError(f"{path}: no such file")
+    return netlist, header, Path(os.environ["SIGNOFF_DIR"]), int(os.environ.get("SIGNOFF_SEED") or 1)

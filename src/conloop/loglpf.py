@@ -14,9 +14,12 @@ linear damping of thesis section 3.3.1. Loops B and C: I_b1 = I_o I_in / I_x int
 I_b2 = I_o I_out / I_x out of X. The output mirror (Pod, Pout) restores the sign: a current into `iin`
 comes out of `iout`, against the nmos replica Nq of Iq.
 
-The rail V_L is a flipped voltage follower: its sense device has the gate of the ibias node, one V_GS of
-the reference device above Nd's gate, so V_L sits at Nd's gate voltage; its shunt takes the state devices'
-currents to vss. ibias, sunk into the block, flows down that reference device and Nd.
+The rail V_L is a flipped voltage follower; its shunt takes the state devices' currents to vss. On SKY130
+(the cascode style) its sense device, a low-threshold nfet, has the gate of a dense core diode on vss, so
+V_L = V_GS(diode) - V_GS(sense): a threshold step and U_T ln of a density ratio, which rise with temperature
+where the input diode's cascode needs V_L most (doc/loglpf.md, "The input diode's headroom"); on SG13G2
+each rail stands one V_GS of its sense's twin over a reference diode. ibias, sunk into the block, flows down
+a diode on the ibias node (the bias cascodes' gate) and Nd.
 
 Drains (design review R2, R15): the nmos loop devices' drains sit at V_L + dV under common-gate cascodes
 (gate vcn, made by a cascode-unit diode over a long device standing on the rail), the input diode is a
@@ -119,10 +122,10 @@ BIAS_CASCODES = {"Np": "pd_g", "Nq": "iout", "N2o": "y"}
 # cascode style: each pmos unit's self-cascode top -> the top's drain net (a diode's is its own gate)
 PMOS_TOPS = {"Pd": "pd_g", "PoA": "da", "PoB": "db", "PoC": "dc", "Pq": "iin", "PAd": "pad_g", "PAc": "y",
              "Pb1d": "pb1d_g", "Pb1c": "x", "Pod": "pod_g", "Pout": "iout",
-             "Pr": "dl", "Pn": "vcn"}
+             "Pr": "dl", "Pn": "vcn", "Pv": "vr"}
 # the pmos units the circuit adds, fed from the pmos bias like the loops' sources: Pr with the circuit file's
-# rail_feed_units, Pn with one
-ADDED_PMOS = {"Pr": "the rail's sense device", "Pn": "the cascode bias vcn"}
+# rail_feed_units, Pn and Pv with one
+ADDED_PMOS = {"Pr": "the rail's sense device", "Pn": "the cascode bias vcn", "Pv": "the rail's reference diode"}
 SERVOS = {"A": ("sa", "da"), "B": ("sb", "db"), "C": ("sc", "dc")}
 # the nodes whose loads the prediction reads (issue 14, design review R14): capacitor nodes, the input
 # node and each mirror's diode node
@@ -132,11 +135,16 @@ OFFSET_PLUS = ("Mout", "Mb1", "MoC", "Np", "PoB", "Pb1c", "Pout", "Pq")
 OFFSET_MINUS = ("Min", "MoB", "Mb2", "Nq", "PoC", "Pb1d", "Pod", "Pd")
 
 
+# the device flavours a circuit file may ask; which kit has which: _transistor
+FLAVORS = ("lv", "hv", "lvt")
+
+
 @dataclass(frozen=True)
 class Size:
     w_um: float
     l_um: float
-    flavor: str = "lv"     # the kit's core device (lv) or its thick-oxide one (hv: SG13G2's followers)
+    flavor: str = "lv"     # the kit's core device (lv), its thick-oxide one (hv: SG13G2's followers) or its
+                           # low-threshold core device (lvt: SKY130's rail sense)
 
 
 @dataclass(frozen=True)
@@ -156,13 +164,14 @@ class LoglpfDesign:
 
 # the circuit file's keys in each style: device sizes, then numbers
 STYLE_SIZES = {
-    "cascode": ("ncas", "nlong", "nref", "nrs", "ncb", "nshunt", "nsink", "ptop", "nzero"),
+    "cascode": ("ncas", "nlong", "nref", "nvref", "nrs", "ncb", "nshunt", "nsink", "ptop", "nzero"),
     "lifted": ("nrs", "nshunt", "nsink", "vref_l", "vref_m", "nfollow", "ndense", "ncb"),
 }
 STYLE_NUMBERS = {
     "cascode": {"ccomp_side_um": float, "nref_units": int, "ncb_units_per_io": int, "rail_feed_units": int,
-                "zero_feed_frac": float, "czero_side_um": float},
-    "lifted": {"ccomp_side_um": float, "ksink_units": int, "ndense_units": int, "ncb_units_per_io": int},
+                "zero_feed_frac": float, "czero_side_um": float, "nvref_series": int, "t_start_ms_na": float},
+    "lifted": {"ccomp_side_um": float, "ksink_units": int, "ndense_units": int, "ncb_units_per_io": int,
+               "t_start_ms_na": float},
 }
 
 
@@ -205,8 +214,8 @@ def _size(table, what: str, src: str) -> Size:
     if not isinstance(table, dict) or not {"w_um", "l_um"} <= set(table) <= {"w_um", "l_um", "flavor"}:
         raise ConloopError(f"{src}: {what} must be {{ w_um = ..., l_um = ... [, flavor = \"hv\"] }}, got {table!r}")
     flavor = table.get("flavor", "lv")
-    if flavor not in ("lv", "hv"):
-        raise ConloopError(f"{src}: {what}.flavor must be lv or hv, got {flavor!r}")
+    if flavor not in FLAVORS:
+        raise ConloopError(f"{src}: {what}.flavor must be one of {', '.join(FLAVORS)}, got {flavor!r}")
     return Size(_positive(table["w_um"], f"{what}.w_um", src), _positive(table["l_um"], f"{what}.l_um", src), flavor)
 
 
@@ -392,9 +401,22 @@ def _devices_cascode(design: LoglpfDesign, circuit: Circuit) -> list[Dev]:
                                f"would be {units:g} units")
         bld.add(f"{name}_c", "nmos", circuit.ncb, units, drain, "ibias", MATCHED[name][1], "cascode (ibias node)",
                 check="held")
-    # the rail: the reference diode on the ibias node over Nd, the sense device and the shunt
-    bld.add("Nrl", "nmos", circuit.nref, circuit.nref_units, "ibias", "ibias", "nb", "rail reference: ibias over Nd")
-    bld.add("Nrs", "nmos", circuit.nrs, 1, "dl", "ibias", "vl", "rail sense (fed by Pr)")
+    # the bias cascodes' gate: ibias flows down a diode on the ibias node into Nd
+    bld.add("Nrl", "nmos", circuit.nref, circuit.nref_units, "ibias", "ibias", "nb",
+            "the bias cascodes' gate: ibias over Nd")
+    # the rail: its reference, a dense core diode on vss fed by Pv; the sense device, a sparse low-threshold
+    # device whose gate is that diode's, so V_L = V_GS(Nvr) - V_GS(Nrs) (body effect in): the threshold step
+    # and U_T ln of the density ratio, which rise with temperature, where V_GS(Nd) fell (doc/loglpf.md,
+    # "The input diode's headroom"); and the shunt
+    # the reference diode is nvref_series devices in series with one gate (a device longer than the kit's
+    # longest bin): the top one diode-connected, the others under it
+    series = circuit.nvref_series
+    for k in range(1, series + 1):
+        drain = "vr" if k == 1 else f"vr{k - 1}"
+        source = "vss" if k == series else f"vr{k}"
+        bld.add(f"Nvr{k}", "nmos", circuit.nvref, 1, drain, "vr", source,
+                f"rail reference: dense diode on vss (fed by Pv), {k} of {series} in series")
+    bld.add("Nrs", "nmos", circuit.nrs, 1, "dl", "vr", "vl", "rail sense (fed by Pr)")
     bld.add("Nrh", "nmos", circuit.nshunt, 1, "vl", "dl", "vss", "rail shunt", loop="rail")
     # the rail's zero: a MIM from the shunt's gate dl to the node rz, which a small diode holds at 1 / g_m of
     # the feed current, zero_feed_frac of a pmos unit's width at its length (so a current in proportion to
@@ -510,12 +532,21 @@ def _mim(kit: Kit, side_um: float, count: int, cache: dict):
 
 
 def _transistor(kit: Kit, dev: Dev):
-    """The kit's own primitive for one transistor instance (pitfalls a to c: generate._primitive), or
-    SG13G2's thick-oxide device for an hv-flavoured one."""
+    """The kit's own primitive for one transistor instance (pitfalls a to c: generate._primitive), SKY130's
+    low-threshold core device (nfet_01v8_lvt, pfet_01v8_lvt) for an lvt-flavoured one, or SG13G2's
+    thick-oxide device for an hv-flavoured one."""
     from .generate import _primitive
 
     if dev.flavor == "lv":
         return _primitive(kit, dev.kind, dev.w_um, dev.l_um, dev.count)
+    if dev.flavor == "lvt":
+        if kit.name != "sky130":
+            raise ConloopError(f"{kit.name}: {dev.name} asks a low-threshold device, which only the SKY130 map has")
+        import sky130_hdl21 as pdk
+
+        mod = pdk.primitives.NMOS_1p8V_LOW if dev.kind == "nmos" else pdk.primitives.PMOS_1p8V_LOW
+        return mod(pdk.Sky130MosParams(w=dev.w_um, l=dev.l_um, m=dev.count,
+                                       mult=dev.count if kit.mult_with_m else 1))
     if kit.name != "sg13g2":
         raise ConloopError(f"{kit.name}: {dev.name} asks a thick-oxide device, which only the SG13G2 map has")
     import ihp_hdl21 as pdk
@@ -672,7 +703,9 @@ def bench_text(design: LoglpfDesign, circuit: Circuit, kit: Kit, source: str) ->
         return (f"{_v(dev.d)} - {_v(dev.s)}" if dev.kind == "nmos" else f"{_v(dev.s)} - {_v(dev.d)}")
     lines = [f"* loglpf on {kit.name}: the benches' include, generated by conloop.generate from {source}; do not edit.",
              f"* The supply budget over I_o (python -m conloop.loglpf budget {kit.name}) and the op bench's probes.",
-             f".param idd_over_io = {idd!r}"]
+             f".param idd_over_io = {idd!r}",
+             "* the benches' transient lengths and their op fallback: t_start_ms_na / ibias_na ms (the circuit file)",
+             f".param t_start_ms_na = {circuit.t_start_ms_na!r}"]
     for dev in devs:
         if dev.check == "matched":
             lines.append(f"Bp_vds_{dev.name.lower()} p_vds_{dev.name.lower()} 0 v = {vds(dev)}")

@@ -40,7 +40,6 @@ from __future__ import annotations
 
 import cmath
 import math
-import os
 import re
 import sys
 import tomllib
@@ -48,6 +47,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ConloopError
+from .bench import signoff_inputs
 from .kits import get_kit
 from .loop import pick_smallest
 from .spice import Job, SpiceError, insert_at_marker, run
@@ -418,22 +418,14 @@ def main(argv: list[str] | None = None) -> int:
         print("usage: python -m conloop.loopgain cells/<kit>/loglpf_loops.toml (run by signoff)", file=sys.stderr)
         return 2
     try:
-        missing = [v for v in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(v)]
-        if missing:
-            raise ConloopError(f"{', '.join(missing)} not set: the loop bench runs under signoff's command bench")
+        netlist, header, run_dir, seed = signoff_inputs("loop bench")
         kit, cell, loops = read_loops(args[0])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "loop"
-        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        for path in (netlist, header):
-            if not path.is_file():
-                raise ConloopError(f"{path}: no such file")
-        probed = Path(os.environ["SIGNOFF_DIR"]) / "probed.spice"
+        folder = run_dir / "loop"
+        probed = run_dir / "probed.spice"
         probed.write_text(probe_netlist(netlist.read_text(), cell, loops))
         deck = signoff_deck((ROOT / DECK).read_text(), loops, header.resolve(), probed.resolve())
         fig, rows = run_bench(deck, loops, folder, kit, seed)
-        (Path(os.environ["SIGNOFF_DIR"]) / "loops.txt").write_text("\n".join(rows) + "\n")
+        (run_dir / "loops.txt").write_text("\n".join(rows) + "\n")
     except (ConloopError, OSError, ValueError) as err:
         print(f"loopgain: {err}", file=sys.stderr)
         return 1

@@ -49,7 +49,7 @@ ihp-hdl21 7.0.0) on first use. They need `ngspice` on PATH and the kits under `$
 | `cells/<kit>/` | generated netlists (`make netlist`), committed: `tlquad.spice`, `loglpf.spice`, the filter's node loads `loglpf_loads.toml`, the benches' include `loglpf_bench.spice` (supply budget, op probes) and its local loops `loglpf_loops.toml` (where the loop-gain bench breaks each) |
 | `layout/sky130/` | Magic Tcl generators (`make layout` writes into build/ only) |
 | `lef/` | LEF from Magic, committed, held to the build by signoff's `rebuilt` |
-| `benches/` | ngspice benches: the quad's loop bench and the filter's ac, op, thd and loop-gain benches, which signoff runs (the loop-gain bench through `python -m conloop.loopgain`, a command bench); the filter's step, power-up and supply-coupling benches (`make step`) |
+| `benches/` | ngspice benches: the quad's loop bench and the filter's ac, op, thd, loop-gain and power-up benches, which signoff runs (the loop-gain and power-up benches through `python -m conloop.loopgain` and `python -m conloop.powerup`, command benches); the filter's step, 1 kHz power-up and supply-coupling benches (`make step`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes (`tlquad.md`, `loglpf.md`), the review table (`review.md`), the design review's cases (`design_review.rst`), pictures (`img/`) |
 

@@ -50,11 +50,12 @@ device, as `devices()` in src/conloop/loglpf.py lists it:
 | PAd/PAc, Pb1d/Pb1c, Pod/Pout | 4/4, 1/1, 6/6 | mirrors: I_A into Y, I_b1 into X, I_out to the port |
 | C1, C2 | 73, 30 MIM units (20 um) | on Y and X, grounded |
 | NsA, NsB, NsC; CsA, CsB, CsC | 1 each | each servo's sink and its 2.5 pF MIM (the servo's dominant pole) |
-| Nrl, Nrs, Nrh | 8, 1, 1 | the rail: ibias's reference diode over Nd, the sense device (fed by Pr), the shunt |
+| Nrl | 8 | the bias cascodes' gate: a diode on the ibias node over Nd |
+| Nvr1, Nvr2, Nrs, Nrh | 1, 1, 1, 1 | the rail: its reference, a dense diode on vss of two devices in series (fed by Pv); the sense device, a low-threshold nfet (fed by Pr); the shunt ("The input diode's headroom") |
 | Prz, Nrz, Crz | 1, 1, 1 | the rail's zero: a quarter-width pmos feed (I_o / 8 by its width), a small nmos diode whose 1 / g_m is the zero's resistor, a 55 fF MIM from the shunt's gate dl ("The rail's loop") |
 | Ncd, Ncl | 2, 2 | vcn, the loop cascodes' gate: a cascode-unit diode over a long device standing on V_L (fed by Pn) |
 | *_c, *_t | as their device | the nmos cascodes and the pmos self-cascodes' upper devices |
-| Pr, Pn | 2, 1 pmos units | the two branches the circuit adds to the loops' 18 I_o (Pr with one self-cascode top for its two units) |
+| Pr, Pn, Pv | 2, 1, 1 pmos units | the three branches the circuit adds to the loops' 18 I_o (Pr with one self-cascode top for its two units) |
 
 **The servos** (architecture, section 4.1). Each loop's pair shares a source S_A, S_B, S_C; the bias
 device's drain (da, db, dc) drives the gate of a sink whose drain is that source, a flipped voltage
@@ -67,17 +68,21 @@ gave the 2 pF servos 10.1 dB of gain margin at ff_cold, so they now have 2.5 pF 
 at least 56.5 degrees and 12.0 dB at every corner and bias point ("The local loops").
 
 **The rail V_L** is one node for Min and Mout (the state I_x's device would sit there too). It is a
-flipped voltage follower: the sense device Nrs (fed I_o by Pr's two units) has the gate of the ibias node,
-which ibias lifts one V_GS of the reference Nrl above Nd's gate; Nrs runs at a density about 64 times Nrl's
-(`nrs` W 1 L 4 against `nref` 8 x W 8 L 2), so V_L sits that much (less the body effect) under Nd's gate,
-0.20 V at tt, 0.09 to 0.32 V over the corners (op bench, node_min_v). That level is a compromise between
-the pmos side at ss_cold and the 3 kHz bias, where the pmos diodes' gates fall to 0.56 V and each loop
-cascode needs V_L + dV + 4 U_T under it, and the servos' sinks at ff_hot, which need a little V_DS. Its
-shunt Nrh takes the state devices' currents to vss. Its output resistance at ten times the cutoff sets
-the input's feedthrough (architecture, section 4.1): the rolloff rows' 41.2 to 45.4 dB at the three bias
-points (the table below) show it stays under the filter's own attenuation. The rail's loop had 15 degrees
-of phase margin and rang at about 270 kHz; a zero that tracks the bias now gives it 52.6 degrees or more
-("The rail's loop").
+flipped voltage follower on a reference of its own: the sense device Nrs, a low-threshold nfet (`nrs`, lvt,
+W 10 L 0.5, fed I_o by Pr's two units), has the gate of vr, a dense core diode on vss (Nvr1 over Nvr2,
+two `nvref` of W 0.5 L 20 in series with one gate, fed I_o / 2 by Pv), so V_L = V_GS(Nvr) - V_GS(Nrs),
+the threshold step between the two flavours and U_T ln of their density ratio (the sense's body effect
+in): 0.20 V at ss_cold to 0.34 V at ss_hot over the corners and bias points, higher when hot (the headroom
+table below). Until 2026-12-21 Nrs had the gate of the ibias node, one V_GS of Nrl over Nd's gate, so V_L
+sat n U_T ln 64 under Nd's gate and fell with it: 0.04 V at ff_hot and the 300 Hz bias, where the input
+diode's cascode then had no V_DS ("The input diode's headroom"). The level is held between the pmos side
+at ss_cold and the 3 kHz bias, where the pmos diodes' gates fall to 0.56 V and each loop cascode needs
+V_L + dV + 4 U_T under it, and the input diode's cascode, which needs V_GS(Min) over dV + 4 U_T and gets
+it from V_L only through Min's body effect. Its shunt Nrh takes the state devices' currents to vss. Its
+output resistance at ten times the cutoff sets the input's feedthrough (architecture, section 4.1): the
+rolloff rows' 40.4 to 43.2 dB at the three bias points (the table below) show it stays under the filter's
+own attenuation. The rail's loop had 15 degrees of phase margin and rang at about 270 kHz; a zero that
+tracks the bias now gives it 51.9 degrees or more ("The rail's loop").
 
 **Drains** (design review R2, R15). With the offset's budget spent on sigma, every +-1 device's drain is
 matched to its partner's:
@@ -87,8 +92,9 @@ matched to its partner's:
   diode Min is a low-voltage-cascode diode (its gate on the cascode's drain, the input node). MoB and MoC
   drain straight onto the servo nodes db and dc, which sit alike (the sinks carry equal currents at dc), so
   their drift cancels in the offset (MoB -1, MoC +1), as Mb1's and Mb2's cascoded drains cancel;
-- the bias mirror's outputs Np, Nq, N2o sit under cascodes on the ibias node (`ncb` W 4 L 3, one for each
-  I_o), denser than the reference, so their drains sit a little above V_L: Np's and Nq's match. Their gate
+- the bias mirror's outputs Np, Nq, N2o sit under cascodes on the ibias node (`ncb` W 16 L 2, one for each
+  I_o), so their drains sit V_GS(Nd) + V_GS(Nrl) - V_GS(cascode) over vss, near Nd's own drain: Np's and
+  Nq's match ("The input diode's headroom" for why 16 x 2 and not the 4 x 3 first drawn). Their gate
   is not vcn: vcn's feed comes from the pmos bias, which Np feeds, and cascodes on vcn would leave the
   block no way to start (a deadlock seen in the prototype's first operating point);
 - every pmos unit is the lower half of a self-cascode: an upper device (`ptop` W 15 L 0.5) with the same
@@ -115,8 +121,9 @@ in the table below):
 |---|---|---|
 | ncas | 16 x 2 | the loop cascodes: one a loop unit, same density; wider than the 8 x 2 first tried, so that dV stays over 4 U_T at ss_cold with V_L low enough |
 | nlong | 1 x 11 | vcn's long device: dV = V_GS(long) - V_GS(cascode unit), about 5 U_T; W = 0.42 um at L = 20 um has no dc solution at ss (ngspice's gmin stepping fails at zero bias) |
-| nref (x 8), nrs | 8 x 2, 1 x 4 | the rail's reference and sense: their density ratio sets V_L under Nd's gate (the sense at 1 x 4 um fed two pmos units, `rail_feed_units = 2`, is the 0.5 x 4 um fed one: the same density, twice the g_m) |
-| ncb | 4 x 3 | the bias mirror's cascodes: their sources a little above V_L |
+| nref (x 8) | 8 x 2 | the bias cascodes' gate: ibias's diode over Nd |
+| nvref (x 2 in series), nrs (lvt) | 0.5 x 20, 10 x 0.5 | the rail's reference and sense: V_L = V_GS(Nvr) - V_GS(Nrs), 0.20 to 0.34 V, rising with temperature ("The input diode's headroom"; 0.42 x 20 um has no dc solution at ss); the sense fed two pmos units (`rail_feed_units = 2`) for its g_m, small for its C_gs, which the rail's swing bootstraps (40 x 2 um: 30 to 38 degrees of rail phase margin) |
+| ncb | 16 x 2 | the bias mirror's cascodes: Np's V_DS 0.17 V at ff_hot and the 300 Hz bias, the cascodes' own 0.12 V at ss_cold and the 3 kHz bias (4 x 3: 0.109 and 0.160 V) |
 | nshunt, nsink | 0.42 x 0.5, 0.42 x 10 | the rail's shunt, small because its gate is most of the rail's high-impedance node dl (0.5 x 2 first); the servos' sinks, whose V_GS holds each bias device's V_DS over 4 U_T |
 | nzero, zero_feed_frac, czero_side_um | 0.42 x 1, 0.25, 5.1 | the rail's zero: its diode, its feed (a quarter of a pmos unit's width at the unit's length), its MIM (55.1 fF) |
 | ptop | 15 x 0.5 | the pmos self-cascodes' upper devices: V_SD of the pmos units 0.15 to 0.17 V |
@@ -125,37 +132,123 @@ in the table below):
 ### The supply budget
 
 `python -m conloop.loglpf budget sky130` (and `make netlist`) prints it line by line; at the 3 kHz bias and
-85 C (I_o = 46.46 nA): the loops' 18 I_o are 0.8363 uA, Pr adds 46.46 nA (two units), Pn 23.23 nA and Prz
-5.81 nA, 0.9118 uA in all, 19.625 I_o. By hand: 36 matched pmos units and 3 added, each I_o / 2 (Pd has 2
-units at I_o), and a quarter unit: 39.25 / 2 = 19.625 I_o, 19.625 x 46.46 nA = 0.9118 uA. The op bench
-measures 0.898 uA at ff_hot, -1.8 % (its idd_err_pct runs from -1.3 to -1.9 % over the corners: Np's drain
-sits lower than Nd's, so every pmos copy is that much low; `signoff run signoff/loglpf_sky130.toml`,
-2026-12-21); `tests/test_loglpf.py::test_op_bench_supply_within_5pct_of_the_budget` holds it within 5 %.
-Prz, with no self-cascode top and 1.3 V across it, draws I_o / 6.4 rather than its width's I_o / 8 (its
-drain-induced shift; op runs by hand at the five corners, 2026-12-21): 0.16 % of the supply. The rail's zero
-and the second unit of Pr cost 0.625 I_o, 29 nA at the 3 kHz bias and 85 C (the circuit of 2026-12-20 drew
-0.869 uA at ff_hot). The prediction file's idd figures (0.836 uA) are the synthesis's loops alone.
+85 C (I_o = 46.46 nA): the loops' 18 I_o are 0.8363 uA, Pr adds 46.46 nA (two units), Pn and Pv 23.23 nA
+each and Prz 5.81 nA, 0.9350 uA in all, 20.125 I_o. By hand: 36 matched pmos units and 4 added, each I_o / 2
+(Pd has 2 units at I_o), and a quarter unit: 40.25 / 2 = 20.125 I_o, 20.125 x 46.46 nA = 0.9350 uA. The op
+bench measures 0.930 uA at ff_hot, -0.55 % (its idd_err figures run from -0.18 to -1.31 % over the corners
+and bias points; before the bias cascodes went to 16 x 2 um, -1.3 to -1.9 %: Np's drain sat lower than
+Nd's, so every pmos copy was that much low; `signoff run signoff/loglpf_sky130.toml`, 2026-12-21);
+`tests/test_loglpf.py::test_op_bench_supply_within_5pct_of_the_budget` holds it within 5 %. Prz, with no
+self-cascode top and 1.3 V across it, draws I_o / 6.4 rather than its width's I_o / 8 (its drain-induced
+shift; op runs by hand at the five corners on the circuit before the rail's reference, 2026-12-21): 0.16 %
+of the supply. The rail's zero, the second unit of Pr and Pv cost 1.125 I_o, 52 nA at the 3 kHz bias and
+85 C (the circuit of 2026-12-20 drew 0.869 uA at ff_hot). The prediction file's idd figures (0.836 uA) are
+the synthesis's loops alone.
 
-## Operating point at every corner (SKY130)
+## Operating point at every corner and bias point (SKY130)
 
-The op bench (benches/loglpf_op.sp) at the 1 kHz bias (the margins are over the 1 kHz and 3 kHz bias
-points), `signoff run signoff/loglpf_sky130.toml`, 2026-12-21:
+The op bench (benches/loglpf_op.sp) judges the operating point at the 1 kHz, 3 kHz and 300 Hz bias, in that
+order, at every corner (architecture, section 4.1, "The whole tuning range"; design review R18): a run
+that fails its check at any of the three prints no figure. At the 1 kHz bias, `signoff run
+signoff/loglpf_sky130.toml`, 2026-12-21 (the run of "The specification's rows" below):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| offset_pct | 0.221 | 0.219 | -0.255 | 0.470 | 0.202 |
-| idd_ua / idd_3k_ua | 0.234 / 0.754 | 0.277 / 0.897 | 0.181 / 0.584 | 0.277 / 0.898 | 0.181 / 0.586 |
-| vds_margin_v (least V_DS - 4 U_T, matched) | 0.026 | 0.039 | 0.018 | 0.031 | 0.014 |
-| cascode_margin_v | 0.169 | 0.043 | 0.025 | 0.016 | 0.313 |
-| servo_margin_v | 0.267 | 0.337 | 0.226 | 0.295 | 0.197 |
-| node_min_v (V_L) | 0.199 | 0.114 | 0.321 | 0.092 | 0.299 |
-| V_DS Min / Mout (R15) | 0.130 / 0.132 | 0.162 / 0.165 | 0.101 / 0.100 | 0.154 / 0.160 | 0.094 / 0.095 |
-| vds_sum_n_mv / vds_sum_p_mv | 4.4 / 3.4 | 6.1 / 4.1 | -3.9 / -2.9 | 12.0 / 9.9 | 2.3 / 2.2 |
+| offset_pct | 0.177 | 0.109 | -0.134 | 0.349 | 0.290 |
+| idd_300_ua / idd_ua / idd_3k_ua | 0.068 / 0.241 / 0.778 | 0.081 / 0.287 / 0.928 | 0.053 / 0.187 / 0.602 | 0.081 / 0.288 / 0.930 | 0.053 / 0.187 / 0.604 |
+| idd_err_300_pct / idd_err_pct / idd_err_3k_pct | -0.62 / -0.63 / -0.68 | -1.12 / -0.83 / -0.70 | -0.73 / -1.06 / -1.03 | -1.31 / -0.67 / -0.55 | -0.18 / -0.79 / -0.76 |
+| V_DS Min / Mout (R15) | 0.130 / 0.131 | 0.161 / 0.163 | 0.101 / 0.100 | 0.153 / 0.157 | 0.094 / 0.096 |
+| vds_sum_n_mv / vds_sum_p_mv | 3.5 / 2.7 | 3.1 / 2.1 | -2.5 / -1.7 | 8.9 / 7.6 | 3.3 / 3.1 |
 
-The tightest places: ff_cold's dV (0.094 V against 4 U_T = 0.080 V) and ff_hot's least held device, at
-0.140 V against 4 U_T = 0.123 V (a margin of 0.016 V; on 2026-12-20 it was 0.019 V, the input diode's
-cascode Min_c, V_GS(Min) - dV; which device is least now is not printed by the bench). V_L at ff_hot sits
-11 mV lower than on 2026-12-20 (0.092 V against 0.103 V) since the rail's changes.
+**Headroom**, the same run: each margin at each bias point (the bench's `vds_margin_<b>_v`,
+`cascode_margin_<b>_v`, `servo_margin_<b>_v`), in mV over 4 U_T (80.4 mV at -40 C, 103.5 at 27 C, 123.5
+at 85 C), 300 Hz / 1 kHz / 3 kHz:
+
+| margin, mV | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| matched devices, least V_DS - 4 U_T | 20.6 / 26.1 / 32.2 | 27.9 / 37.9 / 44.4 | 13.8 / 18.4 / 24.2 | 23.3 / 29.8 / 36.7 | 8.3 / 13.5 / 19.6 |
+| held devices (cascodes, tops), least V_DS - 4 U_T | 138.5 / 184.1 / 228.8 | 36.9 / 92.0 / 146.2 | 204.6 / 125.6 / 36.6 | 15.2 / 70.1 / 123.6 | 211.9 / 231.4 / 260.8 |
+| servos and the rail, least distance - 4 U_T | 163.0 / 205.5 / 244.9 | 101.6 / 151.6 / 193.2 | 295.0 / 329.3 / 361.6 | 37.4 / 85.1 / 118.0 | 240.0 / 273.9 / 305.4 |
+
+The tightest places: the matched devices' least is dV at ff_cold (Min's and Mout's V_DS under their
+cascodes, 4.4 U_T there), lowest at the 300 Hz bias, 8.3 mV; the held devices' least is the input diode's
+cascode Min_c at ff_hot and the 300 Hz bias, 15.2 mV, and the loop cascodes under the pmos diodes at
+ss_cold and the 3 kHz bias, 36.6 mV; the servos' least is the rail's sense device at ff_hot and the 300 Hz
+bias (dl over V_L), 37.4 mV. The bench's node_min is no longer V_L: the lowest inner net is vr1, between the
+rail reference's two devices, 18 to 48 mV. The op bench's `optran` fallback lasts t_start_ms_na / ibias_na
+ms at the 300 Hz bias, the smallest it sets (88 ms on this prediction: the circuit file's time scale,
+"Power-up at three bias points"), in 500 steps.
+
+## The input diode's headroom (design review R18)
+
+The review's arithmetic held: with the op bench's check run at the 300 Hz bias on the circuit of
+2026-12-21 before this change (op runs by hand at the five corners, the committed cell of that day), the
+input diode's cascode Min_c had V_DS 0.075 V at ff_hot against 4 U_T = 0.1235 V (-48 mV) and 0.102 V at
+ss_hot (-21 mV); and a place the review did not name failed beside it, the bias mirror's outputs Np, Nq,
+N2o at ff_hot, V_DS 0.104 to 0.109 V (-15 to -20 mV). Both pass at the 1 kHz and 3 kHz bias, which is all
+the bench judged then.
+
+**Why V_L and dV could not close it.** Min is a low-voltage-cascode diode: its gate is the input node, its
+drain sits at V_L + dV under Min_c, so V_DS(Min) + V_DS(Min_c) = V_GS(Min). Both held at 4 U_T ask
+V_GS(Min) >= 8 U_T, 0.247 V at 85 C; with dV as drawn (4.4 to 5.0 U_T over the corners, set so that ff_cold
+keeps its 4 U_T) about 9 U_T, 0.27 V. At ff_hot and the 300 Hz bias V_GS(Min) was 0.222 V (7.2 U_T). dV
+cannot move down (ff_cold's 8 mV). V_L reaches V_GS(Min) only through Min's body effect: one unit at
+Min's current (1.02 nA at ff_hot, 85 C) reads V_GS 0.212 V at V_SB = 0, 0.267 V at 0.2 V, 0.316 V at 0.4 V
+(a sweep by hand, 2026-12-21), 0.24 to 0.29 V a volt. And V_L fell where it was needed: it sat
+n U_T ln 64 under Nd's gate, so it followed V_GS(Nd) down with temperature, the fast corner and the bias,
+from 0.350 V at ss_cold and the 3 kHz bias to 0.041 V at ff_hot and the 300 Hz bias (op runs by hand). The
+top end binds at ss_cold and the 3 kHz bias (the loop cascodes under the pmos diodes, 25 mV then), the
+bottom at ff_hot and the 300 Hz bias; no shift of that V_L meets both.
+
+**The choice: V_L on a reference of its own.** V_L = V_GS(Nvr) - V_GS(Nrs): a dense core diode on vss (two
+0.5 x 20 um in series with one gate, fed I_o / 2 by a new pmos unit Pv) against a sparse low-threshold sense
+device (nfet_01v8_lvt, 10 x 0.5 um, fed I_o by Pr). In weak inversion that is the threshold step between
+the two flavours plus U_T ln of their density ratio, less the sense's body effect: it rises with
+temperature, where V_GS(Nd) fell, is nearly the same at ss and ff, and moves little with the bias. V_L,
+op runs by hand at the five corners (2026-12-21, this circuit), 300 Hz / 1 kHz / 3 kHz:
+
+| | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| V_L before, V | 0.156 / 0.199 / 0.238 | 0.062 / 0.114 / 0.161 | 0.290 / 0.322 / 0.350 | 0.041 / 0.092 / 0.140 | 0.267 / 0.299 / 0.328 |
+| V_L now, V | 0.242 / 0.260 / 0.290 | 0.276 / 0.299 / 0.336 | 0.200 / 0.217 / 0.243 | 0.276 / 0.296 / 0.329 | 0.206 / 0.222 / 0.246 |
+| Min_c's V_DS now, V (4 U_T) | 0.242 / 0.288 / 0.333 (0.104) | 0.160 / 0.215 / 0.270 (0.124) | 0.363 / 0.398 / 0.432 (0.080) | 0.138 / 0.193 / 0.247 (0.124) | 0.341 / 0.376 / 0.410 (0.080) |
+
+The pairs tried for the reference, V_L at the 300 Hz bias at ff_hot and at the 3 kHz bias at ss_cold (a
+follower pair alone, fed I_o / 2 and I_o with ideal sources, 2026-12-21): a thick-oxide diode
+(nfet_g5v0d10v5, 0.42 x 4) against a core sense 10 x 1: 0.243 / 0.347 V, nearly the old window's whole
+width; the same against a core 40 x 1: 0.290 / 0.381 V, over the top; a core 0.42 x 20 against a core
+10 x 1: 0.100 / 0.132 V, too low; the core dense diode against a low-threshold 20 x 1: 0.277 / 0.242 V, the
+chosen kind, the top end now lowest. The sense's size set the rail's loop: at 40 x 2 um (the same density)
+the rail's phase margin fell to 30 to 38 degrees, the rail's swing bootstrapping the sense's C_gs through
+its gate node vr, which only the reference's 1 / g_m (about 6 MOhm) holds; at 20 x 1, 39 to 46; at 10 x 0.5
+with the two-device reference, 52 to 56 (loop-gain runs by hand at the five corners and three bias points,
+2026-12-21). A 1 pF MIM on vr raised the rail's crossover rather than its margin (0.5 to 3 degrees).
+
+**Also changed**: the bias mirror's cascodes `ncb` from 4 x 3 to 16 x 2 um. Np's V_DS is V_GS(Nd) +
+V_GS(Nrl) - V_GS(Np_c), which fell with V_GS(Nd) to 0.109 V at ff_hot and the 300 Hz bias; the sparser
+cascode raises it to 0.169 V there, while the cascodes' own V_DS under the pmos diode node at ss_cold and
+the 3 kHz bias goes from 0.160 to 0.117 V (against 0.080 V); 16 x 1 gave 0.170 / 0.111 V, 32 x 1 0.194 /
+0.095 V (op runs by hand). Np's drain now sits nearer Nd's, so every pmos copy of I_o is nearer its
+value: the supply's error against its budget went from -1.3 to -1.9 % to -0.2 to -1.3 %.
+
+**The follower lift, and why not.** A follower from the input node to Min's gate, as on SG13G2, would lift
+Min_c's drain over Min's gate by the follower's V_GS. But Min's and Mb1's gates hold about 11 pF (the input
+node's pole at 14.5 f_c is g_m(Min) / C with Min at Iq = 3 I_o), and a follower is a second pole inside the
+diode's loop: for 60 degrees of that loop's phase margin the input node needs about 5 times the gates'
+capacitance at a follower current of I_o, which puts the input's pole near 3 f_c, or the follower needs
+about 6 I_o for the pole where it is; the supply row leaves about 2 I_o at the 3 kHz bias and 85 C. Its
+V_GS is also largest at ss_cold, where the input node has the least room under the pmos side.
+
+**What it costs**: Pv's I_o / 2 (the budget is 20.125 I_o, 0.935 uA at the 3 kHz bias and 85 C; the op bench
+reads 0.930 uA at ff_hot); three devices; a low-threshold device in the block (its own implant in the
+layout, the layout issue's); the cutoffs 2.5 to 5.3 % higher (fc_typ 1507.1 Hz against 1458.2; not run apart: V_L is
+higher, so every nmos unit's body effect and slope differ), the peaking at ff_cold 1.549 dB against 1.770 dB, the roll-off
+at the three bias points 40.4 to 43.2 dB against 41.2 to 45.4 dB (the rows' table below).
+
+**What is not held**: at two thirds of the 300 Hz bias, where the cutoff model may move the smallest bias
+(design review R18), Min_c's V_DS at ff_hot is 0.120 V against 0.1235 V (-3.7 mV; an op run by hand at
+ibias_300_na x 0.667); the cutoff-model issue's operating point must hold it. The supply's error at that
+bias reads -4.5 % at ff_hot, near its 5 % check.
 
 ## The local loops (SKY130)
 
@@ -306,37 +399,40 @@ The worst corner is ff_cold for every least above but the rail's gain margin now
 ## The specification's rows on the schematic
 
 `signoff run signoff/loglpf_sky130.toml`, 2026-12-21 (SIGNOFF OPEN: what fails stands on
-signoff/pending): every row is also failed as "no layout yet", its /schematic item judged. The last eight
-rows are the project's own (signoff/loglpf_sky130.toml), judged beside the specification's.
+signoff/pending): every row is also failed as "no layout yet", its /schematic item judged. The rows from
+loop_pm on are the project's own (signoff/loglpf_sky130.toml), judged beside the specification's. In
+brackets, the same run on the circuit before the rail's own reference (the table of this section before
+this change, the same day).
 
 | row | limit | figure on the schematic | |
 |---|---|---|---|
-| fc_typ | 850 to 1150 Hz | 1458.2 Hz at tt | missed |
-| fc_corners | 700 to 1300 Hz | 1264.4 to 1657.7 Hz | missed |
-| fc_300_typ / fc_300_corners | 255 to 345 / 210 to 390 Hz | 397.3 Hz / 341.1 to 463.5 Hz | missed |
-| fc_3k_typ / fc_3k_corners | 2550 to 3450 / 2100 to 3900 Hz | 4755.1 Hz / 4238.1 to 5287.9 Hz | missed |
-| gain (40 samples, mean +-3 s) | -1.5 to 1.5 dB | -0.272 to 0.300 dB | met |
-| gain_corners | -1.5 to 1.5 dB | -0.028 to 0.033 dB | met |
-| peaking | at most 1 dB | 0.814 to 1.770 dB (ff_cold) | missed |
-| rolloff | at least 34 dB | 42.2 to 45.1 dB | met |
-| offset (40 samples, mean +-3 s) | -5 to 5 % | -3.37 to 3.69 % | met |
-| offset_corners | -5 to 5 % | -0.255 to 0.470 % | met |
-| thd | at most 1 % | 0.472 to 0.508 % | met |
-| supply / supply_3k | at most 1 uA | 0.181 to 0.277 / 0.584 to 0.898 uA | met |
+| fc_typ | 850 to 1150 Hz | 1507.1 Hz at tt (1458.2) | missed |
+| fc_corners | 700 to 1300 Hz | 1278.3 to 1712.5 Hz (1264.4 to 1657.7) | missed |
+| fc_300_typ / fc_300_corners | 255 to 345 / 210 to 390 Hz | 416.7 Hz / 355.5 to 473.1 Hz (397.3 / 341.1 to 463.5) | missed |
+| fc_3k_typ / fc_3k_corners | 2550 to 3450 / 2100 to 3900 Hz | 4875.6 Hz / 4102.0 to 5568.1 Hz (4755.1 / 4238.1 to 5287.9) | missed |
+| gain (40 samples, mean +-3 s) | -1.5 to 1.5 dB | -0.284 to 0.300 dB | met |
+| gain_corners | -1.5 to 1.5 dB | -0.014 to 0.029 dB | met |
+| peaking | at most 1 dB | 1.021 to 1.549 dB (ff_cold; 0.814 to 1.770) | missed |
+| rolloff | at least 34 dB | 40.9 to 42.7 dB (42.2 to 45.1) | met |
+| offset (40 samples, mean +-3 s) | -5 to 5 % | -3.51 to 3.67 % | met |
+| offset_corners | -5 to 5 % | -0.134 to 0.349 % (-0.255 to 0.470) | met |
+| thd | at most 1 % | 0.441 to 0.495 % | met |
+| supply / supply_3k | at most 1 uA | 0.187 to 0.288 / 0.602 to 0.930 uA (0.898 at ff_hot) | met |
 | va_tracking | at most 0.5 dB | no Verilog-A view yet | open |
-| loop_pm_300 / _1k / _3k | at least 45 deg | 55.9 to 60.9 / 54.3 to 57.8 / 52.6 to 57.2 deg (ff_cold) | met |
-| loop_gm_300 / _1k / _3k | at least 10 dB | 13.2 to 17.7 / 12.0 to 14.9 / 12.1 to 15.5 dB (ff_cold) | met |
-| rolloff_300 / rolloff_3k | at least 34 dB | 42.8 to 45.4 / 41.2 to 44.5 dB (ss_cold) | met |
+| loop_pm_300 / _1k / _3k | at least 45 deg | 54.0 to 55.8 / 52.7 to 55.2 / 51.9 to 55.5 deg (ff_cold) | met |
+| loop_gm_300 / _1k / _3k | at least 10 dB | 13.2 to 15.8 / 11.9 to 14.4 / 12.0 to 14.9 dB (ff_cold) | met |
+| rolloff_300 / rolloff_3k | at least 34 dB | 40.4 to 43.2 / 40.4 to 42.2 dB | met |
+| powerup_settle_300 / _1k / _3k | at most 0.5 of the run | 0.192 / 0.241 / 0.289 (ss_cold) | met |
+| powerup_state_300 / _1k / _3k | at most 1 mV | 1.2e-4 / 2.1e-6 / 4.1e-3 mV | met |
+| powerup_out_300 / _1k / _3k | at most 0.1 % | 2.7e-6 / 1.2e-6 / 1.2e-6 % | met |
+| powerup_tail_300 / _1k / _3k | at most 0.1 mV | 6.3e-6 / 1.7e-6 / 6.6e-7 mV | met |
 
-Against the circuit of 2026-12-20 (the same run that day): the cutoffs rose 0.3 to 1.3 % and the peaking
-by up to 0.09 dB (mostly the servos' 2.5 pF: their closed loops sit lower, nearer the filter's band), the roll-off
-at the 1 kHz bias fell from 44.6 to 47.0 dB to 42.2 to 45.1 dB (the rail's zero, "The rail's loop"), and
-the supply at the 3 kHz bias rose from 0.869 to 0.898 uA.
-
-`make demo` (2026-12-21) prints the same cutoffs beside the prediction: 397.3 Hz for 300 Hz (+32.4 %),
-1458.2 Hz for 1000 Hz (+45.8 %), 4755.1 Hz for 3000 Hz (+58.5 %). The offset's 3 s of 3.69 % sits under
-the synthesis's judged 4.99 % with its 1.35 margin; the offset-prediction issue holds the predicted sigma
-against the sampled.
+The op bench's check holds at all three bias points at every corner (its headroom table above). The rail's
+own reference moved the cutoffs up 2.5 to 5.3 %, the peaking down and the roll-off by 1 to 2 dB ("The
+input diode's headroom"; not run apart). `make demo` (2026-12-21) prints the same cutoffs beside the prediction: 416.7 Hz for 300 Hz
+(+38.9 %), 1507.1 Hz for 1000 Hz (+50.7 %), 4875.6 Hz for 3000 Hz (+62.5 %). The offset's 3 s of 3.67 % sits
+under the synthesis's judged 4.99 % with its 1.35 margin; the offset-prediction issue holds the predicted
+sigma against the sampled.
 
 ## Attempts on the cutoff and peaking rows
 
@@ -397,7 +493,9 @@ signoff/pending with their figures until then.
   value, and the thd bench at ss_cold fell to a false point). Each bench refuses a false point by its
   check. At ss_cold with the bias at 0.626 times the prediction's (attempt 3), source stepping failed and
   ngspice's transient fallback, 10 us by default, ended on a false point (V_L at 34 mV), which the checks
-  refused. The benches now run that fallback for 10 ms (the power-up takes up to about 5 ms), which finds
+  refused. The benches then ran that fallback for 10 ms (the 1 kHz bias's power-up took up to about 5
+  ms); it now lasts half the time scale over the bias, optran_frac t_start_ms_na / ibias_na (the op bench
+  one for each bias point, the other benches the 300 Hz bias's: "Power-up at three bias points"), which finds
   the dc point's nodes, and op once more when the supply then reads off its budget: after the fallback
   ngspice's source currents were the transient's (the supply read up to 38 times off, the nodes right).
   `tests/test_loglpf.py::test_op_bench_finds_the_point_where_source_stepping_fails` holds that case (it
@@ -416,7 +514,8 @@ signoff/pending with their figures until then.
 | bench | what | run by |
 |---|---|---|
 | benches/loglpf_ac.sp | cutoffs and roll-off at the three bias points, gain, sign, peaking | signoff |
-| benches/loglpf_op.sp | offset, supply at two bias points, the operating-point check, the R15 list | signoff |
+| benches/loglpf_op.sp | offset, supply and the operating-point check at the three bias points, the headroom figures, the R15 list | signoff |
+| benches/loglpf_powerup_bias.sp | the power-up from a dead supply to the operating point at the three bias points (the project's rows) | signoff (`python -m conloop.powerup sky130`) |
 | benches/loglpf_thd.sp | THD at 100 Hz, output Iq / 2, two ways | signoff |
 | benches/loglpf_loop.sp | each local loop's crossover, phase and gain margin at the three bias points (the project's rows) | signoff (`python -m conloop.loopgain`) |
 | benches/loglpf_step.sp, benches/loglpf_powerup.sp | the project's own: an input step, a bias step, a power-up | `make step` |
@@ -425,15 +524,59 @@ signoff/pending with their figures until then.
 Each reads the prediction's bias (`predict/loglpf_<kit>.spice`, which `conloop synth` writes beside its
 TOML) and scales it by T / 300.15 K at the corner's temperature. The op bench's check (a matched device or
 an added one under 4 U_T, a node out of the supply, a servo at its limit, the supply 5 % off budget, at
-either bias point) reads the generator's probes, so one deck serves both kits. The THD is computed from
+any of the three bias points) reads the generator's probes, so one deck serves both kits. Every bench's
+`optran` fallback and the power-up's run last in proportion to 1 / ibias, from the one time scale
+t_start_ms_na that the generated include carries (the circuit file's, 300 ms nA on SKY130). The THD is computed from
 the same 2048 samples over two whole periods by direct projections on the harmonics and by ngspice's fft;
 the run fails when they differ by more than 1e-3 of the larger (they agree to 1.4e-4 at tt).
 `tests/test_loglpf_benches.py` holds each check just past and just within its limit on stand-in cells
-and probe files, the picks in both orders, the missing inputs, and the THD computation on a made
+and probe files (the op bench's at each of its three bias points alone: at the 300 Hz bias for every
+margin, and for the matched devices' V_DS on Min, Mb2 and Pout, the deck's three checks being the same
+lines, which a test holds), the picks in both orders, the missing inputs, and the THD computation on a made
 waveform with known harmonics (its hand case), and the roll-off at each bias point on a stand-in whose
 cutoff follows the bias; `tests/test_loglpf.py` the generator's text, refusals, loads, budget and loops
 file; `tests/test_loopgain.py` and `tests/test_loopgain_step.py` the loop-gain bench ("The loop-gain
-bench"); `tests/test_supplybench.py` the supply bench on a stand-in cell with a hand case.
+bench"); `tests/test_supplybench.py` the supply bench on a stand-in cell with a hand case;
+`tests/test_powerup.py` the power-up bench ("Power-up at three bias points").
+
+### Power-up at three bias points (design review R20)
+
+The review's arithmetic: the start slews about 19 pF of pmos gates at currents in proportion to ibias, 5.2
+ms at ss_cold and the 1 kHz bias, so about 27 to 29 ms at the 300 Hz bias, past the 8 ms run of
+benches/loglpf_powerup.sp (the 1 kHz bias only, `make step`, no row) and the benches' 10 ms op fallback.
+Signoff's command bench `powerup` (`python -m conloop.powerup sky130`, benches/loglpf_powerup_bias.sp) now
+runs, at each bias point: the operating point as the op bench finds it, every inner net of the cell
+recorded (the nets are read off the netlist signoff gives, as the loop-gain bench reads its nets); then
+the start, vdd and ibias ramped from 0 over 0.006 t_end, every node from 0 V, to t_end = t_start_ms_na /
+ibias_na ms (88 ms at the 300 Hz bias, 24.9 ms at the 1 kHz bias, 7.7 ms at the 3 kHz bias on this
+prediction), with its largest step t_end / 16000. It prints the output's settling time into 1 % of Iq
+(`startup_<b>_ms`, and over t_end `startup_frac_<b>`), the largest |v(t_end) - v(op)| over every inner
+net (`state_err_<b>_mv`), the output current's the same (`out_err_<b>_pct`, of Iq) and the largest
+peak-to-peak of any net over the run's last tenth (`tail_pp_<b>_mv`). The project's rows
+`powerup_settle_<b>` (at most 0.5 of the run), `powerup_state_<b>` (1 mV), `powerup_out_<b>` (0.1 % of
+Iq) and `powerup_tail_<b>` (0.1 mV) judge them at ss_cold and ff_hot, the two ends the review names; the
+bench runs only where a row asks. `signoff run signoff/loglpf_sky130.toml`, 2026-12-21, 300 Hz / 1 kHz /
+3 kHz:
+
+| figure | ss_cold | ff_hot |
+|---|---|---|
+| startup, ms | 16.89 / 6.01 / 2.23 | 8.34 / 3.11 / 1.43 |
+| startup over t_end | 0.192 / 0.241 / 0.289 | 0.095 / 0.125 / 0.186 |
+| state_err, mV | 1.2e-4 / 1.0e-6 / 1.1e-4 | 3.3e-5 / 2.1e-6 / 4.1e-3 |
+| out_err, % of Iq | 2.1e-6 / 2.0e-7 / 1.2e-6 | 2.7e-6 / 1.2e-6 / 1.1e-6 |
+| tail_pp, mV | 4.5e-6 / 1.7e-6 / 6.6e-7 | 6.3e-6 / 1.7e-6 / 5.8e-7 |
+
+Every start ends at the operating point within its solvers' tolerances, well inside its run, and none
+latches, so no start-up aid is added. The start does not scale wholly as 1 / ibias: at
+ss_cold it takes 57, 72 and 86 ms nA at the 300 Hz, 1 kHz and 3 kHz bias (the bench's runs at
+t_start_ms_na = 200, 2026-12-21), so the first time scale tried, 200 ms nA, left the 3 kHz bias's start at
+0.43 of its run; 300 leaves the slowest at 0.29. At the 300 Hz bias the start takes 16.9 ms, not the 27
+to 29 ms the review's arithmetic gave from the 1 kHz bias's 5.2 ms. The state's tolerance is the row's 1
+mV, where a start that ends in another state reads hundreds (the stand-in latch of
+`tests/test_powerup.py`, 900 mV); the settling time is held to a first-order RC's by hand there (within
+1 %, against a factor of 2 or a 2 % band), every row just past and just within its limit, the largest net
+in both orders, and missing, garbled and cut-short input refused. Not judged: the start at tt, ss_hot and
+ff_cold (no row names them; `make step` still runs the 1 kHz bias's at all five, below).
 
 ### Step and power-up
 
@@ -446,61 +589,63 @@ dc point at t = 0 (`tests/test_stepbench.py::test_powerup_starts_every_node_at_0
 
 ![step and power-up](img/loglpf_step.png)
 
-The committed cell (`python -m conloop.stepbench --runs build/after/runs`, 2026-12-21, which drew the
-picture), and in brackets the circuit of 2026-12-20 where a figure moved (`python -m conloop.stepbench
---no-picture --runs build/before/runs --cells` with f823284's cell, prediction and include taken out by
-`git show`, 2026-12-21; its step and power-up figures are those of this table on 2026-12-20):
+The committed cell (`python -m conloop.stepbench --runs build/after20/runs`, 2026-12-21, which drew the
+picture), and in brackets the cell before the rail's own reference and the sparser bias cascodes (the same
+command on that cell earlier the same day, `--runs build/after/runs`) where a figure moved:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| settle_iin_us (output within 1 % of its step) | 1286 | 1419 | 1429 | 1179 | 1428 (1186) |
-| overshoot_iin_pct (Butterworth: 4.3) | 16.28 (15.69) | 13.69 (13.13) | 16.89 (16.12) | 15.91 (15.38) | 20.63 (19.95) |
-| excursion of sa / vl after the input step, mV | 5.64 / 0.15 | 6.74 / 0.18 | 4.47 / 0.14 | 6.75 / 0.16 | 4.49 / 0.13 |
-| ring_crossings_iin / _bias (the rail's crossings of its final value) | 1 / 1 (3 / 3) | 1 / 1 (3 / 3) | 1 / 0 (1 / 1) | 0 / 1 (3 / 3) | 0 / 1 (3 / 3) |
-| excursion of vl after the bias step, mV | 7.46 (7.33) | 9.02 (8.88) | 5.53 (5.38) | 9.06 (8.97) | 5.60 (5.39) |
-| servo_settle_us (sa, sb, sc, vl within 0.1 mV) | 1179 | 1298 | 1267 | 1107 | 1093 |
-| settle_bias_us | 1445 | 1536 (1284) | 1606 | 1322 | 1361 |
-| startup_us (output steady after power-up) | 4290 | 3709 | 5418 | 3726 | 5002 |
-| startup_offset_pct | 0.221 | 0.219 | -0.220 | 0.470 | 0.202 |
+| settle_iin_us (output within 1 % of its step) | 1262 (1286) | 1366 (1419) | 1459 (1429) | 1125 (1179) | 1209 (1428) |
+| overshoot_iin_pct (Butterworth: 4.3) | 16.90 (16.28) | 15.28 (13.69) | 15.23 (16.89) | 18.02 (15.91) | 19.08 (20.63) |
+| excursion of sa / vl after the input step, mV | 5.68 / 0.11 | 6.77 / 0.14 | 4.48 / 0.11 | 6.80 / 0.16 | 4.51 / 0.09 |
+| ring_crossings_iin / _bias (the rail's crossings of its final value) | 0 / 0 (1 / 1) | 1 / 1 | 0 / 0 (1 / 0) | 1 / 0 (0 / 1) | 0 / 0 (0 / 1) |
+| excursion of vl after the bias step, mV | 4.39 (7.46) | 5.38 (9.02) | 3.93 (5.53) | 4.84 (9.06) | 3.67 (5.60) |
+| out_excursion_bias_pct (the output after the bias step, % of Iq) | 35.6 (49.1) | 35.4 (48.4) | 37.0 (49.0) | 34.4 (48.5) | 36.5 (49.3) |
+| servo_settle_us (sa, sb, sc, vl within 0.1 mV) | 1163 | 1274 | 1163 | 1066 | 1101 |
+| settle_bias_us | 1408 (1445) | 1297 (1536) | 1399 (1606) | 1290 (1322) | 1407 (1361) |
+| startup_us (output steady after power-up) | 4297 | 3487 (3709) | 5981 (5418) | 3082 (3726) | 4974 |
+| startup_offset_pct | 0.177 (0.221) | 0.109 (0.219) | -0.086 (-0.220) | 0.349 (0.470) | 0.388 (0.202) |
 
-The rail's ringing after the steps is gone: its crossings of its final value fall from 3 to 0 or 1 (1 at
-ss_cold, where it rang least, before and after). On the circuit of 2026-12-20 the rail itself settled to
-0.1 mV within 1.7 to 4.5 us of the input step and 420 to 485 us of the bias step (from that run's
-waveforms, computed by hand); servo_settle_us is set by the servos' sources following the states over
-about a millisecond, not by the rail. The overshoot of 14 to 21 % is the high Q the peaking row misses
-(`tests/test_stepbench.py::test_input_step_overshoot_is_near_a_butterworths` is a listed miss, strict
-xfail); this issue's changes added 0.5 to 0.8 points of it (not run apart: the cutoff runs by hand put most
-of the filter's change on the servos' 2.5 pF). The power-up takes 3.7 to 5.4 ms: the pmos bias
-node, about 19 pF of pmos gates, falls from vdd at I_o / 19 pF, about 0.5 V/ms at ss_cold, before the loops
-start (the power-up deck at ss_cold with v(xdut.pd_g) written out, a run by hand on 2026-12-20: 1.58 V at
-1 ms, 0.63 V at 3 ms, X and Y under 2 mV until then and at 0.88 V by 3.5 ms). It lands on the op bench's
-offset at four corners; at ss_cold it ends at -0.220 % against the op bench's -0.255 %, its tail still
-(0.5 uV peak-to-peak): 0.035 % of Iq, inside the 1e-3 of Iq at which Newton accepts a point ("Findings",
-the operating point's solver).
+The bias step moves V_L and the output less than before (4 to 5 mV against 6 to 9 mV, 34 to 37 % of Iq
+against 48 to 49 %): V_L no longer hangs from Nd's gate, which the bias step moves. The rail's ringing
+after the steps stays gone (its crossings of its final value 0 or 1). The overshoot of 15 to 19 % is the
+high Q the peaking row misses (`tests/test_stepbench.py::test_input_step_overshoot_is_near_a_butterworths`
+is a listed miss, strict xfail). The power-up of this deck, at the 1 kHz bias for 8 ms, takes 3.1 to 6.0 ms:
+the pmos bias node, about 19 pF of pmos gates, falls from vdd at I_o / 19 pF, about 0.5 V/ms at ss_cold,
+before the loops start (the power-up deck at ss_cold with v(xdut.pd_g) written out, a run by hand on
+2026-12-20: 1.58 V at 1 ms, 0.63 V at 3 ms, X and Y under 2 mV until then and at 0.88 V by 3.5 ms). It
+lands on the op bench's offset at tt, ss_hot and ff_hot; at ss_cold it ends at -0.086 % against the op
+bench's -0.134 % (its 8 ms are short there: 6.0 ms to start, its tail still moving 6.7 uV) and at ff_cold
+at 0.388 % against 0.290 %: 0.05 and 0.10 % of Iq, about the 1e-3 of Iq at which Newton accepts a point
+("Findings", the operating point's solver). Signoff's power-up bench, which runs each bias point as long
+as its bias asks, ends every net within 4.1e-3 mV of the operating point at ss_cold and ff_hot ("Power-up at
+three bias points").
 
 ### The supply's coupling
 
 `benches/loglpf_supply.sp` (the project's own, run by `make step`): 10 mV of ac on vdd, no input, iout held
 at mid-supply; |i(iout)| in % of Iq per 10 mV of ripple from 10 kHz to 1 MHz at the 1 kHz bias, the figures
-recomputed by conloop.stepbench from the sweep. The same two runs as the table above:
+recomputed by conloop.stepbench from the sweep. The committed cell (the run of the table above), beside
+the cell before the rail's own reference and the circuit of 2026-12-20 (`python -m conloop.stepbench
+--no-picture --runs build/before/runs --cells` with f823284's cell, prediction and include taken out by
+`git show`, 2026-12-21):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| coupling at 100 kHz, % (2026-12-20 circuit) | 0.410 (0.375) | 0.382 (0.336) | 0.473 (0.468) | 0.339 (0.301) | 0.445 (0.438) |
-| coupling at 280 kHz, % (2026-12-20 circuit) | 1.70 (2.96) | 1.56 (2.01) | 2.02 (1.94) | 1.39 (2.32) | 1.86 (3.13) |
-| the rail's resonance, % at kHz (2026-12-20 circuit) | none (2.99 at 275) | none (2.49 at 254) | none (3.23 at 245) | none (2.35 at 272) | none (3.22 at 272) |
-| greatest over the sweep, % (at 1 MHz) | 6.46 (6.60) | 5.89 (6.00) | 9.14 (9.26) | 4.95 (5.09) | 7.77 (7.93) |
+| coupling at 100 kHz, % (before the reference; 2026-12-20 circuit) | 0.456 (0.410; 0.375) | 0.457 (0.382; 0.336) | 0.412 (0.473; 0.468) | 0.415 (0.339; 0.301) | 0.409 (0.445; 0.438) |
+| coupling at 280 kHz, % (same) | 1.69 (1.70; 2.96) | 1.52 (1.56; 2.01) | 2.23 (2.02; 1.94) | 1.31 (1.39; 2.32) | 2.00 (1.86; 3.13) |
+| greatest local maximum, % at kHz (same) | 0.467 at 85 (none; 2.99 at 275) | 0.467 at 86 (none; 2.49 at 254) | 0.511 at 66 (0.35 at 27; 3.23 at 245) | 0.416 at 97 (none; 2.35 at 272) | 0.453 at 73 (0.29 at 34; 3.22 at 272) |
+| greatest over the sweep, % (at 1 MHz) | 6.47 (6.46; 6.60) | 5.89 (5.89; 6.00) | 9.13 (9.14; 9.26) | 4.97 (4.95; 5.09) | 7.77 (7.77; 7.93) |
 
-The resonance is the greatest local maximum of the sweep; the rail's, at 245 to 275 kHz, is gone (the
-sweep's only local maxima now are 0.35 % at 27 kHz at ss_cold and 0.29 % at 34 kHz at ff_cold, from
-elsewhere). At 280 kHz the coupling halves at four corners; at ss_cold it stays at 2.0 %, which is there
-the path below. Past the old resonance the coupling rises at 20 dB a decade on both circuits (740 % at
-100 MHz at tt on the circuit of 2026-12-20, a sweep by hand): about 43 fF from vdd to iout, most of it
-Pout_t's drain junction to its n-well (35.4 fF at tt, read at the operating point by hand), the output
-stage's and not the rail's, so the greatest value lies at the sweep's end at every corner. A transient
-with a 1 mV sine on vdd at tt (by hand, 2026-12-21, the circuit of 2026-12-20) gave 0.375 % at 100 kHz and
-2.961 % per 10 mV at 280 kHz against the ac's 0.375 and 2.958 %; with 10 mV the old resonance compressed to
-2.887 %.
+The rail's resonance of the circuit of 2026-12-20, at 245 to 275 kHz, stays gone. The rail's own reference
+brings a shallow local maximum of 0.42 to 0.51 % at 66 to 97 kHz, a tenth over the coupling at 100 kHz;
+it is not run apart (the reference's node vr, fed from vdd by Pv and held by its diode's 1 / g_m, is the
+likely path). Past 280 kHz the coupling rises at 20 dB a decade on every circuit (740 % at 100 MHz at tt
+on the circuit of 2026-12-20, a sweep by hand): about 43 fF from vdd to iout, most of it Pout_t's drain
+junction to its n-well (35.4 fF at tt, read at the operating point by hand), the output stage's and not
+the rail's, so the greatest value lies at the sweep's end at every corner. A transient with a 1 mV sine on
+vdd at tt (by hand, 2026-12-21, the circuit of 2026-12-20) gave 0.375 % at 100 kHz and 2.961 % per 10 mV at
+280 kHz against the ac's 0.375 and 2.958 %; with 10 mV the old resonance compressed to 2.887 %.
 
 ## SG13G2
 
@@ -540,8 +685,12 @@ the SG13G2 schematic issue's.
   input's and servos' poles, the MIM ratio for a flat response) is the cutoff-model issue's;
   `signoff/pending` lists each row with its figure. Its new bias (about two thirds of today's) will move
   every loop's crossover with it: the loop rows are judged again there.
-- The 300 Hz bias's operating point and power-up (design review R18, R20): the operating-range issue. The
-  loop and roll-off rows already run at the 300 Hz bias; the op check and the power-up do not yet.
+- The operating range below today's bias: at two thirds of the 300 Hz bias, where the cutoff model may
+  put it, the input diode's cascode is 3.7 mV under 4 U_T at ff_hot ("The input diode's headroom"); the
+  cutoff-model issue runs the op check and the power-up at its own bias.
+- THD at the three bias points (design review R19): not yet printed beside the specification's row.
+- The power-up at tt, ss_hot and ff_cold is not judged (no row names them; the bench runs only where a
+  row asks); `make step`'s 1 kHz power-up runs there.
 - The loop-gain bench after extraction: it finds each loop's device by its drain, gate and source nets, so
   the layout must label dl, vl, da, db, dc, sa, sb, sc (or the bench fails, naming the device it could not
   find); the wiring on dl adds to its few fF and takes from the rail's loop gain at 10 f_c.
@@ -549,5 +698,6 @@ the SG13G2 schematic issue's.
 - The Verilog-A view (va_tracking), the noise and psrr benches (stretch rows): later issues.
 - The op bench checks the block's forced currents in sum, through the supply against its budget; it
   probes no device current (device names do not survive extraction).
-- Drain matching of the SKY130 bias mirror against Nd: Np's and Nq's drains sit under Nd's, so I_o is
-  copied 1.5 to 2 % low (idd_err_pct); it moves the cutoff, which the prediction will carry.
+- Drain matching of the SKY130 bias mirror against Nd: Np's and Nq's drains sit a little under Nd's, so
+  I_o is copied 0.2 to 1.3 % low (the op bench's idd_err figures); it moves the cutoff, which the
+  prediction will carry.
