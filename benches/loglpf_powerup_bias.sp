@@ -34,16 +34,17 @@ loglpf power-up bench at one bias point: the operating point, then the start fro
 * at the 300 Hz, 1 kHz and 3 kHz bias: 57, 72 and 86 ms x nA, the larger biases a little slower than that).
 * t_end = t_start_ms_na / ibias_point_na ms; the ramp and the largest time step are fixed shares of it (at
 * least run_steps steps at each bias point, a few on each period of the rail's ring, whose frequency also
-* follows ibias); the op fallback lasts t_start_ms_na / ibias_300_na ms, the longest start of the three, as
-* in the op bench.
+* follows ibias); the op fallback lasts optran_frac of t_start_ms_na / ibias_300_na ms, the longest start
+* of the three, as in the op bench.
 * Tolerances as in benches/loglpf_op.sp; the integration a little damped, as in benches/loglpf_powerup.sp.
 
 .param ibias_point_na = {ibias_1k_na}  $ conloop.powerup sets this to the bias point's .param
 .param t_end = {t_start_ms_na / ibias_point_na * 1m}
-* 100 us at the 1 kHz bias, as benches/loglpf_powerup.sp
+* 149 us at the 1 kHz bias with SKY130's t_start_ms_na of 300 (benches/loglpf_powerup.sp: 100 us)
 .param ramp_share = 0.006
 .param t_ramp = {ramp_share * t_end}
-* t_end / run_steps: 1.04 us at the 1 kHz bias, where the rail rings at a period of about 5 us
+* t_end / run_steps: 1.55 us at the 1 kHz bias (t_start_ms_na 300), where the rail's loop crosses over near
+* 230 kHz (a period of about 4 us)
 .param run_steps = 16000
 .param t_max_step = {t_end / run_steps}
 .param startup_band_pct = 1   $ % of Iq

@@ -123,7 +123,7 @@ in the table below):
 | nlong | 1 x 11 | vcn's long device: dV = V_GS(long) - V_GS(cascode unit), about 5 U_T; W = 0.42 um at L = 20 um has no dc solution at ss (ngspice's gmin stepping fails at zero bias) |
 | nref (x 8) | 8 x 2 | the bias cascodes' gate: ibias's diode over Nd |
 | nvref (x 2 in series), nrs (lvt) | 0.5 x 20, 10 x 0.5 | the rail's reference and sense: V_L = V_GS(Nvr) - V_GS(Nrs), 0.20 to 0.34 V, rising with temperature ("The input diode's headroom"; 0.42 x 20 um has no dc solution at ss); the sense fed two pmos units (`rail_feed_units = 2`) for its g_m, small for its C_gs, which the rail's swing bootstraps (40 x 2 um: 30 to 38 degrees of rail phase margin) |
-| ncb | 16 x 2 | the bias mirror's cascodes: Np's V_DS 0.17 V at ff_hot and the 300 Hz bias, the cascodes' own 0.12 V at ss_cold and the 3 kHz bias (4 x 3: 0.109 and 0.160 V) |
+| ncb | 16 x 2 | the bias mirror's cascodes: Np's V_DS 0.17 V at ff_hot and the 300 Hz bias, the cascodes' own 0.12 V at ss_cold and the 3 kHz bias (4 x 3: 0.109 V, and 0.160 V or more) |
 | nshunt, nsink | 0.42 x 0.5, 0.42 x 10 | the rail's shunt, small because its gate is most of the rail's high-impedance node dl (0.5 x 2 first); the servos' sinks, whose V_GS holds each bias device's V_DS over 4 U_T |
 | nzero, zero_feed_frac, czero_side_um | 0.42 x 1, 0.25, 5.1 | the rail's zero: its diode, its feed (a quarter of a pmos unit's width at the unit's length), its MIM (55.1 fF) |
 | ptop | 15 x 0.5 | the pmos self-cascodes' upper devices: V_SD of the pmos units 0.15 to 0.17 V |
@@ -194,7 +194,7 @@ V_GS(Min) >= 8 U_T, 0.247 V at 85 C; with dV as drawn (4.4 to 5.0 U_T over the c
 keeps its 4 U_T) about 9 U_T, 0.27 V. At ff_hot and the 300 Hz bias V_GS(Min) was 0.222 V (7.2 U_T). dV
 cannot move down (ff_cold's 8 mV). V_L reaches V_GS(Min) only through Min's body effect: one unit at
 Min's current (1.02 nA at ff_hot, 85 C) reads V_GS 0.212 V at V_SB = 0, 0.267 V at 0.2 V, 0.316 V at 0.4 V
-(a sweep by hand, 2026-12-21), 0.24 to 0.29 V a volt. And V_L fell where it was needed: it sat
+(a sweep by hand, 2026-12-21), 0.25 to 0.28 V a volt. And V_L fell where it was needed: it sat
 n U_T ln 64 under Nd's gate, so it followed V_GS(Nd) down with temperature, the fast corner and the bias,
 from 0.350 V at ss_cold and the 3 kHz bias to 0.041 V at ff_hot and the 300 Hz bias (op runs by hand). The
 top end binds at ss_cold and the 3 kHz bias (the loop cascodes under the pmos diodes, 25 mV then), the
@@ -205,7 +205,8 @@ bottom at ff_hot and the 300 Hz bias; no shift of that V_L meets both.
 device (nfet_01v8_lvt, 10 x 0.5 um, fed I_o by Pr). In weak inversion that is the threshold step between
 the two flavours plus U_T ln of their density ratio, less the sense's body effect: it rises with
 temperature, where V_GS(Nd) fell, is nearly the same at ss and ff, and moves little with the bias. V_L,
-op runs by hand at the five corners (2026-12-21, this circuit), 300 Hz / 1 kHz / 3 kHz:
+op runs by hand at the five corners (2026-12-21, this circuit with the first bias cascodes, 4 x 3, on which V_L
+does not hang), 300 Hz / 1 kHz / 3 kHz:
 
 | | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -217,26 +218,27 @@ The pairs tried for the reference, V_L at the 300 Hz bias at ff_hot and at the 3
 follower pair alone, fed I_o / 2 and I_o with ideal sources, 2026-12-21): a thick-oxide diode
 (nfet_g5v0d10v5, 0.42 x 4) against a core sense 10 x 1: 0.243 / 0.347 V, nearly the old window's whole
 width; the same against a core 40 x 1: 0.290 / 0.381 V, over the top; a core 0.42 x 20 against a core
-10 x 1: 0.100 / 0.132 V, too low; the core dense diode against a low-threshold 20 x 1: 0.277 / 0.242 V, the
+10 x 1: 0.165 / 0.132 V, too low; the core dense diode against a low-threshold 20 x 1: 0.277 / 0.242 V, the
 chosen kind, the top end now lowest. The sense's size set the rail's loop: at 40 x 2 um (the same density)
 the rail's phase margin fell to 30 to 38 degrees, the rail's swing bootstrapping the sense's C_gs through
 its gate node vr, which only the reference's 1 / g_m (about 6 MOhm) holds; at 20 x 1, 39 to 46; at 10 x 0.5
 with the two-device reference, 52 to 56 (loop-gain runs by hand at the five corners and three bias points,
-2026-12-21). A 1 pF MIM on vr raised the rail's crossover rather than its margin (0.5 to 3 degrees).
+2026-12-21). A 1 pF capacitor on vr (an ideal one, in a copy) raised the rail's crossover rather than its
+margin (0 to 3 degrees).
 
 **Also changed**: the bias mirror's cascodes `ncb` from 4 x 3 to 16 x 2 um. Np's V_DS is V_GS(Nd) +
 V_GS(Nrl) - V_GS(Np_c), which fell with V_GS(Nd) to 0.109 V at ff_hot and the 300 Hz bias; the sparser
 cascode raises it to 0.169 V there, while the cascodes' own V_DS under the pmos diode node at ss_cold and
-the 3 kHz bias goes from 0.160 to 0.117 V (against 0.080 V); 16 x 1 gave 0.170 / 0.111 V, 32 x 1 0.194 /
+the 3 kHz bias falls to 0.117 V (against 0.080 V; with 4 x 3 every held device there had 0.160 V or more); 16 x 1 gave 0.170 / 0.111 V, 32 x 1 0.194 /
 0.095 V (op runs by hand). Np's drain now sits nearer Nd's, so every pmos copy of I_o is nearer its
 value: the supply's error against its budget went from -1.3 to -1.9 % to -0.2 to -1.3 %.
 
 **The follower lift, and why not.** A follower from the input node to Min's gate, as on SG13G2, would lift
-Min_c's drain over Min's gate by the follower's V_GS. But Min's and Mb1's gates hold about 11 pF (the input
+Min_c's drain over Min's gate by the follower's V_GS. But Min's and Mb1's gates hold about 11 pF (by hand: the input
 node's pole at 14.5 f_c is g_m(Min) / C with Min at Iq = 3 I_o), and a follower is a second pole inside the
 diode's loop: for 60 degrees of that loop's phase margin the input node needs about 5 times the gates'
 capacitance at a follower current of I_o, which puts the input's pole near 3 f_c, or the follower needs
-about 6 I_o for the pole where it is; the supply row leaves about 2 I_o at the 3 kHz bias and 85 C. Its
+about 5 I_o for the pole where it is (two-pole arithmetic by hand, not simulated); the supply row leaves about 2 I_o at the 3 kHz bias and 85 C. Its
 V_GS is also largest at ss_cold, where the input node has the least room under the pmos side.
 
 **What it costs**: Pv's I_o / 2 (the budget is 20.125 I_o, 0.935 uA at the 3 kHz bias and 85 C; the op bench
