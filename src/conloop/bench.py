@@ -40,7 +40,6 @@ def bench_job(bench_path: Path, kit: Kit, cells: list[Path], corner: Corner, fol
     return Job(deck=deck, figures=figures, folder=folder, seed=seed, init=tuple(kit.init_lines()))
 
 
-
 def signoff_inputs(bench: str) -> tuple[Path, Path, Path, int]:
     """What signoff gives a command bench (`signoff help spec`, "Scripts"): the cell netlist, the header
     (models, corner, seed, the configuration's includes), the run folder and the seed, from $SIGNOFF_NETLIST,
@@ -55,3 +54,15 @@ def signoff_inputs(bench: str) -> tuple[Path, Path, Path, int]:
         if not path.is_file():
             raise ConloopError(f"{path}: no such file")
     return netlist, header, Path(os.environ["SIGNOFF_DIR"]), int(os.environ.get("SIGNOFF_SEED") or 1)
+
+
+def signoff_deck(deck: str, header: Path, netlist: Path) -> str:
+    """A deck as a command bench runs it: signoff's header (models, corner, seed, the configuration's
+    includes) and the cell netlist included after the deck's title line."""
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def format_figures(fig: dict[str, float]) -> str:
+    """A command bench's figures, one `name = value` line each (the name carries the unit)."""
+    return "\n".join(f"{name} = {value:.6g}" for name, value in fig.items())

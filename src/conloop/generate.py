@@ -27,14 +27,20 @@ from .kits import Kit, get_kit
 PORTS = ("d1", "g1", "s1", "d2", "g2", "s2", "d3", "g3", "s3", "d4", "g4", "s4", "vsub")
 
 
-def _primitive(kit: Kit, device: str, w_um: float, l_um: float, count: int):
-    """The kit's own transistor, `count` units of W x L, with its own parameter class."""
+def _primitive(kit: Kit, device: str, w_um: float, l_um: float, count: int, low_vt: bool = False):
+    """The kit's own transistor, `count` units of W x L, with its own parameter class; low_vt asks SKY130's
+    low-threshold core device (nfet_01v8_lvt, pfet_01v8_lvt), which only that kit's map has."""
     import hdl21 as h
 
+    if low_vt and kit.name != "sky130":
+        raise ConloopError(f"{kit.name}: no low-threshold core device in the kit map")
     if kit.name == "sky130":
         import sky130_hdl21 as pdk
 
-        mod = pdk.primitives.NMOS_1p8V_STD if device == "nmos" else pdk.primitives.PMOS_1p8V_STD
+        if low_vt:
+            mod = pdk.primitives.NMOS_1p8V_LOW if device == "nmos" else pdk.primitives.PMOS_1p8V_LOW
+        else:
+            mod = pdk.primitives.NMOS_1p8V_STD if device == "nmos" else pdk.primitives.PMOS_1p8V_STD
         params = pdk.Sky130MosParams(w=w_um, l=l_um, m=count,
                                      mult=count if kit.mult_with_m else 1)
     elif kit.name == "sg13g2":

@@ -542,11 +542,7 @@ def _transistor(kit: Kit, dev: Dev):
     if dev.flavor == "lvt":
         if kit.name != "sky130":
             raise ConloopError(f"{kit.name}: {dev.name} asks a low-threshold device, which only the SKY130 map has")
-        import sky130_hdl21 as pdk
-
-        mod = pdk.primitives.NMOS_1p8V_LOW if dev.kind == "nmos" else pdk.primitives.PMOS_1p8V_LOW
-        return mod(pdk.Sky130MosParams(w=dev.w_um, l=dev.l_um, m=dev.count,
-                                       mult=dev.count if kit.mult_with_m else 1))
+        return _primitive(kit, dev.kind, dev.w_um, dev.l_um, dev.count, low_vt=True)
     if kit.name != "sg13g2":
         raise ConloopError(f"{kit.name}: {dev.name} asks a thick-oxide device, which only the SG13G2 map has")
     import ihp_hdl21 as pdk

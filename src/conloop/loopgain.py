@@ -47,7 +47,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ConloopError
-from .bench import signoff_inputs
+from .bench import format_figures, signoff_deck, signoff_inputs
 from .kits import get_kit
 from .loop import pick_smallest
 from .spice import Job, SpiceError, insert_at_marker, run
@@ -400,15 +400,10 @@ def run_bench(deck: str, loops: list[Loop], folder: str | Path, kit: str, seed: 
     return {**fig, "idd_err_pct": printed["idd_err_pct"]}, rows
 
 
-def signoff_deck(template: str, loops: list[Loop], header: Path, netlist: Path) -> str:
-    """The deck as the command bench runs it: signoff's header (models, corner, seed, the configuration's
-    includes) and the probed copy of the netlist in front of the bench."""
-    title, _, rest = deck_text(template, loops).partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
-
-
-def format_figures(fig: dict[str, float]) -> str:
-    return "\n".join(f"{name} = {value:.6g}" for name, value in fig.items())
+def loop_signoff_deck(template: str, loops: list[Loop], header: Path, netlist: Path) -> str:
+    """The deck as the command bench runs it: the bench's analysis lines for the loops written in, behind
+    signoff's header and the probed copy of the netlist (conloop.bench.signoff_deck)."""
+    return signoff_deck(deck_text(template, loops), header, netlist)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -423,7 +418,7 @@ def main(argv: list[str] | None = None) -> int:
         folder = run_dir / "loop"
         probed = run_dir / "probed.spice"
         probed.write_text(probe_netlist(netlist.read_text(), cell, loops))
-        deck = signoff_deck((ROOT / DECK).read_text(), loops, header.resolve(), probed.resolve())
+        deck = loop_signoff_deck((ROOT / DECK).read_text(), loops, header.resolve(), probed.resolve())
         fig, rows = run_bench(deck, loops, folder, kit, seed)
         (run_dir / "loops.txt").write_text("\n".join(rows) + "\n")
     except (ConloopError, OSError, ValueError) as err:

@@ -54,7 +54,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ConloopError
-from .bench import signoff_inputs
+from .bench import format_figures, signoff_deck, signoff_inputs
 from .kits import get_kit
 from .loop import pick_largest
 from .spice import Job, SpiceError, insert_at_marker, run_many, set_params
@@ -184,13 +184,6 @@ def bias_deck(template: str, bias: str, nets: list[str]) -> str:
     return insert_at_marker(deck, "write_tran", [f"wrdata {TRAN_TABLE} {vectors}"])
 
 
-def signoff_deck(deck: str, header: Path, netlist: Path) -> str:
-    """A bias point's deck as the command bench runs it: signoff's header (models, corner, seed, the
-    configuration's includes) and the netlist in front of the bench."""
-    title, _, rest = deck.partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
-
-
 def bias_job(deck: str, bias: str, folder: Path, kit: str, seed: int = 1) -> Job:
     """One bias point's run in its own folder, folder/powerup_<bias>, with the kit's start-up lines."""
     return Job(deck, PRINTED, Path(folder) / f"powerup_{bias}", seed=seed, init=tuple(get_kit(kit).init_lines()))
@@ -290,10 +283,6 @@ def run_bench(jobs: dict[str, Job], nets: list[str]) -> tuple[dict[str, float], 
         fig.update(f)
         rows += [f"--- the {bias} bias: t_end {out['t_end_s'] * 1e3:.4g} ms ---", *r]
     return fig, rows
-
-
-def format_figures(fig: dict[str, float]) -> str:
-    return "\n".join(f"{name} = {value:.6g}" for name, value in fig.items())
 
 
 def main(argv: list[str] | None = None) -> int:
