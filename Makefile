@@ -1,4 +1,7 @@
 # conloop: make targets name what they make.
+#   make venv     .venv, the project's editable install with pip, on Python 3.11 or 3.12 (Hdl21 7.0.0 needs
+#                 below 3.13): the first of python3.12, python3.11, python3 on PATH that runs and is in range,
+#                 or PYTHON_BOOT=<python> (tools/pick_python.sh); made anew when its python is another one
 #   make demo     the main job: the 1 kHz filter for SKY130 netlisted from the committed design and circuit
 #                 files, its ac bench at tt, the predicted cutoffs beside the simulated (conloop demo)
 #   make test     the unit tests
@@ -26,9 +29,12 @@
 #                 judges them)
 #   make kitmap-fixtures  tests/fixtures/kitmap/*, signoff's model lines for every kit, process and
 #                 mismatch state, which tests/test_kitmap.py holds the kit map to
+#   make clean    removes build/; keeps .venv (rm -rf .venv removes it) and the committed generated files
 
 SHELL := /bin/bash
-PYTHON_BOOT ?= python3
+# empty: tools/pick_python.sh chooses; set, it is taken if it is Python 3.11 or 3.12 and refused otherwise
+PYTHON_BOOT ?=
+PICK_PYTHON := tools/pick_python.sh
 VENV := .venv
 PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -41,19 +47,30 @@ NETLISTS := $(foreach k,$(KITS),cells/$(k)/tlquad.spice cells/$(k)/loglpf.spice)
 
 venv: $(VENV)/.installed
 
-$(VENV)/.installed: pyproject.toml
-	$(PYTHON_BOOT) -m venv $(VENV)
-	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q -e .
-	touch $@
+# checked on every run (FORCE; a few interpreter starts): kept while the stamp is there and the venv's python
+# runs on the chosen interpreter, reinstalled in place when pyproject.toml is newer, else made anew. The
+# stamp, which names the interpreter, is written last: a failed install leaves none, and the next run
+# starts again from an empty .venv.
+$(VENV)/.installed: pyproject.toml FORCE
+	@boot=$$(PYTHON_BOOT='$(PYTHON_BOOT)' $(PICK_PYTHON)) || exit 1; \
+	if [ -f $@ ] && $(PICK_PYTHON) --check $(VENV) "$$boot"; then \
+	  [ $@ -nt pyproject.toml ] && exit 0; \
+	  echo "$(VENV): pyproject.toml changed; pip install -e . again"; \
+	else \
+	  echo "$(VENV): made on $$boot, then pip install -e . (about a minute)"; \
+	  rm -rf $(VENV) && "$$boot" -m venv $(VENV) || exit 1; \
+	fi; \
+	rm -f $@; \
+	$(PY) -m pip install -q --upgrade pip && $(PY) -m pip install -q -e . && echo "$$boot" > $@
+
+FORCE:
 
 design: designs/tlquad.toml
 
-# each kit's section in turn; the file names the commands that made it
+# every kit's section in one command, written whole or not at all: a refused loop file leaves the committed
+# design as it was (no rm -f: the command replaces every section it holds); the file names its commands
 designs/tlquad.toml: loops/tlquad.toml src/conloop/size.py src/conloop/loop.py kits/sky130/nfet_01v8.toml kits/sg13g2/sg13_lv_nmos.toml | venv
-	rm -f $@
-	$(PY) -m conloop.cli size loops/tlquad.toml --kit sky130 -o $@
-	$(PY) -m conloop.cli size loops/tlquad.toml --kit sg13g2 -o $@
+	$(PY) -m conloop.cli size loops/tlquad.toml $(foreach k,$(KITS),--kit $(k)) -o $@
 
 caps: venv
 	$(PY) -m conloop.caps --kit sky130
@@ -61,25 +78,24 @@ caps: venv
 
 synth: designs/loglpf.toml
 
-# each kit in turn writes its section of the design, its prediction and its loop files
+# both kits in one command: each kit's section of the design, its prediction and its loop files, written
+# together only when every kit was synthesised (a refused filter file leaves every committed file as it was)
 designs/loglpf.toml: filters/loglpf.toml src/conloop/synth.py src/conloop/size.py src/conloop/loop.py \
     $(foreach k,$(KITS),kits/$(k)/caps.toml signoff/loglpf_$(k).limits.toml) \
     kits/sky130/nfet_01v8.toml kits/sky130/pfet_01v8.toml kits/sg13g2/sg13_lv_nmos.toml kits/sg13g2/sg13_lv_pmos.toml | venv
-	rm -f $@
-	$(PY) -m conloop.cli synth filters/loglpf.toml --kit sky130
-	$(PY) -m conloop.cli synth filters/loglpf.toml --kit sg13g2
+	$(PY) -m conloop.cli synth filters/loglpf.toml $(foreach k,$(KITS),--kit $(k))
 
 size-time: venv
 	time $(PY) -m conloop.cli size loops/tlquad.toml --kit sky130 --no-write
 
 netlist: $(NETLISTS)
 
-cells/%/tlquad.spice: designs/tlquad.toml src/conloop/generate.py src/conloop/kits.py | venv
+cells/%/tlquad.spice: designs/tlquad.toml src/conloop/generate.py src/conloop/primitives.py src/conloop/kits.py | venv
 	$(PY) -m conloop.generate designs/tlquad.toml $* $@
 
 # the filter: its netlist, loads and the benches' include are written together, all or nothing
 cells/%/loglpf.spice: designs/loglpf.toml filters/loglpf_circuit.toml predict/loglpf_%.toml src/conloop/loglpf.py \
-    src/conloop/generate.py src/conloop/kits.py | venv
+    src/conloop/generate.py src/conloop/primitives.py src/conloop/kits.py | venv
 	$(PY) -m conloop.generate designs/loglpf.toml $* $@
 
 demo: venv
@@ -152,5 +168,8 @@ step: venv
 kitmap-fixtures: venv
 	$(PY) -m conloop.kitmap
 
+# build/ only: the venv takes a minute to make again, and the generated files under designs/, cells/, predict/
+# and kits/ are committed
 clean:
 	rm -rf build
+	@echo "clean: removed build/; kept $(VENV) (rm -rf $(VENV) removes it; make venv makes it again in about a minute)"

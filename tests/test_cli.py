@@ -6,21 +6,27 @@ from conloop import cli
 
 
 def test_demo_prints_the_filters_cutoffs(root, capsys, monkeypatch):
-    """The main job: the 1 kHz filter for SKY130 at tt, each cutoff predicted beside simulated."""
+    """The main job: the 1 kHz filter for SKY130 at tt, a table of each row that holds at tt with its limit,
+    each cutoff predicted beside simulated, met or missed; then the run folder and the sign-off command."""
     monkeypatch.chdir(root)
     assert cli.main(["demo"]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[0].startswith("loglpf sky130 tt, ac bench at the predicted bias")
-    cutoffs = [line.strip() for line in out if "predicted" in line and "simulated" in line]
-    assert [line.split(":")[0] for line in cutoffs] == ["fc_300_hz", "fc_hz", "fc_3k_hz"]
-    assert any(line.strip().startswith("gain_db = ") for line in out)
+    assert out[0].startswith("loglpf sky130 at tt: the ac bench at the predicted bias")
+    rows = {line.split()[0]: line for line in out[2:] if line.startswith("  ") and not line.startswith("  not ")}
+    assert list(rows) == ["fc_typ", "fc_corners", "fc_300_typ", "fc_300_corners", "fc_3k_typ", "fc_3k_corners",
+                          "gain_corners", "peaking", "rolloff", "rolloff_300", "rolloff_3k"]
+    for name, want in (("fc_typ", "1000 Hz"), ("fc_300_typ", "300 Hz"), ("fc_3k_typ", "3000 Hz")):
+        assert want in rows[name]
+    assert all(line.rstrip().endswith("met") or " missed; " in line for line in rows.values())
+    assert any(line.startswith("run folder: build/demo/loglpf_sky130/run") for line in out)
+    assert "signoff run signoff/loglpf_sky130.toml" in out[-1] and "SIGNOFF PASS" in out[-1]
 
 
 def test_demo_of_the_quad_prints_both_kits(root, capsys, monkeypatch):
     monkeypatch.chdir(root)
     assert cli.main(["demo", "--cell", "tlquad"]) == 0
     out = capsys.readouterr().out.splitlines()
-    figures = [line for line in out if not line.startswith("  ")]
+    figures = [line for line in out if line.startswith("tlquad ")]
     assert [line.split(":")[0] for line in figures] == ["tlquad sky130 tt", "tlquad sg13g2 tt"]
     assert all("err_pct = " in line for line in figures)
     # each kit's figures come with its operating point, which the bench printed only because it held

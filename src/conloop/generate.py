@@ -5,13 +5,13 @@ their own drain, gate and source pins, and the bulk and the dummies on one `vsub
 follow the devices' quiescent currents so that every unit runs at one current density (architecture,
 sections 3 and 5; the thesis, section 5.3 for the folded loop the bench wires).
 
-Hdl21 7.0.0 pitfalls (architecture, section 3) and how this module meets each:
-  (a) a generic h.Nmos compiles to nfet_20v0 on SKY130: each kit's own primitive is instantiated;
-  (b) `npar` is dropped: no parameter relies on it;
-  (c) generic W, L are written with `u`: SKY130 gets plain micrometres through its own parameter
-      class, SG13G2 gets SI lengths with a `u` suffix through IhpMosParams;
-  (d) compile changes a module in place: each kit gets a module built afresh.
+Hdl21 7.0.0 pitfalls (architecture, section 3) and how this module meets each: (a) to (c), the generic
+devices' faults on these kits, by each kit's own primitive with its own parameter class (primitives.py);
+(d) compile changes a module in place: each kit gets a module built afresh.
 Tests on the emitted text hold each of these (tests/test_generate.py).
+
+The filter's generator is loglpf.py; this module imports it (write_cell, the budget of main), never the
+other way round.
 """
 
 from __future__ import annotations
@@ -22,37 +22,15 @@ from pathlib import Path
 
 from . import ConloopError
 from .design import DEVICE_NAMES, QuadDesign, load_quad
+from .files import write_all
 from .kits import Kit, get_kit
+from .loglpf import budget_of
+from .loglpf import write_netlist as write_loglpf
+from .primitives import transistor
 
+# the design files the generator netlists, each named after its cell
+COMMITTED_DESIGNS = "designs/tlquad.toml (the quad) and designs/loglpf.toml (the filter)"
 PORTS = ("d1", "g1", "s1", "d2", "g2", "s2", "d3", "g3", "s3", "d4", "g4", "s4", "vsub")
-
-
-def _primitive(kit: Kit, device: str, w_um: float, l_um: float, count: int, low_vt: bool = False):
-    """The kit's own transistor, `count` units of W x L, with its own parameter class; low_vt asks SKY130's
-    low-threshold core device (nfet_01v8_lvt, pfet_01v8_lvt), which only that kit's map has."""
-    import hdl21 as h
-
-    if low_vt and kit.name != "sky130":
-        raise ConloopError(f"{kit.name}: no low-threshold core device in the kit map")
-    if kit.name == "sky130":
-        import sky130_hdl21 as pdk
-
-        if low_vt:
-            mod = pdk.primitives.NMOS_1p8V_LOW if device == "nmos" else pdk.primitives.PMOS_1p8V_LOW
-        else:
-            mod = pdk.primitives.NMOS_1p8V_STD if device == "nmos" else pdk.primitives.PMOS_1p8V_STD
-        params = pdk.Sky130MosParams(w=w_um, l=l_um, m=count,
-                                     mult=count if kit.mult_with_m else 1)
-    elif kit.name == "sg13g2":
-        import ihp_hdl21 as pdk
-        from hdl21.prefix import µ
-
-        mod = pdk.primitives.LV_NMOS if device == "nmos" else pdk.primitives.LV_PMOS
-        params = pdk.IhpMosParams(w=w_um * µ, l=l_um * µ, m=count)
-    else:  # pragma: no cover - get_kit refuses other names first
-        raise ConloopError(f"no primitive for kit {kit.name!r}")
-    del h
-    return mod(params)
 
 
 def tlquad_module(design: QuadDesign, kit: Kit):
@@ -65,12 +43,12 @@ def tlquad_module(design: QuadDesign, kit: Kit):
     for port in PORTS:
         m.add(h.Inout(name=port))
     for i, name in enumerate(DEVICE_NAMES, start=1):
-        dev = _primitive(kit, design.device, design.w_um, design.l_um, design.counts[i - 1])
+        dev = transistor(kit, design.device, design.w_um, design.l_um, design.counts[i - 1])
         m.add(dev(d=getattr(m, f"d{i}"), g=getattr(m, f"g{i}"), s=getattr(m, f"s{i}"),
                   b=m.vsub), name=name)
     dummies = 2 * design.dummies_per_row_end * design.rows
     if dummies:
-        dev = _primitive(kit, design.device, design.w_um, design.l_um, dummies)
+        dev = transistor(kit, design.device, design.w_um, design.l_um, dummies)
         m.add(dev(d=m.vsub, g=m.vsub, s=m.vsub, b=m.vsub), name="MD")
     return m
 
@@ -97,25 +75,26 @@ def write_netlist(design_path: str | Path, kit_name: str, out: str | Path) -> Pa
     kit = get_kit(kit_name)
     design = load_quad(design_path, kit.name)
     text = netlist_text(design, kit, str(design_path))
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(out.suffix + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
-    return out
+    return write_all({Path(out): text})[0]
 
 
 def write_cell(design_path: str | Path, kit_name: str, out: str | Path) -> Path:
     """Netlist the cell a design file is named after (designs/tlquad.toml: the quad; designs/loglpf.toml:
-    the filter, with filters/loglpf_circuit.toml); on any error nothing is written."""
-    cell = Path(design_path).stem
-    if cell == "loglpf":
-        from .loglpf import write_netlist as write_loglpf
-
+    the filter, with filters/loglpf_circuit.toml); on any error nothing is written. An unknown kit is
+    refused first, then a missing design file, then a design file of a cell the generator does not make."""
+    get_kit(kit_name)
+    path = Path(design_path)
+    if not path.is_file():
+        what = "not a file" if path.exists() else "no such design file"
+        raise ConloopError(f"{design_path}: {what}; the generator netlists {COMMITTED_DESIGNS}: give one of "
+                           f"them, or remake it (`make design` the quad's, `make synth` the filter's)")
+    if path.stem == "loglpf":
         return write_loglpf(design_path, kit_name, out)
-    if cell == "tlquad":
+    if path.stem == "tlquad":
         return write_netlist(design_path, kit_name, out)
-    raise ConloopError(f"{design_path}: the generator makes tlquad and loglpf, named by their design file")
+    raise ConloopError(f"{design_path}: the generator makes tlquad and loglpf, each from a design file named "
+                       f"after it ({COMMITTED_DESIGNS}); netlisting a loop of one's own (a design file of "
+                       f"another name, from conloop size) is not built yet")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -128,10 +107,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         report = ""
         get_kit(args[1])                                  # an unknown kit is refused first, by name
-        if Path(args[0]).stem == "loglpf":
+        if Path(args[0]).stem == "loglpf" and Path(args[0]).is_file():
             # the budget is read before anything is written, so a missing prediction writes nothing
-            from .loglpf import budget_of
-
             report = budget_of(args[0], args[1])
         write_cell(*args)
         if report:

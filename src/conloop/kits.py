@@ -211,4 +211,4 @@ def get_kit(name: str) -> Kit:
         return KITS[name]
     except KeyError:
         raise ConloopError(
-            f"unknown kit {name!r}: conloop knows {', '.join(sorted(KITS))}") from None
+            f"unknown kit {name!r}: conloop knows {', '.join(sorted(KITS))}; name one of them") from None

@@ -27,10 +27,11 @@ low-voltage-cascode diode; the bias mirror's outputs (Np, Nq, N2o) sit at Nd's d
 ibias node; every pmos unit is the lower half of a self-cascode, so every pmos V_SD is U_T ln(1 + S_top /
 S_unit), a few U_T, at every current (no fixed bias: no capacity limit, no start-up latch).
 
-Hdl21 7.0.0 pitfalls (architecture, section 3, and generate.py): each kit's own primitive with its own
-parameter class; and (e), found here: sky130_hdl21's MIM writes its multiplier as `mf`, which the kit's
-subcircuit does not have, so ngspice takes one unit and says nothing. The SKY130 MIM is therefore this
-module's own external module with `m` and `mult` (mismatch follows `mult`, as for the fets).
+Hdl21 7.0.0 pitfalls (architecture, section 3, and primitives.py, which holds each kit's devices): each
+kit's own primitive with its own parameter class; and (e), found here: sky130_hdl21's MIM writes its
+multiplier as `mf`, which the kit's subcircuit does not have, so ngspice takes one unit and says nothing.
+The SKY130 MIM is therefore conloop's own external module with `m` and `mult` (mismatch follows `mult`, as
+for the fets).
 """
 
 from __future__ import annotations
@@ -42,8 +43,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ConloopError
-from .kits import Kit, get_kit
+from . import ConloopError, primitives
+from .files import write_all
+from .kits import KITS, Kit, get_kit
 from .tomlout import dumps
 
 PORTS = ("vdd", "vss", "ibias", "iin", "iout")
@@ -220,9 +222,10 @@ def _size(table, what: str, src: str) -> Size:
 
 
 def load_design(path: str | Path, kit: str) -> LoglpfDesign:
-    """Read one kit's loglpf design; a missing device, a count that is not a whole positive number or any
-    other garbled entry is a ConloopError that names it."""
+    """Read one kit's loglpf design; an unknown kit (named with the kits there are), a missing device, a count
+    that is not a whole positive number or any other garbled entry is a ConloopError that names it."""
     src = str(path)
+    get_kit(kit)
     data = _read_toml(Path(path), "design file")
     if kit not in data:
         raise ConloopError(f"{src}: no [{kit}] section: run conloop synth filters/loglpf.toml --kit {kit}")
@@ -263,27 +266,60 @@ def load_design(path: str | Path, kit: str) -> LoglpfDesign:
     return LoglpfDesign(kit, unit_n, unit_p, counts, gates, side, c1, c2, digest)
 
 
+def circuit_keys(style: str) -> tuple[str, ...]:
+    """Every key a circuit file's section of this style must hold: the style, its sizes, its numbers and
+    the nodeset (a size's `flavor` is the one optional word, inside a size)."""
+    return ("diodes", *STYLE_SIZES[style], *STYLE_NUMBERS[style], "nodeset")
+
+
 def load_circuit(path: str | Path, kit: str) -> Circuit:
-    """Read one kit's section of the circuit file: its style (`diodes`) and that style's sizes and numbers;
-    an unknown style and unknown or missing keys are errors."""
+    """Read one kit's section of the circuit file: its style (`diodes`) and that style's sizes, numbers and
+    nodeset. The whole file is checked first, so that a cut or mistyped file is refused whichever kit is
+    asked: every kit conloop knows (conloop.kits.KITS) has its section and no other section is there, and
+    each section holds every key of its style (circuit_keys) and no other; every missing or unknown section
+    and key is named in one message. Then every section's values are read (a size positive, a count whole,
+    the nodeset net = volts), the asked kit's first, and the asked kit's section is returned."""
     src = str(path)
+    get_kit(kit)                                     # an unknown kit is named with the kits there are
     data = _read_toml(Path(path), "circuit file")
-    if kit not in data:
-        raise ConloopError(f"{src}: no [{kit}] section: the circuit of loglpf on {kit} is not written yet")
-    sec = data[kit]
-    if not isinstance(sec, dict):
-        raise ConloopError(f"{src}: [{kit}] must be a table")
-    style = sec.get("diodes")
-    if style not in STYLES:
-        raise ConloopError(f"{src}: [{kit}] diodes = {style!r}: the generator builds {', '.join(STYLES)}")
-    keys = {"diodes", *STYLE_SIZES[style], *STYLE_NUMBERS[style]}
-    missing, extra = sorted(keys - set(sec)), sorted(set(sec) - keys - {"nodeset"})
-    if missing or extra:
-        raise ConloopError(f"{src}: [{kit}] ({style}) lacks {missing} or has unknown {extra}")
+    faults = [f"no [{name}] section" for name in KITS if name not in data]
+    unknown = sorted(set(data) - set(KITS))
+    if unknown:
+        faults.append(f"unknown {'entry' if len(unknown) == 1 else 'entries'} {', '.join(unknown)} (a section "
+                      f"a kit: {', '.join(KITS)})")
+    for name in (k for k in KITS if k in data):
+        sec = data[name]
+        if not isinstance(sec, dict):
+            faults.append(f"[{name}] must be a table")
+            continue
+        if "diodes" not in sec:
+            faults.append(f"[{name}] lacks diodes (the circuit style: {', '.join(STYLES)})")
+            continue
+        if sec["diodes"] not in STYLES:
+            faults.append(f"[{name}] diodes = {sec['diodes']!r}: the generator builds {', '.join(STYLES)}")
+            continue
+        keys = circuit_keys(sec["diodes"])
+        missing = [key for key in keys if key not in sec]
+        extra = sorted(set(sec) - set(keys))
+        if missing:
+            faults.append(f"[{name}] ({sec['diodes']}) lacks {', '.join(missing)}")
+        if extra:
+            faults.append(f"[{name}] ({sec['diodes']}) has the unknown {'key' if len(extra) == 1 else 'keys'} "
+                          f"{', '.join(extra)}")
+    if faults:
+        raise ConloopError(f"{src}: " + "; ".join(faults) + " (every key is required but a size's flavor; the "
+                           "keys of each style are listed in the file's head comment)")
+    circuits = {name: _circuit_section(data[name], name, src) for name in (kit, *(k for k in KITS if k != kit))}
+    return circuits[kit]
+
+
+def _circuit_section(sec: dict, kit: str, src: str) -> Circuit:
+    """One checked section's values (load_circuit checked its keys)."""
+    style = sec["diodes"]
     sizes = {key: _size(sec[key], f"{kit}.{key}", src) for key in STYLE_SIZES[style]}
     numbers = {key: _positive(sec[key], f"{kit}.{key}", src, whole=kind is int)
                for key, kind in STYLE_NUMBERS[style].items()}
-    nodeset = sec.get("nodeset", {})
+    nodeset = sec["nodeset"]
     if not isinstance(nodeset, dict) or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
                                                 and math.isfinite(v) for v in nodeset.values()):
         raise ConloopError(f"{src}: [{kit}] nodeset must be a table of net = volts, got {nodeset!r}")
@@ -503,53 +539,20 @@ def _cascode_units_for(design: LoglpfDesign, pd_units: int) -> int:
 
 # --- Hdl21 ----------------------------------------------------------------------------------------------
 
-def _sky130_mim():
-    """sky130_fd_pr__cap_mim_m3_1 with w, l (plain um), m and mult (pitfall e above)."""
-    import hdl21 as h
-
-    @h.paramclass
-    class MimParams:
-        w = h.Param(dtype=float, desc="width, um")
-        l = h.Param(dtype=float, desc="length, um")
-        m = h.Param(dtype=int, desc="units in parallel")
-        mult = h.Param(dtype=int, desc="units for mismatch, equal to m")
-
-    return h.ExternalModule(name="sky130_fd_pr__cap_mim_m3_1", desc="SKY130 MIM, m3 to capm",
-                            port_list=[h.Inout(name="c0"), h.Inout(name="c1")], paramtype=MimParams), MimParams
-
-
 def _mim(kit: Kit, side_um: float, count: int, cache: dict):
-    """The kit's MIM, `count` square units of side_um; one external module a netlist (cache)."""
-    if kit.name == "sky130":
-        if "mim" not in cache:
-            cache["mim"] = _sky130_mim()
-        mod, params = cache["mim"]
-        return mod(params(w=side_um, l=side_um, m=count, mult=count)), ("c0", "c1")
-    import ihp_hdl21 as pdk
-    from hdl21.prefix import µ
-
-    return pdk.primitives.CAP_CMIM(pdk.IhpCapParams(w=side_um * µ, l=side_um * µ, m=count)), ("p", "n")
+    """The kit's MIM, `count` square units of side_um, and its port names (primitives.mim: pitfall e)."""
+    return primitives.mim(kit, side_um, count, cache)
 
 
 def _transistor(kit: Kit, dev: Dev):
-    """The kit's own primitive for one transistor instance (pitfalls a to c: generate._primitive), SKY130's
-    low-threshold core device (nfet_01v8_lvt, pfet_01v8_lvt) for an lvt-flavoured one, or SG13G2's
-    thick-oxide device for an hv-flavoured one."""
-    from .generate import _primitive
-
-    if dev.flavor == "lv":
-        return _primitive(kit, dev.kind, dev.w_um, dev.l_um, dev.count)
-    if dev.flavor == "lvt":
-        if kit.name != "sky130":
-            raise ConloopError(f"{kit.name}: {dev.name} asks a low-threshold device, which only the SKY130 map has")
-        return _primitive(kit, dev.kind, dev.w_um, dev.l_um, dev.count, low_vt=True)
-    if kit.name != "sg13g2":
+    """The kit's own primitive for one transistor instance (primitives.transistor: pitfalls a to c): the
+    core device, SKY130's low-threshold core device (nfet_01v8_lvt, pfet_01v8_lvt) for an lvt-flavoured one,
+    or SG13G2's thick-oxide device for an hv-flavoured one; a flavour the kit lacks is refused by name."""
+    if dev.flavor == "lvt" and kit.name != "sky130":
+        raise ConloopError(f"{kit.name}: {dev.name} asks a low-threshold device, which only the SKY130 map has")
+    if dev.flavor == "hv" and kit.name != "sg13g2":
         raise ConloopError(f"{kit.name}: {dev.name} asks a thick-oxide device, which only the SG13G2 map has")
-    import ihp_hdl21 as pdk
-    from hdl21.prefix import µ
-
-    mod = pdk.primitives.HV_NMOS if dev.kind == "nmos" else pdk.primitives.HV_PMOS
-    return mod(pdk.IhpMosHvParams(w=dev.w_um * µ, l=dev.l_um * µ, m=dev.count))
+    return primitives.transistor(kit, dev.kind, dev.w_um, dev.l_um, dev.count, dev.flavor)
 
 
 def loglpf_module(design: LoglpfDesign, circuit: Circuit, kit: Kit):
@@ -730,21 +733,51 @@ def bench_text(design: LoglpfDesign, circuit: Circuit, kit: Kit, source: str) ->
     return "\n".join(lines) + "\n"
 
 
+# the benches' bias: predict/loglpf_<kit>.toml's [bias], written again as .param lines in
+# predict/loglpf_<kit>.spice for the benches (conloop synth writes both)
+BIAS_PARAMS = ("ibias_300_na", "ibias_1k_na", "ibias_3k_na", "iq_over_io")
+
+
 def read_bias(kit: str, root: Path = Path(".")) -> dict[str, float]:
-    """The predicted ibias at 27 C (nA) from predict/loglpf_<kit>.toml."""
+    """The predicted ibias at 27 C (nA) from predict/loglpf_<kit>.toml, by bias point (300, 1k, 3k)."""
+    values = read_prediction(kit, root, BIAS_PARAMS[:3])
+    return {key: values[f"ibias_{key}_na"] for key in ("300", "1k", "3k")}
+
+
+def read_prediction(kit: str, root: Path = Path("."), bias: tuple[str, ...] = BIAS_PARAMS,
+                    predict: tuple[str, ...] = ()) -> dict[str, float]:
+    """The named entries of predict/loglpf_<kit>.toml's [bias] and [predict], each a positive finite number,
+    as one table; an unknown kit, a missing or garbled file, a missing entry or a value that is not positive
+    and finite is one ConloopError that names it and says to remake the file."""
+    get_kit(kit)
     path = Path(root) / "predict" / f"loglpf_{kit}.toml"
-    data = _read_toml(path, "prediction file")
+    remake = f"remake it with conloop synth filters/loglpf.toml --kit {kit}"
     try:
-        bias = data["bias"]
-        return {key: _positive(bias[f"ibias_{key}_na"], f"[bias] ibias_{key}_na", str(path))
-                for key in ("300", "1k", "3k")}
-    except (KeyError, TypeError) as err:
-        raise ConloopError(f"{path}: garbled [bias]: {err}") from None
+        data = _read_toml(path, "prediction file")
+    except ConloopError as err:
+        raise ConloopError(f"{err}; {remake}") from None
+    out = {}
+    for table, names in (("bias", bias), ("predict", predict)):
+        section = data.get(table) if names else {}
+        if not isinstance(section, dict):
+            raise ConloopError(f"{path}: no [{table}] table: {remake}")
+        missing = [name for name in names if name not in section]
+        if missing:
+            raise ConloopError(f"{path}: [{table}] lacks {', '.join(missing)}: {remake}")
+        for name in names:
+            value = section[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise ConloopError(f"{path}: [{table}] {name} = {value!r} is not a positive finite number: {remake}")
+            out[name] = float(value)
+    return out
 
 
 def budget_of(design_path: str | Path, kit_name: str, circuit_path: str | Path = CIRCUIT_PATH,
               root: Path = Path(".")) -> str:
-    """budget_report for a kit from the design, circuit and prediction files."""
+    """budget_report for a kit from the design, circuit and prediction files; an unknown kit is refused first,
+    by name, with the kits there are."""
+    get_kit(kit_name)
     return budget_report(load_design(design_path, kit_name), load_circuit(circuit_path, kit_name),
                          read_bias(kit_name, root))
 
@@ -767,22 +800,19 @@ def write_netlist(design_path: str | Path, kit_name: str, out: str | Path,
         f"  its drain, gate and source nets), generated by conloop.generate from {sources}; do not edit.",
         "  The loop-gain bench reads it (python -m conloop.loopgain, benches/loglpf_loop.sp)."])
     out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    targets = ((out, text), (out.with_name(out.stem + "_loads.toml"), load_text),
+    # the four together, whole or not at all
+    write_all(((out, text), (out.with_name(out.stem + "_loads.toml"), load_text),
                (out.with_name(out.stem + "_bench.spice"), bench),
-               (out.with_name(out.stem + "_loops.toml"), loop_text))
-    for path, body in targets:
-        path.with_suffix(path.suffix + ".tmp").write_text(body)
-    for path, _ in targets:
-        path.with_suffix(path.suffix + ".tmp").replace(path)
+               (out.with_name(out.stem + "_loops.toml"), loop_text)))
     return out
 
 
 def main(argv: list[str] | None = None) -> int:
-    """python -m conloop.loglpf budget KIT: the supply budget at the predicted bias."""
+    """python -m conloop.loglpf budget KIT: the supply budget at the predicted bias, from designs/loglpf.toml,
+    filters/loglpf_circuit.toml and predict/loglpf_KIT.toml."""
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 2 or args[0] != "budget":
-        print("usage: python -m conloop.loglpf budget KIT", file=sys.stderr)
+        print(f"usage: python -m conloop.loglpf budget KIT   (KIT: {', '.join(sorted(KITS))})", file=sys.stderr)
         return 2
     try:
         print(budget_of("designs/loglpf.toml", args[1]))

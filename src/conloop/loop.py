@@ -343,8 +343,16 @@ def _build(data: dict, about: str, src: str) -> Loop:
 
     currents = _table(data, "currents", src, required=True)
     neither = [dev for dev in currents if dev not in devices]
+    # the equation's names are checked first: a typo there (M33 for M3) leaves M3's current unplaced too,
+    # and the message names the typo where it stands
+    unplaced = [dev for dev in devices if dev not in currents]
+    if unplaced and neither:
+        raise ConloopError(f"{src}: [equation] names {unplaced}, which [currents] does not have, and "
+                           f"[currents] names {neither}, in neither clockwise nor counterclockwise: name each "
+                           f"device alike in both tables")
     if neither:
-        raise ConloopError(f"{src}: [currents] names {neither}, in neither clockwise nor counterclockwise")
+        raise ConloopError(f"{src}: [currents] names {neither}, in neither clockwise nor counterclockwise: "
+                           f"add it to [equation] or remove its current")
     for dev in devices:
         value = currents.get(dev)
         if value is None or (isinstance(value, str) and not value.strip()):

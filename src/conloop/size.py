@@ -1,7 +1,7 @@
 """Sizing: a translinear loop's unit device and unit counts, from its current-mode equation, to a 3-sigma
 target under an inversion-coefficient cap (architecture, section 5).
 
-    conloop size LOOPS/<name>.toml --kit K [-o designs/<name>.toml]
+    conloop size LOOPS/<name>.toml --kit K [--kit K2 | --kit K,K2] [-o designs/<name>.toml] [--no-write]
 
 Physics. In weak inversion a device's drain current at a given V_GS is I_0 exp(V_GS / (n U_T)) (the thesis,
 section 4.5.2), so a threshold error dV_T and a current-factor error dbeta/beta change it by
@@ -58,7 +58,8 @@ import numpy as np
 
 from . import ConloopError
 from .extract import load_params
-from .kits import Device, Kit, get_kit
+from .files import write_all
+from .kits import KITS, Device, Kit, get_kit
 from .loop import Loop, load_loop
 from .tomlout import dumps
 from .weak import thermal_voltage_v    # kT/q, the one definition the extraction uses too
@@ -483,69 +484,137 @@ def design_record(sizing: Sizing, loop: Loop) -> dict:
     }
 
 
-def write_design(sizing: Sizing, loop: Loop, loop_path: Path, out: Path) -> Path:
-    """Write (or update) the design file: the loop and its layout hints, and this kit's unit and counts.
-    Another kit's section already in the file is kept, if it was made from the same loop file."""
+def _kits_command(loop_path, kits, out=None) -> str:
+    """The one command that sizes `kits` together (every section written at once)."""
+    return (f"conloop size {loop_path} " + " ".join(f"--kit {k}" for k in kits)
+            + (f" -o {out}" if out is not None else ""))
+
+
+def design_text(sizings: list[Sizing], loop: Loop, loop_path: Path, out: Path) -> str:
+    """The design file's text: the loop and its layout hints, and each sized kit's unit and counts.
+
+    A kit's section already in `out` that is not remade here is kept if it was made from the same loop
+    file and layout. A file made from another loop or layout (a changed lambda, say) is refused, unless
+    this command remakes every kit section it holds: then nothing of it is kept. A garbled file is
+    refused unless every kit conloop knows is remade. Each refusal says how to go on."""
     import tomllib
 
     out = Path(out)
+    remade = {sz.kit for sz in sizings}
+    every = _kits_command(loop_path, list(KITS), out)
     data: dict = {}
     if out.is_file():
         try:
-            data = tomllib.loads(out.read_text())
-        except tomllib.TOMLDecodeError as err:
-            raise ConloopError(f"{out}: garbled design file: {err}") from None
+            data = tomllib.loads(out.read_text(encoding="utf-8"))
+        except (UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
+            if not set(KITS) <= remade:
+                raise ConloopError(f"{out}: garbled design file: {err}. To go on: remake every kit's section in "
+                                   f"one command ({every}), or size into another file (-o NEW.toml), or "
+                                   f"print without writing (--no-write)") from None
     loop_record = {"name": loop.name, "file": str(loop_path), "lambda": str(loop.lam)}
+    held = [k for k in data if k not in ("loop", "layout")]
     if data and (data.get("loop") != loop_record or data.get("layout") != dict(loop.layout)):
-        raise ConloopError(f"{out}: made from another loop or layout ({data.get('loop')}, {data.get('layout')}) "
-                           f"than {loop_path} ({loop_record}, {loop.layout}): remake every kit's section")
+        if not set(held) <= remade:
+            kits = [k for k in KITS if k in remade or k in held] + sorted(set(held) - set(KITS))
+            old = {**{f"loop.{k}": v for k, v in dict(data.get("loop") or {}).items()},
+                   **{f"layout.{k}": v for k, v in dict(data.get("layout") or {}).items()}}
+            now = {**{f"loop.{k}": v for k, v in loop_record.items()},
+                   **{f"layout.{k}": v for k, v in dict(loop.layout).items()}}
+            differ = "; ".join(f"{k} = {old.get(k, '(none)')} there, {now.get(k, '(none)')} from {loop_path}"
+                               for k in dict.fromkeys([*old, *now]) if old.get(k) != now.get(k))
+            raise ConloopError(
+                f"{out}: made from another loop or layout ({differ}); it holds the sections {', '.join(held)} "
+                f"and this command remakes only {', '.join(sorted(remade))}, so the file would mix two loops. "
+                f"To go on: remake every section in one command ({_kits_command(loop_path, kits, out)}), or size into "
+                f"another file (-o NEW.toml), or print without writing (--no-write), or remove {out} first")
+        data = {}                           # every section it holds is remade: nothing of it is kept
     kits = {k: v for k, v in data.items() if k not in ("loop", "layout")}
-    kits[sizing.kit] = design_record(sizing, loop)
+    for sizing in sizings:
+        kits[sizing.kit] = design_record(sizing, loop)
     record = {"loop": loop_record, "layout": dict(loop.layout), **dict(sorted(kits.items()))}
     commands = [f"conloop size {loop_path} --kit {k}" for k in sorted(kits)]
-    text = dumps(record, header=[
+    return dumps(record, header=[
         f"{loop.name}: generated by the sizer (src/conloop/size.py), do not edit; remake with",
         *[f"  {c}" for c in commands],
         f"from {loop_path} and each kit's parameter file (named in its [<kit>.sizing]).",
         "Each kit's section holds its unit device and unit counts; the layout hints are the loop file's."])
-    tmp = out.with_suffix(".toml.tmp")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp.write_text(text)
-    tmp.replace(out)
-    return out
+
+
+def write_design(sizings: Sizing | list[Sizing], loop: Loop, loop_path: Path, out: Path) -> Path:
+    """Write (or update) the design file with one or more kits' sections (design_text), whole or not at
+    all (conloop.files)."""
+    sizings = [sizings] if isinstance(sizings, Sizing) else list(sizings)
+    text = design_text(sizings, loop, Path(loop_path), Path(out))
+    return write_all({Path(out): text})[0]
+
+
+def kit_names(words: list[str] | str) -> list[str]:
+    """The kits a command asks (conloop size, conloop synth): each --kit word, a comma list allowed, in
+    order, once each; an unknown name is refused naming the kits conloop knows (conloop.kits.KITS)."""
+    words = [words] if isinstance(words, str) else list(words)
+    names = [name.strip() for word in words for name in word.split(",")]
+    if not names or any(not name for name in names):
+        raise ConloopError(f"no kit named in {','.join(words)!r}: conloop knows {', '.join(sorted(KITS))}")
+    for name in names:
+        get_kit(name)
+    return list(dict.fromkeys(names))
+
+
+def run_kits(loop_path: Path, kits: list[str] | str, out: Path | None = None, params_root: Path = Path("kits"),
+             write: bool = True) -> list[Sizing]:
+    """`conloop size` for one or more kits: load, size every kit, then write every section together. Any
+    refusal raises before anything is written."""
+    names = kit_names(kits)
+    loop = load_loop(loop_path)
+    if loop.device not in ("nmos", "pmos"):
+        raise ConloopError(f"{loop_path}: device {loop.device!r} is neither nmos nor pmos")
+    sizings = []
+    for name in names:
+        kit = get_kit(name)
+        device = next((d for d in kit.devices.values() if (d.polarity > 0) == (loop.device == "nmos")), None)
+        if device is None:
+            raise ConloopError(f"{loop_path}: {name} has no {loop.device} in conloop's kit map")
+        sizings.append(size_loop(loop, kit, device_params(kit, device, params_root)))
+    if write:
+        write_design(sizings, loop, Path(loop_path), out or Path("designs") / f"{loop.name}.toml")
+    return sizings
 
 
 def run(loop_path: Path, kit_name: str, out: Path | None = None, params_root: Path = Path("kits"),
         write: bool = True) -> Sizing:
-    """`conloop size`: load, size, print, write. Any refusal raises before anything is written."""
-    kit = get_kit(kit_name)
-    loop = load_loop(loop_path)
-    device = next((d for d in kit.devices.values() if (d.polarity > 0) == (loop.device == "nmos")), None)
-    if device is None or loop.device not in ("nmos", "pmos"):
-        raise ConloopError(f"{loop_path}: device {loop.device!r} is neither nmos nor pmos")
-    params = device_params(kit, device, params_root)
-    sizing = size_loop(loop, kit, params)
-    if write:
-        write_design(sizing, loop, Path(loop_path), out or Path("designs") / f"{loop.name}.toml")
-    return sizing
+    """`conloop size` for one kit (run_kits)."""
+    return run_kits(loop_path, [kit_name], out, params_root, write)[0]
 
 
 def main(argv: list[str] | None = None) -> int:
     import argparse
 
-    parser = argparse.ArgumentParser(prog="conloop size")
-    parser.add_argument("loop")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("-o", "--out")
-    parser.add_argument("--no-write", action="store_true")
+    parser = argparse.ArgumentParser(
+        prog="conloop size",
+        description="Size a translinear loop's unit device and unit counts from its current-mode equation, "
+                    "to its 3-sigma target under its IC cap, for one or more kits; print the sizing and "
+                    "write each kit's section of the design file.",
+        epilog="Several kits in one command are sized first and written together: a refusal writes nothing. "
+               "A design file made from another loop or layout is only replaced when the command remakes "
+               "every kit section it holds. Example: conloop size loops/tlquad.toml --kit sky130 --kit sg13g2")
+    parser.add_argument("loop", help="the loop file (e.g. loops/tlquad.toml)")
+    parser.add_argument("--kit", action="append", required=True, metavar="KIT",
+                        help=f"a kit to size for: {', '.join(KITS)}; repeat it (or give a comma list, "
+                             f"--kit {','.join(KITS)}) for several kits in one command")
+    parser.add_argument("-o", "--out", metavar="DESIGN.toml",
+                        help="the design file to write or update (default: designs/<the loop's name>.toml, "
+                             "e.g. designs/tlquad.toml); its other kits' sections are kept")
+    parser.add_argument("--no-write", action="store_true", help="size and print; write no file")
     args = parser.parse_args(argv)
     try:
-        sizing = run(Path(args.loop), args.kit, Path(args.out) if args.out else None, write=not args.no_write)
+        sizings = run_kits(Path(args.loop), args.kit, Path(args.out) if args.out else None,
+                           write=not args.no_write)
     except ConloopError as err:
         print(f"conloop size: {err}", file=sys.stderr)
         return 1
-    print(table(sizing))
-    print(f"sized in {sizing.seconds * 1e3:.0f} ms")
+    for sizing in sizings:
+        print(table(sizing))
+        print(f"sized in {sizing.seconds * 1e3:.0f} ms")
     return 0
 
 

@@ -23,6 +23,12 @@ from . import ConloopError
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b|\b(Error|ERROR):")  # ngspice writes errors so; titles may say "error"
 FAILED_MEASURE = re.compile(r"^\s*meas(ure)?\b.*\bfailed!?\s*$", re.IGNORECASE)
+# A line that says why a run failed: ngspice prints the cause ("Undefined parameter [ibias_300_na]",
+# "could not find a valid modelname", "unknown subckt") before its closing "ERROR: fatal error in ngspice",
+# which names none. The deck's title (echoed as "Circuit: ...") and warnings may say "error" and are not it.
+CAUSE_LINE = re.compile(r"error|undefined|not found|fatal|unknown|could not|cannot", re.IGNORECASE)
+GENERIC_FATAL = re.compile(r"fatal error in ngspice", re.IGNORECASE)
+NOT_A_CAUSE = re.compile(r"^(Circuit:|Warning\b|Note:|--- stderr ---$)", re.IGNORECASE)
 
 
 # The start-up lines of every run, as signoff writes them before a kit's own (init_lines); signoff's
@@ -67,15 +73,30 @@ def parse_figures(text: str, names: tuple[str, ...] | list[str], where: str = "r
     return figures
 
 
+def first_error_line(text: str) -> str | None:
+    """The first line of a run's output that names why it failed (CAUSE_LINE), other than ngspice's generic
+    "fatal error in ngspice"; None when there is none."""
+    for line in text.splitlines():
+        line = line.strip()
+        if line and CAUSE_LINE.search(line) and not GENERIC_FATAL.search(line) and not NOT_A_CAUSE.match(line):
+            return line
+    return None
+
+
 def check_output(stdout: str, stderr: str, returncode: int, where: str) -> None:
-    """Raise on any ngspice error line, failed measure or non-zero exit."""
-    for line in (stderr + "\n" + stdout).splitlines():
+    """Raise on any ngspice error line, failed measure or non-zero exit; where ngspice's line is only its
+    generic fatal error, the message gives the first line that names the cause."""
+    text = stderr + "\n" + stdout
+    for line in text.splitlines():
         if ERROR_LINE.search(line):
-            raise SpiceError(f"{where}: ngspice: {line.strip()}")
+            cause = first_error_line(text) if GENERIC_FATAL.search(line) else None
+            said = f"{cause} (the first error line; ngspice ended with '{line.strip()}')" if cause else line.strip()
+            raise SpiceError(f"{where}: ngspice: {said}")
         if FAILED_MEASURE.search(line):
             raise SpiceError(f"{where}: failed measure: {line.strip()}")
     if returncode != 0:
-        raise SpiceError(f"{where}: ngspice exited with {returncode}")
+        cause = first_error_line(text)
+        raise SpiceError(f"{where}: ngspice exited with {returncode}" + (f": {cause}" if cause else ""))
 
 
 def with_seed(deck: str, seed: int) -> str:

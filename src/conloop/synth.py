@@ -1,6 +1,9 @@
 """Synthesis of the log-domain Butterworth low-pass: state equations, translinear loops, sizes, bias.
 
-    conloop synth filters/loglpf.toml --kit K [--no-write]
+    conloop synth filters/loglpf.toml --kit K [--kit K2 | --kit K,K2] [--no-write]
+
+Several kits in one command are synthesised first and their files written together (conloop.files):
+a refusal for any kit writes nothing (make synth).
 
 Physics (the thesis, chapter 4 and appendix A.3.1; architecture, section 4). The prototype
 H(s) = 1 / (2 s^2 tau^2 + 2 s tau + 1) is written as two first-order state equations in the currents
@@ -56,17 +59,18 @@ import numpy as np
 import sympy as sp
 
 from . import ConloopError
-from .kits import get_kit
+from .files import write_all
+from .kits import KITS, get_kit
 from .loop import Loop, load_loop, pick_largest
-from .size import (MARGIN, Sizer, TEMP_C, check, device_params, evaluate, size_loop, unit_counts)
+from .size import (MARGIN, Sizer, TEMP_C, check, device_params, evaluate, kit_names, size_loop, unit_counts)
 from .tomlout import dumps
 from .weak import thermal_voltage_v
 
 T0_K = 273.15
 DB_PER_NEPER = 20 / math.log(10)
 FILTER_KEYS = {"name", "prototype", "cutoff", "bias", "signal", "temperature"}
-KIT_KEYS = {"iq_na", "capacitor", "mim_unit_um", "mim_share_min", "vsb_v", "lifted_diodes", "ic_max",
-            "leak_share_max_pct"}
+KIT_KEYS = ("iq_na", "capacitor", "mim_unit_um", "mim_share_min", "vsb_v", "lifted_diodes", "ic_max",
+            "leak_share_max_pct")          # a kit's section: every one, in the filter file's order
 U_MAX = 4.0                  # the loop files' frequency signal u = f / f_c runs 0 .. U_MAX
 CLASS_A_POINTS = 4001        # the frequency grid of the class-A sweep, 0 .. U_MAX
 LOOP_A_FC_PCT = 5.0          # loop A's error moves f_c by half of it: sized so that 3 sigma(f_c) stays within
@@ -112,13 +116,13 @@ def load_filter(path: str | Path, as_path: str | None = None) -> Filter:
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
         raise ConloopError(f"{path}: cannot read the filter file: {err}") from None
     src = str(path)
-    known = FILTER_KEYS | {"sky130", "sg13g2"}
-    extra = sorted(set(data) - known)
+    extra = sorted(set(data) - FILTER_KEYS - set(KITS))
     if extra:
-        raise ConloopError(f"{src}: unknown entries {extra} (a filter file has {sorted(known)})")
-    for key in FILTER_KEYS:
-        if key not in data:
-            raise ConloopError(f"{src}: missing entry {key!r}")
+        raise ConloopError(f"{src}: unknown entries {extra} (a filter file has {sorted(FILTER_KEYS)} and a "
+                           f"section for each kit it is synthesised for: {', '.join(KITS)})")
+    missing = sorted(FILTER_KEYS - set(data))
+    if missing:
+        raise ConloopError(f"{src}: lacks {', '.join(missing)} (a filter file has {', '.join(sorted(FILTER_KEYS))})")
     proto = _table(data, "prototype", src)
     if proto.get("family") != "butterworth" or proto.get("response") != "lowpass":
         raise ConloopError(f"{src}: [prototype] must be a butterworth lowpass (the state equations of the thesis, "
@@ -148,14 +152,17 @@ def load_filter(path: str | Path, as_path: str | None = None) -> Filter:
     if t_min > t_max:
         raise ConloopError(f"{src}: [temperature] min_c is above max_c")
     kits = {}
-    for kit in ("sky130", "sg13g2"):
+    for kit in KITS:
         if kit not in data:
             continue
         table = _table(data, kit, src)
-        extra = sorted(set(table) - KIT_KEYS)
-        missing = sorted(KIT_KEYS - set(table))
-        if extra or missing:
-            raise ConloopError(f"{src}: [{kit}] has unknown {extra} or lacks {missing} (it has {sorted(KIT_KEYS)})")
+        missing = [key for key in KIT_KEYS if key not in table]
+        extra = sorted(set(table) - set(KIT_KEYS))
+        if missing or extra:
+            faults = ([f"lacks {', '.join(missing)}"] if missing else []) + (
+                [f"has the unknown {'key' if len(extra) == 1 else 'keys'} {', '.join(extra)}"] if extra else [])
+            raise ConloopError(f"{src}: [{kit}] {' and '.join(faults)} (a kit's section holds each of "
+                               f"{', '.join(KIT_KEYS)})")
         if table["capacitor"] not in ("gates", "sources"):
             raise ConloopError(f"{src}: [{kit}] capacitor must be gates or sources, got {table['capacitor']!r}")
         if table["capacitor"] != "gates":
@@ -523,10 +530,13 @@ def synthesize(flt: Filter, kit_name: str, params_root: Path = Path("kits"), spe
     pass sizes over the predicted range (bias_ratio), and a range still short of it is an error."""
     from .caps import gate_cap_f, gate_leak_a, load_caps, mim_cap_f
 
+    kit = get_kit(kit_name)                       # an unknown kit is named as such first, with the kits there are
     if kit_name not in flt.kits:
-        raise ConloopError(f"{flt.path}: no [{kit_name}] section: the capacitor and bias choices of that kit")
+        raise ConloopError(f"{flt.path}: no [{kit_name}] section: {kit_name} is a kit conloop knows, but the filter "
+                           f"file holds no choices for it (it has sections for "
+                           f"{', '.join(flt.kits) or 'no kit'}); add a [{kit_name}] section with "
+                           f"{', '.join(KIT_KEYS)}, or synthesise for a kit it has")
     choice = flt.kits[kit_name]
-    kit = get_kit(kit_name)
     nmos, pmos = (next(d for d in kit.devices.values() if d.polarity == pol) for pol in (+1, -1))
     params = {"n": device_params(kit, nmos, params_root), "p": device_params(kit, pmos, params_root)}
     caps = load_caps(kit_name, params_root)
@@ -966,41 +976,53 @@ def design_record(r: Result) -> dict:
     }
 
 
-def write(r: Result, root: Path = Path(".")) -> list[Path]:
-    """The loop files, the design's kit section and the prediction file; nothing before all succeeded."""
-    f = r.flt
-    command = f"conloop synth {f.path} --kit {r.kit}"
-    out = []
-    for name, text in r.loop_texts.items():
-        path = root / "loops" / f"{f.name}_{name}_{r.kit}.toml"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        out.append(path)
+def texts(results: "Result | list[Result]", root: Path = Path(".")) -> dict[Path, str]:
+    """Every file the results make, by path (under root): each kit's loop files, prediction and bias, and
+    the design file with each kit's section. Another kit's section already in the design file is kept; a
+    garbled design file is refused unless every kit conloop knows is remade."""
+    results = [results] if isinstance(results, Result) else list(results)
+    if not results:
+        raise ConloopError("nothing synthesised to write")
+    out: dict[Path, str] = {}
+    f = results[0].flt
+    for r in results:
+        command = f"conloop synth {r.flt.path} --kit {r.kit}"
+        for name, text in r.loop_texts.items():
+            out[root / "loops" / f"{r.flt.name}_{name}_{r.kit}.toml"] = text
+        record = prediction_record(r)
+        out[root / "predict" / f"{r.flt.name}_{r.kit}.toml"] = dumps(record, header=[
+            f"{r.flt.name} on {r.kit}: the synthesis's prediction, generated, do not edit; remake with", f"  {command}",
+            "The benches read the bias from here (architecture, section 6); fault builds never remake it."])
+        out[root / "predict" / f"{r.flt.name}_{r.kit}.spice"] = bench_params(
+            record, f"predict/{r.flt.name}_{r.kit}.toml", command)
     design = root / "designs" / f"{f.name}.toml"
+    remade = {r.kit for r in results}
     data = {}
     if design.is_file():
-        data = tomllib.loads(design.read_text())
-    data = {k: v for k, v in data.items() if k in ("sky130", "sg13g2")}
-    data[r.kit] = design_record(r)
+        try:
+            data = tomllib.loads(design.read_text(encoding="utf-8"))
+        except (UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
+            if not set(KITS) <= remade:
+                raise ConloopError(
+                    f"{design}: garbled design file: {err}. To go on: remake every kit in one command (conloop "
+                    f"synth {f.path} {' '.join(f'--kit {k}' for k in KITS)}), or print without writing "
+                    f"(--no-write)") from None
+    data = {k: v for k, v in data.items() if k in KITS}
+    for r in results:
+        data[r.kit] = design_record(r)
     kits = sorted(data)
-    design.parent.mkdir(parents=True, exist_ok=True)
-    design.write_text(dumps(dict(sorted(data.items())), header=[
+    out[design] = dumps(dict(sorted(data.items())), header=[
         f"{f.name}: generated by conloop synth (src/conloop/synth.py), do not edit; remake with",
         *[f"  conloop synth {f.path} --kit {k}" for k in kits],
         "Each kit's section: one nmos and one pmos unit, every device's units (each at I_o / 2 at dc), the",
-        "devices whose gates load the capacitor nodes, the MIM, and each loop's own sizing by conloop size."]))
-    out.append(design)
-    pred = root / "predict" / f"{f.name}_{r.kit}.toml"
-    pred.parent.mkdir(parents=True, exist_ok=True)
-    record = prediction_record(r)
-    pred.write_text(dumps(record, header=[
-        f"{f.name} on {r.kit}: the synthesis's prediction, generated, do not edit; remake with", f"  {command}",
-        "The benches read the bias from here (architecture, section 6); fault builds never remake it."]))
-    out.append(pred)
-    bias = root / "predict" / f"{f.name}_{r.kit}.spice"
-    bias.write_text(bench_params(record, f"predict/{f.name}_{r.kit}.toml", command))
-    out.append(bias)
+        "devices whose gates load the capacitor nodes, the MIM, and each loop's own sizing by conloop size."])
     return out
+
+
+def write(results: "Result | list[Result]", root: Path = Path(".")) -> list[Path]:
+    """The loop files, the design's kit sections and the prediction files of one or more kits (texts),
+    whole or not at all (conloop.files): nothing is written unless every text was made and written."""
+    return write_all(texts(results, root))
 
 
 def bench_params(record: dict, source: str, command: str) -> str:
@@ -1015,34 +1037,56 @@ def bench_params(record: dict, source: str, command: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(path: Path, kit: str, write_files: bool = True, root: Path = Path(".")) -> Result:
-    """`conloop synth`: the filter file (a path from root), synthesised for one kit; written when asked."""
+def run_kits(path: Path, kits: "list[str] | str", write_files: bool = True,
+             root: Path = Path(".")) -> list[Result]:
+    """`conloop synth`: the filter file (a path from root) synthesised for each kit asked (size.kit_names:
+    repeated or comma-listed, each known), then every kit's files written together when asked; a refusal
+    for any kit writes nothing."""
+    names = kit_names(kits)
     flt = load_filter(root / path, as_path=str(path))
-    result = synthesize(flt, kit, params_root=root / "kits", spec_root=root / "signoff", loops_root=root / "loops")
-    result.sim = second_simulation(result)
-    failed = [name for name, ok in result.sim["checks"].items() if not ok]
-    if failed:
-        raise ConloopError(f"{kit}: the second simulation (conloop.synthsim) disagrees with the synthesis on "
-                           f"{', '.join(failed)}:\n{report(result)}")
+    results = []
+    for kit in names:
+        result = synthesize(flt, kit, params_root=root / "kits", spec_root=root / "signoff", loops_root=root / "loops")
+        result.sim = second_simulation(result)
+        failed = [name for name, ok in result.sim["checks"].items() if not ok]
+        if failed:
+            raise ConloopError(f"{kit}: the second simulation (conloop.synthsim) disagrees with the synthesis on "
+                               f"{', '.join(failed)}:\n{report(result)}")
+        results.append(result)
     if write_files:
-        write(result, root)
-    return result
+        write(results, root)
+    return results
+
+
+def run(path: Path, kit: str, write_files: bool = True, root: Path = Path(".")) -> Result:
+    """`conloop synth` for one kit (run_kits)."""
+    return run_kits(path, [kit], write_files, root)[0]
 
 
 def main(argv: list[str] | None = None) -> int:
     import argparse
 
-    parser = argparse.ArgumentParser(prog="conloop synth")
-    parser.add_argument("filter")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--no-write", action="store_true")
+    parser = argparse.ArgumentParser(
+        prog="conloop synth",
+        description="Synthesise the log-domain Butterworth low-pass from its filter file for one or more kits: "
+                    "its loops, unit sizes, MIM, bias and predictions. Prints each kit's figures and writes, "
+                    "under the folder it runs in (the project's root), loops/<name>_<loop>_<kit>.toml, each "
+                    "kit's section of designs/<name>.toml, predict/<name>_<kit>.toml and "
+                    "predict/<name>_<kit>.spice (<name> the filter's name, e.g. loglpf).",
+        epilog="Several kits in one command are synthesised first and written together: a refusal for any kit "
+               "writes nothing. Example (make synth): conloop synth filters/loglpf.toml --kit sky130 --kit sg13g2")
+    parser.add_argument("filter", help="the filter file (e.g. filters/loglpf.toml)")
+    parser.add_argument("--kit", action="append", required=True, metavar="KIT",
+                        help=f"a kit to synthesise for: {', '.join(KITS)}; repeat it (or give a comma list, "
+                             f"--kit {','.join(KITS)}) for several kits in one command")
+    parser.add_argument("--no-write", action="store_true", help="synthesise and print; write no file")
     args = parser.parse_args(argv)
     try:
-        result = run(Path(args.filter), args.kit, write_files=not args.no_write)
+        results = run_kits(Path(args.filter), args.kit, write_files=not args.no_write)
     except ConloopError as err:
         print(f"conloop synth: {err}", file=sys.stderr)
         return 1
-    print(report(result))
+    print("\n".join(report(result) for result in results))
     return 0
 
 
