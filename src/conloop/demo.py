@@ -12,12 +12,12 @@ from __future__ import annotations
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import ConloopError
 from .bench import bench_job
+from .files import read_text, read_toml
 from .generate import write_cell
 from .kits import KITS, get_kit
 from .loglpf import BIAS_PARAMS, CIRCUIT_PATH, load_circuit, load_design, read_prediction
@@ -77,15 +77,6 @@ class Row:
         return (self.lo is None or value >= self.lo) and (self.hi is None or value <= self.hi)
 
 
-def _read_toml(path: Path, what: str) -> dict:
-    try:
-        return tomllib.loads(Path(path).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ConloopError(f"{path}: no such {what}") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
-        raise ConloopError(f"{path}: cannot read the {what}: {err}") from None
-
-
 def _limit(spec: dict, key: str, where: str) -> float | None:
     value = spec.get(key)
     if value is None:
@@ -99,13 +90,13 @@ def spec_rows(config: Path, bench: str, corner: str = "tt", root: Path = Path(".
     """The rows of a sign-off configuration and the specification it includes whose figure is `bench.<name>`
     and which hold at `corner` (a row with no `corners` holds at every corner), in file order; a missing or
     garbled file or row is a ConloopError that names it."""
-    conf = _read_toml(config, "sign-off configuration")
+    conf = read_toml(config, "sign-off configuration")
     includes = conf.get("include", [])
     includes = [includes] if isinstance(includes, str) else includes
     if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
         raise ConloopError(f"{config}: include must be a file name or a list of them, got {includes!r}")
     # the specification's rows first, then the configuration's own (the project's rows beside them)
-    sources = [(Path(root) / name, _read_toml(Path(root) / name, "specification")) for name in includes]
+    sources = [(Path(root) / name, read_toml(Path(root) / name, "specification")) for name in includes]
     sources.append((config, conf))
     rows = []
     for path, data in sources:
@@ -139,12 +130,7 @@ def spec_rows(config: Path, bench: str, corner: str = "tt", root: Path = Path(".
 
 def pending_keys(path: Path = PENDING) -> set[str]:
     """The keys of the pending list (the first word of each line; '#' starts a comment line)."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise ConloopError(f"{path}: no such pending list") from None
-    except (OSError, UnicodeDecodeError) as err:
-        raise ConloopError(f"{path}: cannot read the pending list: {err}") from None
+    text = read_text(path, "pending list")
     return {line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")}
 
 
@@ -247,11 +233,9 @@ def check_bench_bias(path: Path, expect: dict[str, float], kit: str) -> None:
     file, a missing, repeated or garbled line, or a value that differs is a ConloopError that names it."""
     remake = f"remake both with conloop synth filters/loglpf.toml --kit {kit}"
     try:
-        text = Path(path).read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise ConloopError(f"{path}: no such file of the benches' bias: {remake}") from None
-    except (OSError, UnicodeDecodeError) as err:
-        raise ConloopError(f"{path}: cannot read the benches' bias: {err}") from None
+        text = read_text(path, "file of the benches' bias")
+    except ConloopError as err:
+        raise ConloopError(f"{err}: {remake}") from None
     lines: dict[str, list[str]] = {}
     for name, rest in PARAM.findall(text):
         lines.setdefault(name.lower(), []).append(rest)
@@ -282,7 +266,7 @@ def check_loglpf_inputs(kit_name: str) -> dict[str, float]:
     load_circuit(CIRCUIT_PATH, kit.name)
     values = read_prediction(kit.name, Path("."), BIAS_PARAMS, ("fc_1k_hz",))
     pred_path = Path("predict") / f"loglpf_{kit.name}.toml"
-    table = _read_toml(pred_path, "prediction file").get("filter")
+    table = read_toml(pred_path, "prediction file").get("filter")
     digest = table.get("sizes_digest") if isinstance(table, dict) else None
     if digest != design.sizes_digest:
         raise ConloopError(f"{pred_path}: sizes_digest {digest!r}, but {LOGLPF_DESIGN} [{kit.name}] has "

@@ -1,4 +1,8 @@
-"""Whole-or-nothing writes of generated files (designs, predictions, loop files, netlists, kit files).
+"""Reading the project's input files with one clear refusal, and whole-or-nothing writes of generated files
+(designs, predictions, loop files, netlists, kit files).
+
+`read_text` and `read_toml` turn a missing, unreadable or garbled file into one ConloopError that names the
+file and what it is ("no such design file").
 
 A command that makes several files renders every text first, then hands them all to `write_all`, which
 writes each to a temporary file beside its target (same folder, so the move is a rename on one file
@@ -12,12 +16,31 @@ from __future__ import annotations
 
 import itertools
 import os
+import tomllib
 from pathlib import Path
 from typing import Iterable, Mapping
 
 from . import ConloopError
 
 _COUNT = itertools.count()
+
+
+def read_text(path: str | Path, what: str) -> str:
+    """The text of an input file (UTF-8); a missing or unreadable one is a ConloopError naming `what`."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise ConloopError(f"{path}: no such {what}") from None
+    except (OSError, UnicodeDecodeError) as err:
+        raise ConloopError(f"{path}: cannot read the {what}: {err}") from None
+
+
+def read_toml(path: str | Path, what: str) -> dict:
+    """An input TOML file as a dict (read_text); garbled TOML is a ConloopError naming `what` too."""
+    try:
+        return tomllib.loads(read_text(path, what))
+    except tomllib.TOMLDecodeError as err:
+        raise ConloopError(f"{path}: cannot read the {what}: {err}") from None
 
 
 def _temporary(path: Path) -> Path:

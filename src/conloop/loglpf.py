@@ -39,12 +39,11 @@ from __future__ import annotations
 import io
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import ConloopError, primitives
-from .files import write_all
+from .files import read_toml, write_all
 from .kits import KITS, Kit, get_kit
 from .tomlout import dumps
 
@@ -195,15 +194,6 @@ class Circuit:
         raise AttributeError(key)
 
 
-def _read_toml(path: Path, what: str) -> dict:
-    try:
-        return tomllib.loads(Path(path).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ConloopError(f"{path}: no such {what}") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
-        raise ConloopError(f"{path}: cannot read the {what}: {err}") from None
-
-
 def _positive(value, what: str, src: str, whole: bool = False):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise ConloopError(f"{src}: {what} must be a positive number, got {value!r}")
@@ -226,7 +216,7 @@ def load_design(path: str | Path, kit: str) -> LoglpfDesign:
     that is not a whole positive number or any other garbled entry is a ConloopError that names it."""
     src = str(path)
     get_kit(kit)
-    data = _read_toml(Path(path), "design file")
+    data = read_toml(Path(path), "design file")
     if kit not in data:
         raise ConloopError(f"{src}: no [{kit}] section: run conloop synth filters/loglpf.toml --kit {kit}")
     sec = data[kit]
@@ -281,7 +271,7 @@ def load_circuit(path: str | Path, kit: str) -> Circuit:
     the nodeset net = volts), the asked kit's first, and the asked kit's section is returned."""
     src = str(path)
     get_kit(kit)                                     # an unknown kit is named with the kits there are
-    data = _read_toml(Path(path), "circuit file")
+    data = read_toml(Path(path), "circuit file")
     faults = [f"no [{name}] section" for name in KITS if name not in data]
     unknown = sorted(set(data) - set(KITS))
     if unknown:
@@ -753,7 +743,7 @@ def read_prediction(kit: str, root: Path = Path("."), bias: tuple[str, ...] = BI
     path = Path(root) / "predict" / f"loglpf_{kit}.toml"
     remake = f"remake it with conloop synth filters/loglpf.toml --kit {kit}"
     try:
-        data = _read_toml(path, "prediction file")
+        data = read_toml(path, "prediction file")
     except ConloopError as err:
         raise ConloopError(f"{err}; {remake}") from None
     out = {}
