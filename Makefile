@@ -3,7 +3,8 @@
 #                 below 3.13): the first of python3.12, python3.11, python3 on PATH that runs and is in range,
 #                 or PYTHON_BOOT=<python> (tools/pick_python.sh); made anew when its python is another one
 #   make demo     the main job: the 1 kHz filter for SKY130 netlisted from the committed design and circuit
-#                 files, its ac bench at tt, the predicted cutoffs beside the simulated (conloop demo)
+#                 files, its ac bench at tt, each row at tt with its limit, the predicted and simulated value,
+#                 met or missed (conloop demo, src/conloop/demo.py)
 #   make test     the unit tests
 #   make design   designs/tlquad.toml, the quad sized for both kits by conloop size from loops/tlquad.toml
 #   make size-time  the sizer's time for the quad (a benchmark, not a test)
