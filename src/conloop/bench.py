@@ -8,7 +8,9 @@ demo runs the very deck that signoff judges, at one corner of one kit.
 from __future__ import annotations
 
 import os
+import sys
 from pathlib import Path
+from typing import Callable
 
 from . import ConloopError
 from .kits import Corner, Kit
@@ -66,3 +68,16 @@ def signoff_deck(deck: str, header: Path, netlist: Path) -> str:
 def format_figures(fig: dict[str, float]) -> str:
     """A command bench's figures, one `name = value` line each (the name carries the unit)."""
     return "\n".join(f"{name} = {value:.6g}" for name, value in fig.items())
+
+
+def command_bench(prog: str, bench: str, work: Callable[[Path, Path, Path, int], dict[str, float]]) -> int:
+    """A command bench's main: `work(netlist, header, run folder, seed)` on signoff's inputs
+    (signoff_inputs), its figures printed one `name = value` line each, rc 0; a refusal, a missing file or a
+    garbled figure is one line `prog: ...` on stderr, rc 1."""
+    try:
+        fig = work(*signoff_inputs(bench))
+    except (ConloopError, OSError, ValueError) as err:
+        print(f"{prog}: {err}", file=sys.stderr)
+        return 1
+    print(format_figures(fig))
+    return 0

@@ -529,11 +529,6 @@ def _cascode_units_for(design: LoglpfDesign, pd_units: int) -> int:
 
 # --- Hdl21 ----------------------------------------------------------------------------------------------
 
-def _mim(kit: Kit, side_um: float, count: int, cache: dict):
-    """The kit's MIM, `count` square units of side_um, and its port names (primitives.mim: pitfall e)."""
-    return primitives.mim(kit, side_um, count, cache)
-
-
 def _transistor(kit: Kit, dev: Dev):
     """The kit's own primitive for one transistor instance (primitives.transistor: pitfalls a to c): the
     core device, SKY130's low-threshold core device (nfet_01v8_lvt, pfet_01v8_lvt) for an lvt-flavoured one,
@@ -562,7 +557,7 @@ def loglpf_module(design: LoglpfDesign, circuit: Circuit, kit: Kit):
     cache: dict = {}
     for dev in devices(design, circuit):
         if dev.kind == "mim":
-            inst, (top, bottom) = _mim(kit, dev.w_um, dev.count, cache)
+            inst, (top, bottom) = primitives.mim(kit, dev.w_um, dev.count, cache)
             m.add(inst(**{top: net(dev.d), bottom: net(dev.s)}), name=dev.name)
         else:
             m.add(_transistor(kit, dev)(d=net(dev.d), g=net(dev.g), s=net(dev.s), b=net(dev.b)), name=dev.name)

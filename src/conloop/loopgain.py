@@ -42,12 +42,12 @@ import cmath
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import ConloopError
-from .bench import format_figures, signoff_deck, signoff_inputs
+from .bench import command_bench, signoff_deck
+from .files import read_toml
 from .kits import get_kit
 from .loop import pick_smallest
 from .spice import Job, SpiceError, insert_at_marker, run
@@ -77,12 +77,7 @@ def read_loops(path: str | Path) -> tuple[str, str, list[Loop]]:
     """The kit, the cell and the loops of a loops file (conloop.loglpf.local_loops); a missing or garbled
     file, or a loop without its nets, is a ConloopError that names it."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ConloopError(f"{path}: no such loops file") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
-        raise ConloopError(f"{path}: cannot read the loops file: {err}") from None
+    data = read_toml(path, "loops file")
     try:
         kit, cell, entries = data["kit"], data["cell"], data["loop"]
         loops = [Loop(e["name"], e["drain"], e["gate"], e["source"], e.get("device", "")) for e in entries]
@@ -412,20 +407,17 @@ def main(argv: list[str] | None = None) -> int:
     if len(args) != 1:
         print("usage: python -m conloop.loopgain cells/<kit>/loglpf_loops.toml (run by signoff)", file=sys.stderr)
         return 2
-    try:
-        netlist, header, run_dir, seed = signoff_inputs("loop bench")
+
+    def work(netlist: Path, header: Path, run_dir: Path, seed: int) -> dict[str, float]:
         kit, cell, loops = read_loops(args[0])
-        folder = run_dir / "loop"
         probed = run_dir / "probed.spice"
         probed.write_text(probe_netlist(netlist.read_text(), cell, loops))
         deck = loop_signoff_deck((ROOT / DECK).read_text(), loops, header.resolve(), probed.resolve())
-        fig, rows = run_bench(deck, loops, folder, kit, seed)
+        fig, rows = run_bench(deck, loops, run_dir / "loop", kit, seed)
         (run_dir / "loops.txt").write_text("\n".join(rows) + "\n")
-    except (ConloopError, OSError, ValueError) as err:
-        print(f"loopgain: {err}", file=sys.stderr)
-        return 1
-    print(format_figures(fig))
-    return 0
+        return fig
+
+    return command_bench("loopgain", "loop bench", work)
 
 
 if __name__ == "__main__":

@@ -54,7 +54,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ConloopError
-from .bench import format_figures, signoff_deck, signoff_inputs
+from .bench import command_bench, signoff_deck
 from .kits import get_kit
 from .loop import pick_largest
 from .spice import Job, SpiceError, insert_at_marker, run_many, set_params
@@ -292,8 +292,8 @@ def main(argv: list[str] | None = None) -> int:
         print("usage: python -m conloop.powerup KIT [CELL] (run by signoff; CELL defaults to loglpf)", file=sys.stderr)
         return 2
     kit, cell = args[0], (args[1] if len(args) == 2 else CELL)
-    try:
-        netlist, header, folder, seed = signoff_inputs("power-up bench")
+
+    def work(netlist: Path, header: Path, folder: Path, seed: int) -> dict[str, float]:
         get_kit(kit)
         _, nets = inner_nets(netlist.read_text(), cell)
         template = (ROOT / DECK).read_text()
@@ -301,11 +301,9 @@ def main(argv: list[str] | None = None) -> int:
                             b, folder, kit, seed) for b in BIAS_POINTS}
         fig, rows = run_bench(jobs, nets)
         (folder / "powerup.txt").write_text("\n".join(rows) + "\n")
-    except (ConloopError, OSError, ValueError) as err:
-        print(f"powerup: {err}", file=sys.stderr)
-        return 1
-    print(format_figures(fig))
-    return 0
+        return fig
+
+    return command_bench("powerup", "power-up bench", work)
 
 
 if __name__ == "__main__":

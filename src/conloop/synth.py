@@ -59,7 +59,7 @@ import numpy as np
 import sympy as sp
 
 from . import ConloopError
-from .files import write_all
+from .files import read_toml, write_all
 from .kits import KITS, get_kit
 from .loop import Loop, load_loop, pick_largest
 from .size import (MARGIN, Sizer, TEMP_C, check, device_params, evaluate, kit_names, size_loop, unit_counts)
@@ -109,12 +109,7 @@ def load_filter(path: str | Path, as_path: str | None = None) -> Filter:
     """Read and check the hand-written filter file; any fault is a ConloopError naming it. The outputs
     name it as `as_path` (its path from the project's root) where given."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ConloopError(f"{path}: no such filter file") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
-        raise ConloopError(f"{path}: cannot read the filter file: {err}") from None
+    data = read_toml(path, "filter file")
     src = str(path)
     extra = sorted(set(data) - FILTER_KEYS - set(KITS))
     if extra:
