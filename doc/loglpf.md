@@ -23,6 +23,12 @@ Ports: `vdd`, `vss`, `ibias` (the one bias current, sunk into the block), `iin` 
 mean, into a low-impedance node), `iout` (output current, zero mean, out of a node the bench holds at
 mid-supply).
 
+The input's amplitude must stay within 0.9 Iq of the bias in use: the synthesis sizes the loops for it
+(filters/loglpf.toml [signal]; the class-A bound is 0.97 Iq, doc/synthesis.md, "The class-A bound"). A
+positive input far past that range, held, can leave the block at -40 C and 1.98 V in a second stable
+state, with X far above its point and the supply current over 1 uA, from which it does not return by
+itself ("Findings", "A second stable state"). A power-up from a dead supply does not reach that state.
+
 Sign (doc/design_review.rst, case 1): a positive current into `iin` gives a positive current out of
 `iout`; the dc gain is H(0) = +1, not -1. An output state taken straight from an NMOS drain against a
 PMOS replica of Iq inverts (it delivers Iq - I_out), so the output path restores the sign: Mout's
@@ -418,7 +424,7 @@ this change, the same day).
 | rolloff | at least 34 dB | 40.9 to 42.7 dB (42.2 to 45.1) | met |
 | offset (40 samples, mean +-3 s) | -5 to 5 % | -3.51 to 3.67 % | met |
 | offset_corners | -5 to 5 % | -0.134 to 0.349 % (-0.255 to 0.470) | met |
-| thd | at most 1 % | 0.441 to 0.495 % | met |
+| thd | at most 1 % | 0.441 to 0.495 % at the 1 kHz bias; fails at the 300 Hz bias at every corner | met at the 1 kHz bias |
 | supply / supply_3k | at most 1 uA | 0.187 to 0.288 / 0.602 to 0.930 uA (0.898 at ff_hot) | met |
 | va_tracking | at most 0.5 dB | no Verilog-A view yet | open |
 | loop_pm_300 / _1k / _3k | at least 45 deg | 54.0 to 55.8 / 52.7 to 55.2 / 51.9 to 55.5 deg (ff_cold) | met |
@@ -488,25 +494,49 @@ signoff/pending with their figures until then.
 - **ngspice and instance names**: ngspice reads names without case, so the synthesis's PoC and Poc were one
   device; the output copy is now Pout.
 - **The operating point's solver**: with abstol 1e-14 Newton found no solution and ngspice's transient
-  fallback returned a point that broke Kirchhoff's current law; gmin stepping found a point with X near
-  vdd at the hot corners, which a power-up transient never reaches. The benches take reltol 1e-5, abstol
-  1e-13 and no gmin stepping (source stepping finds the power-up's point), and feed ibias through a
-  voltage source so that source stepping ramps it with the supply (a B-source of constants stayed at full
-  value, and the thd bench at ss_cold fell to a false point). Each bench refuses a false point by its
-  check. At ss_cold with the bias at 0.626 times the prediction's (attempt 3), source stepping failed and
-  ngspice's transient fallback, 10 us by default, ended on a false point (V_L at 34 mV), which the checks
-  refused. The benches then ran that fallback for 10 ms (the 1 kHz bias's power-up took up to about 5
-  ms); it now lasts half the time scale over the bias, optran_frac t_start_ms_na / ibias_na (the op bench
-  one for each bias point, the other benches the 300 Hz bias's: "Power-up at three bias points"), which finds
-  the dc point's nodes, and op once more when the supply then reads off its budget: after the fallback
-  ngspice's source currents were the transient's (the supply read up to 38 times off, the nodes right).
+  fallback returned a point that broke Kirchhoff's current law; gmin stepping finds the block's second
+  stable state (the next finding): ngspice's op with its default options, gmin stepping among them, lands
+  there at -40 C and 1.98 V at tt, ss, ff, fs and sf (from the circuit file's nodeset too, at all but sf),
+  and finds the true point at 27 C, 85 C and ss_cold, 1.62 V (runs by hand, 2026-12-21, the op bench's
+  circuit at the 1 kHz bias). The benches take reltol 1e-5, abstol 1e-13 and no gmin stepping (source
+  stepping finds the power-up's point), and feed ibias through a voltage source so that source stepping
+  ramps it with the supply (a B-source of constants stayed at full value, and the thd bench at ss_cold fell
+  to a false point). Each bench refuses a false point by its check. At ss_cold with the bias at 0.626 times
+  the prediction's (attempt 3), source stepping failed and ngspice's transient fallback, 10 us by default,
+  ended on a false point (V_L at 34 mV), which the checks refused. The benches then ran that fallback for
+  10 ms (the 1 kHz bias's power-up took up to about 5 ms); it now lasts half the time scale over the bias,
+  optran_frac t_start_ms_na / ibias_na (the op bench one for each bias point, the other benches the 300 Hz
+  bias's: "Power-up at three bias points"), which finds the dc point's nodes, and op once more when the
+  supply then reads off its budget: after the fallback ngspice's source currents were the transient's (the
+  supply read up to 38 times off, the nodes right).
   `tests/test_loglpf.py::test_op_bench_finds_the_point_where_source_stepping_fails` holds that case (it
-  fails with the benches as they were). An unconditional second op was tried and dropped: from a true
-  point it moved the nodes by about 40 uV and the offset at tt from 0.215 to 0.287 %, a point Newton
-  accepts but not the one source stepping and the nodeset both reach (to 1e-9 V). SKY130's circuit file
-  now gives the benches a nodeset (the op bench's nodes at tt): Newton then starts at the point and the op
-  bench runs in about a seventh of the time (6.6 s and 0.9 s at tt, runs by hand), with the same op figures
-  (the table above); the cutoffs moved by 0.02 % at most (`signoff run`, 2026-12-20, before and after).
+  fails with the benches as they were). An unconditional second op was tried and dropped: from a true point
+  it moved the nodes by about 40 uV and the offset at tt from 0.215 to 0.287 %, a point Newton accepts but
+  not the one source stepping and the nodeset both reach (to 1e-9 V). SKY130's circuit file now gives the
+  benches a nodeset (the op bench's nodes at tt): Newton then starts at the point and the op bench runs in
+  about a seventh of the time (6.6 s and 0.9 s at tt, runs by hand), with the same op figures (the table
+  above); the cutoffs moved by 0.02 % at most (`signoff run`, 2026-12-20, before and after). The nodeset
+  alone does not bring a bench to its point at -40 C: with the benches' options but ngspice's default 10 us
+  fallback in place of their optran, Newton from it failed at ss and fs at -40 C and 1.98 V and the fallback
+  ended on false points (Y near 1 mV, the supply current negative), while with the benches' optran every
+  process there reached the true point, with the nodeset or without it (runs by hand, 2026-12-21). So a
+  bench of the block needs the benches' way to its point (no gmin stepping, then optran's power-up
+  transient) or a power-up transient of its own.
+- **A second stable state at -40 C**, reached by a held input far past its range ("Ports and sign"). At the
+  1 kHz bias, +100 Iq into `iin` for 0.5 s and then none leaves the block 20 s later with X at 1.39 to
+  1.49 V (0.67 to 0.74 V at its point), the supply at 1.37 to 1.85 uA (0.19 uA) and `iout` at 21 to 30 Iq,
+  at -40 C and 1.98 V at tt, ss, ff, fs and sf. At ff_cold +30 Iq held for 5 s is enough, and +10 Iq held
+  for 5 s returns. At ss_cold (1.62 V) the block returns 3.4 s after the input goes, at 27 C (tt) after
+  3.1 s, at ff_hot after 45 ms (runs by hand, 2026-12-21: the op bench's circuit with the output held at
+  vdd/2, a transient from the benches' point). The cause: the overload drives Mb1 hard, so Pb1c, which
+  copies its current, charges X far above its point. In the state (ngspice's op with its default options at
+  ff_cold, which lands there) MoB and MoC (gates on X) are in triode, sb and sc pulled up to db and dc (V_DS
+  20 uV); servos B and C have lost control, Mb1 and Mb2 starve (2e-5 and 9e-4 nA against 4.2 nA at the
+  point), and only leakage moves X, too little at -40 C for it to return. The benches' checks refuse it (the
+  supply is far off its budget), and their way to the point avoids it (the solver's finding above). A
+  power-up from a dead supply does not reach it: the power-up bench's deck at the 1 kHz bias ends at the
+  point (every net within 0.11 mV) at -40 C and 1.98 V at every process (runs by hand, 2026-12-21), as it
+  does for the rows `powerup_*` at ss_cold and ff_hot.
 - **A bias step disturbs the output**: ibias stepped by 1.25 pulls `iout` down by about 48 % of Iq for a
   millisecond (the replica Nq follows at once, the states at the filter's pace): retuning the cutoff
   while the filter runs is not glitch-free (the step bench).
@@ -690,7 +720,8 @@ the SG13G2 schematic issue's.
 - The operating range below today's bias: at two thirds of the 300 Hz bias, where the cutoff model may
   put it, the input diode's cascode is 3.7 mV under 4 U_T at ff_hot ("The input diode's headroom"); the
   cutoff-model issue runs the op check and the power-up at its own bias.
-- THD at the three bias points (design review R19): not yet printed beside the specification's row.
+- THD at 100 Hz is met at the 1 kHz bias and fails the 1 % row at the 300 Hz bias at every corner
+  (design review R19; its figures and runs: doc/review.md, R19).
 - The power-up at tt, ss_hot and ff_cold is not judged (no row names them; the bench runs only where a
   row asks); `make step`'s 1 kHz power-up runs there.
 - The loop-gain bench after extraction: it finds each loop's device by its drain, gate and source nets, so

@@ -2,8 +2,8 @@
 
 One row for each finding of the design review (*Design review of the architecture*, the shared review
 of 2026-12-20; R11 to R15 are its second round, on the filter's circuit; R16 to R20 its third, on the
-filter's local loops and its operating range; R19, THD at the three bias points, has no row yet), naming the
-test or run that covers it here, or the later step that will. "Run" names a `signoff run` or a pytest test; the figures quoted come from the runs named.
+filter's local loops and its operating range), naming the test or run that covers it here, or the later
+step that will. "Run" names a `signoff run` or a pytest test; the figures quoted come from the runs named.
 
 | id | finding | covered by | status |
 |---|---|---|---|
@@ -25,4 +25,5 @@ test or run that covers it here, or the later step that will. "Run" names a `sig
 | R16 | stabilising the rail by lowering its crossover fails the roll-off row | the loop-gain bench (`benches/loglpf_loop.sp`, `python -m conloop.loopgain`, signoff's bench `loop`) breaks the rail at its shunt's gate and judges it by the project's rows `loop_pm_*` and `loop_gm_*` at the three bias points; the rail's phase now comes from a lead that tracks the bias (a 55 fF MIM from dl to a small diode fed I_o / 8 by a pmos of the unit's length: its 1 / g_m, 20.5 to 23.5 MOhm over the corners, puts the zero at 123 to 141 kHz against a crossover of 244 to 277 kHz at the 1 kHz bias), with the sense device's g_m doubled (Pr at two units) and the shunt drawn small, not from a lower crossover: rail PM 52.6 to 60.9 degrees and GM 28.9 dB or more at every corner and bias point against 15.0 to 20.4 degrees before; roll-off 42.2 to 45.1 dB at the 1 kHz bias and 42.8 to 45.4 / 41.2 to 44.5 dB at the 300 Hz / 3 kHz bias (the project's rows `rolloff_300`, `rolloff_3k`, the ac bench's `atten_10fc_300_db`, `atten_10fc_3k_db`), against 44.6 to 47.0 dB before (`signoff run signoff/loglpf_sky130.toml`, 2026-12-21, and the same bench on f823284's cell in a worktree, 2026-12-21). What was tried and why each failed: doc/loglpf.md, "The rail's loop". The rail's resonance in the supply's coupling (2.35 to 3.23 % of Iq per 10 mV at 245 to 275 kHz) is gone and its ringing after a step with it (`make step`, `benches/loglpf_supply.sp`, before and after, 2026-12-21). The bench's computation: a hand case through the bench (`tests/test_loopgain.py::test_hand_case_through_the_bench`, PM 39.295 degrees and GM 17.775 dB by hand) and the rail's and servo B's closed-loop step overshoot on the real cell (`tests/test_loopgain_step.py`, within 6 degrees at tt). | met on the schematic; after extraction: the layout issue |
 | R17 | the servos' margins fall with the bias; the 300 Hz bias is not judged | every loop is judged at the 300 Hz, 1 kHz and 3 kHz bias at every corner (the rows `loop_pm_300/_1k/_3k`, `loop_gm_300/_1k/_3k`); the servos' least margins were at the 1 kHz bias and ff_cold (servo B 10.1 dB and 50.0 degrees, servo C 49.7 degrees; at the 300 Hz bias 11.4 dB and 54.2 degrees), so their MIMs went from 2 to 2.5 pF: at least 56.5 degrees and 12.0 dB at every corner and bias point (`signoff run signoff/loglpf_sky130.toml`, 2026-12-21; before: the same bench on f823284's cell). The bias the cutoff-model issue will set moves every crossover again: its done-when carries these rows. | met on the schematic at today's bias; at the cutoff model's bias: that issue |
 | R18 | headroom fails at ff_hot at the 300 Hz bias, where nothing looks | the op bench (`benches/loglpf_op.sp`) judges its check at the 300 Hz, 1 kHz and 3 kHz bias at every corner and prints each margin at each (`vds_margin_<b>_v`, `cascode_margin_<b>_v`, `servo_margin_<b>_v`); run at the 300 Hz bias on the circuit before this change it found Min_c 48 mV under 4 U_T at ff_hot and 21 mV at ss_hot, and the bias mirror's Np, Nq, N2o 15 to 20 mV under at ff_hot (op runs by hand, 2026-12-21). V_L and dV could not close it: V_DS(Min) + V_DS(Min_c) = V_GS(Min), 0.222 V (7.2 U_T) there, and V_L reaches V_GS(Min) only through the body effect while the old V_L fell to 0.041 V there; V_L now stands on a reference of its own (a dense core diode against a low-threshold sense, 0.20 to 0.34 V, rising with temperature) and the bias cascodes are sparser (16 x 2): least margins over the corners and bias points 8.3 mV matched (ff_cold's dV), 15.2 mV held (Min_c at ff_hot, 300 Hz), 37.4 mV servos (`signoff run signoff/loglpf_sky130.toml`, 2026-12-21; doc/loglpf.md, "The input diode's headroom", with the follower lift weighed and why not). Min's and Mout's drains stay matched (V_DS 0.130 / 0.131 V at tt). Tests: a case just under each margin at the 300 Hz bias alone fails (`tests/test_loglpf_benches.py`, placement `300_alone`); the reference's structure (`tests/test_loglpf.py::test_sky130_rail_sense_stands_on_its_own_reference`). At two thirds of the 300 Hz bias Min_c is 3.7 mV under at ff_hot (an op run by hand): the cutoff-model issue's bias must hold it. | met on the schematic at today's bias; after extraction: the layout issue |
+| R19 | THD at 100 Hz grows as the bias falls | THD at 100 Hz is met at the 1 kHz bias and fails the 1 % row at the 300 Hz bias at every corner. The thd bench (`benches/loglpf_thd.sp`, output Iq / 2) judges the specification's row at the 1 kHz bias: 0.441 to 0.495 % (`signoff run signoff/loglpf_sky130.toml`, 2026-12-21). The same bench with the 300 Hz bias in a copy gives 1.40 % (ff_hot) to 1.82 % (ss_cold), the second harmonic 1.33 to 1.72 % of the fundamental, and with the 3 kHz bias 0.168 to 0.192 %; half the time step moves ss_cold's 1.824 % by 0.04 % of itself (runs by hand, 2026-12-21, the five corners of the signoff run). No bench prints THD at the three bias points yet, and the synthesis does not weigh the mirror pole against the cutoff. | 1 kHz bias: met; 300 Hz bias: fails |
 | R20 | power-up and the op fallback sized for the 1 kHz bias | signoff's command bench `powerup` (`python -m conloop.powerup sky130`, `benches/loglpf_powerup_bias.sp`): at each bias point the operating point as the op bench finds it, then the start from a dead supply to t_end = t_start_ms_na / ibias_na (300 ms nA, from the circuit file through the generated include), judged by the project's rows `powerup_settle_<b>`, `powerup_state_<b>`, `powerup_out_<b>`, `powerup_tail_<b>` at ss_cold and ff_hot: the start ends at 0.19 / 0.24 / 0.29 of its run at ss_cold (16.9 / 6.0 / 2.2 ms at the 300 Hz / 1 kHz / 3 kHz bias), every net within 4.1e-3 mV of the operating point (`signoff run signoff/loglpf_sky130.toml`, 2026-12-21). Every bench's optran fallback lasts in proportion to 1 / ibias from the same time scale (the op bench's one for each bias point). Tests: `tests/test_powerup.py` (the settling time against a first-order RC by hand, a stand-in latch ending in its other state fails, each row just past its limit, the largest net in both orders, refused inputs). | met on the schematic; after extraction: the layout issue |
