@@ -281,12 +281,83 @@ def test_each_loop_file_sizes_as_recorded_by_conloop_size(results):
             assert (sizing.w_um, sizing.l_um) == (rec["w_um"], rec["l_um"]), (kit, name)
 
 
+# The second simulation's figures come from LSODA integrations (rtol 1e-10). Their last printed digits, and
+# the 20 Hz gain and the THD, which sit at the integration's floor (doc/synthesis.md, "The second
+# simulation (issue 9, item 3)"), move with the host's floating point: on 2026-12-21 this machine made
+# thd_pct 1.89677e-08 % where the committed SKY130 file holds 1.4818e-08 %, and gain_20hz_db -2.19743e-06
+# for -2.19756e-06 dB, every other figure the same to its six digits. So that section's numbers are held to
+# SIM_ABS in their own unit or SIM_REL of themselves, and every other line of the file byte for byte.
+SIM_SECTION = "[second_simulation]"
+SIM_ABS = 1e-6
+SIM_REL = 1e-6
+
+
+def prediction_differences(made: str, kept: str) -> list[str]:
+    """What differs between a prediction file that synth makes now (`made`) and the committed one
+    (`kept`): the text before [second_simulation] byte for byte; in that section the same keys, the same
+    strings, and each number within SIM_ABS or SIM_REL of the other. A file without the section, or whose
+    section TOML can't read, is a difference."""
+    parts = {}
+    for name, text in (("made", made), ("kept", kept)):
+        head, mark, tail = text.partition(SIM_SECTION + "\n")
+        if not mark:
+            return [f"{name}: no {SIM_SECTION} section"]
+        try:
+            parts[name] = (head, tomllib.loads(mark + tail)["second_simulation"])
+        except (tomllib.TOMLDecodeError, KeyError) as err:
+            return [f"{name}: {SIM_SECTION} unreadable ({err})"]
+    (head_m, sim_m), (head_k, sim_k) = parts["made"], parts["kept"]
+    out = [] if head_m == head_k else ["the text before " + SIM_SECTION]
+    if sim_m.keys() != sim_k.keys():
+        out.append(f"{SIM_SECTION} keys: {sorted(sim_m.keys() ^ sim_k.keys())}")
+    for key in sorted(sim_m.keys() & sim_k.keys()):
+        a, b = sim_m[key], sim_k[key]
+        numbers = all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (a, b))
+        if not (math.isclose(a, b, rel_tol=SIM_REL, abs_tol=SIM_ABS) if numbers else a == b):
+            out.append(f"{SIM_SECTION} {key}: {a!r} made, {b!r} kept")
+    return out
+
+
+SIM_KEPT = ("[bias]\nibias_1k_na = 12.061159\n\n[second_simulation]\nby = \"conloop.synthsim\"\n"
+            "f0_hz = 1000.22\nthd_pct = 1.4818e-08\n")
+
+
+def test_prediction_differences_holds_the_floor_and_the_digits():
+    """The helper above: the case seen (THD at its floor), each limit just past and just within, in both
+    orders, and a change elsewhere, a key lost, a string changed, a section missing or garbled."""
+    assert prediction_differences(SIM_KEPT, SIM_KEPT) == []
+    floor = SIM_KEPT.replace("1.4818e-08", "1.89677e-08")
+    assert prediction_differences(floor, SIM_KEPT) == prediction_differences(SIM_KEPT, floor) == []
+    # SIM_ABS binds at the floor: 0.9e-6 within, 1.1e-6 past
+    for step, n in ((0.9e-6, 0), (1.1e-6, 1)):
+        other = SIM_KEPT.replace("1.4818e-08", repr(1.4818e-08 + step))
+        assert len(prediction_differences(other, SIM_KEPT)) == len(prediction_differences(SIM_KEPT, other)) == n
+    # SIM_REL binds at 1000.22 Hz: 0.9e-6 of it within, 1.1e-6 past
+    for rel, n in ((0.9e-6, 0), (1.1e-6, 1)):
+        other = SIM_KEPT.replace("1000.22", repr(1000.22 * (1 + rel)))
+        found = prediction_differences(other, SIM_KEPT)
+        assert len(found) == len(prediction_differences(SIM_KEPT, other)) == n
+        assert all("f0_hz" in line for line in found)
+    assert prediction_differences(SIM_KEPT.replace("12.061159", "12.061158"), SIM_KEPT) == \
+        ["the text before " + SIM_SECTION]
+    assert "keys" in prediction_differences(SIM_KEPT.replace("f0_hz = 1000.22\n", ""), SIM_KEPT)[0]
+    assert "by" in prediction_differences(SIM_KEPT.replace("synthsim", "synth"), SIM_KEPT)[0]
+    assert "no [second_simulation]" in prediction_differences(SIM_KEPT.split(SIM_SECTION)[0], SIM_KEPT)[0]
+    assert "unreadable" in prediction_differences(SIM_KEPT.replace("f0_hz = 1000.22", "f0_hz = 1000.22.1"),
+                                                  SIM_KEPT)[0]
+    assert "made" in prediction_differences(SIM_KEPT.replace("f0_hz = 1000.22", "f0_hz = \"1000.22\""),
+                                            SIM_KEPT)[0]
+
+
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_committed_outputs_are_current(results, tmp_path, kit):
-    """predict/, designs/ and loops/ hold what synth makes now from the committed inputs."""
+    """predict/, designs/ and loops/ hold what synth makes now from the committed inputs: every file byte
+    for byte, but the second simulation's numbers, held to SIM_ABS or SIM_REL (above)."""
     r = results[kit]
     synth.write(r, tmp_path)
-    for rel in (f"predict/loglpf_{kit}.toml", f"predict/loglpf_{kit}.spice",
+    rel = f"predict/loglpf_{kit}.toml"
+    assert prediction_differences((tmp_path / rel).read_text(), (ROOT / rel).read_text()) == [], rel
+    for rel in (f"predict/loglpf_{kit}.spice",
                 *(f"loops/loglpf_{n}_{kit}.toml" for n in ("a", "b", "c", "pmirror"))):
         assert (tmp_path / rel).read_text() == (ROOT / rel).read_text(), rel
     made = tomllib.loads((tmp_path / "designs" / "loglpf.toml").read_text())[kit]
