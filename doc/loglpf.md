@@ -533,10 +533,9 @@ signoff/pending with their figures until then.
   ff_cold, which lands there) MoB and MoC (gates on X) are in triode, sb and sc pulled up to db and dc (V_DS
   20 uV); servos B and C have lost control, Mb1 and Mb2 starve (2e-5 and 9e-4 nA against 4.2 nA at the
   point), and only leakage moves X, too little at -40 C for it to return. The benches' checks refuse it (the
-  supply is far off its budget), and their way to the point avoids it (the solver's finding above). A
-  power-up from a dead supply does not reach it: the power-up bench's deck at the 1 kHz bias ends at the
-  point (every net within 0.11 mV) at -40 C and 1.98 V at every process (runs by hand, 2026-12-21), as it
-  does for the rows `powerup_*` at ss_cold and ff_hot.
+  supply is far off its budget). A power-up from a dead supply does not reach it: the power-up bench's deck
+  at the 1 kHz bias ends at the point (every net within 0.11 mV) at -40 C and 1.98 V at every process (runs
+  by hand, 2026-12-21), as it does for the rows `powerup_*` at ss_cold and ff_hot.
 - **A bias step disturbs the output**: ibias stepped by 1.25 pulls `iout` down by about 48 % of Iq for a
   millisecond (the replica Nq follows at once, the states at the filter's pace): retuning the cutoff
   while the filter runs is not glitch-free (the step bench).
